@@ -1,0 +1,63 @@
+# intoc and the column amplifier: netlists, layouts, tests and sign-off
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+BUILD := build
+XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
+XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc
+
+CELLS := colamp colamp_ota colamp_ota_x3 colamp_bias colamp_caps colamp_switch
+BENCHES := op step loop noise
+SCHEMATICS := $(wildcard blocks/*/*.sch blocks/*/*.sym)
+
+PYTHON ?= build/venv/bin/python
+
+.PHONY: all run test pytest netlists benches layout signoff study-sizing clean
+
+all: netlists benches layout
+
+run: all signoff
+
+test: all pytest
+	@echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending
+	signoff run signoff/colamp.toml
+
+pytest: netlists benches
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/colamp.toml
+
+netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
+benches: $(BENCHES:%=$(BUILD)/bench/%.spice)
+
+$(XSCHEM_HOME)/.xschem:
+	mkdir -p $@
+
+# cell netlists, top level as a .subckt
+$(BUILD)/netlist/%.spice: blocks/colamp/%.sch $(SCHEMATICS) | $(XSCHEM_HOME)/.xschem
+	mkdir -p $(@D)
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F).tmp $<
+	test -s $@.tmp && mv $@.tmp $@
+
+# testbench decks
+$(BUILD)/bench/%.spice: blocks/colamp/bench/%.sch $(SCHEMATICS) | $(XSCHEM_HOME)/.xschem
+	mkdir -p $(@D)
+	$(XSCHEM) --tcl 'set undo_type memory' -o $(@D) -N $(@F).tmp $<
+	test -s $@.tmp && mv $@.tmp $@
+
+# sizing study, printed to build/studies/colamp_sizing/*.out
+study-sizing: $(BUILD)/netlist/colamp.spice
+	mkdir -p $(BUILD)/studies/colamp_sizing
+	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit $(BUILD)/studies/colamp_sizing/.spiceinit
+	cd $(BUILD)/studies/colamp_sizing && for deck in $(abspath $(wildcard studies/colamp_sizing/*.spice)); do \
+	  ngspice -b $$deck > $$(basename $$deck .spice).out 2>&1 || exit 1; \
+	  ! grep -i 'error' $$(basename $$deck .spice).out || exit 1; \
+	  grep -E '^[a-z_0-9]+ *= ' $$(basename $$deck .spice).out; done
+
+include blocks/colamp/layout/layout.mk
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,16 @@
+# layout: one Magic script a cell
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/mag/colamp_ota.mag $(BUILD)/gds/colamp_ota.gds \
+	$(BUILD)/mag/colamp_ota_x3.mag $(BUILD)/gds/colamp_ota_x3.gds
+
+# Magic exits 0 even when the script stops on an error, so the outputs are
+# removed first and must exist afterwards.
+$(BUILD)/mag/%.mag $(BUILD)/gds/%.gds: blocks/colamp/layout/%.tcl
+	rm -f $(BUILD)/mag/$*.mag $(BUILD)/gds/$*.gds
+	$(MAGIC) $< < /dev/null
+	test -s $(BUILD)/mag/$*.mag && test -s $(BUILD)/gds/$*.gds
+
+# the array places the built column
+$(BUILD)/mag/colamp_ota_x3.mag $(BUILD)/gds/colamp_ota_x3.gds: $(BUILD)/mag/colamp_ota.mag

@@ -1,0 +1,28 @@
+# intoc
+
+intoc is a sizing tool for analog stages on SKY130. It tells the designer which node of a stage owns its bandwidth. The repository also holds the block that proves it, `colamp`, a capacitive-feedback column amplifier for a CMOS image sensor, driven by a 3T pixel source follower into a 2 pF column line.
+
+The tool itself is not in the repository yet. Today the repository builds the column amplifier's schematics, testbenches and the layout of its OTA, and signs them off with the machine's `signoff` command.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make run` | netlists the column amplifier, draws its layouts and runs `signoff run signoff/colamp.toml` |
+| `make test` | everything CI runs: the same build, the project's own tests (pytest), the open items in `signoff/pending`, and the whole sign-off run |
+
+`.ci/run` sets up a Python environment in `build/venv` and calls `make test`. The tools come with the machine: xschem, Magic, Netgen, ngspice, KLayout, `signoff`, and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`).
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `blocks/colamp/` | xschem schematics and symbols of the column amplifier and its cells |
+| `blocks/colamp/bench/` | the testbenches that sign-off runs (`op`, `step`, `loop`, `noise`) |
+| `blocks/colamp/layout/` | Magic Tcl layout scripts, one a cell |
+| `blocks/pixel3t/` | the 3T pixel and its column current source, bench parts only |
+| `signoff/` | `colamp.toml`, the locked specification `colamp.limits.toml`, and `pending`, the list of open items |
+| `tests/` | the project's own tests; `tests/cases/` holds inputs that the project writes, `tests/fixtures/` files from elsewhere |
+| `doc/` | the column amplifier's design note and the design review table |
+
+Everything under `build/` is generated.
