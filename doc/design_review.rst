@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second review later added three cases. Each row gives the failing case, its severity, the fix (or why there is none) and the test or run that covers it. A row whose test belongs to a part that is not built yet says so.
+The plan went through one review before any design work, and a second reading later added three cases. Each row gives the failing case, its severity, the fix (or why there is none) and the test or run that covers it. A row whose test belongs to a part that is not built yet says so.
 
 The runs named here are ``signoff run signoff/colamp.toml`` (sign-off, on the schematic until colamp has a layout), ``make study-sizing`` and the project's tests under ``tests/``.
 
@@ -21,7 +21,7 @@ First review
      - In the 3T order the column line rises at the pixel reset, so the output must fall. With ``vref`` at 0.4 V a 125 mV signal clips after a tenth of the range.
      - serious
      - Readout in the 3T order, ``vref`` at 1.35 V, output falling to about 0.35 V, PMOS reset switch at ``x``.
-     - ``step`` bench at every corner and temperature in sign-off. It prints the output at both ends of the step (1.34 to 1.35 V before, 0.31 to 0.37 V after, on the schematic).
+     - ``step`` bench at every corner and temperature in sign-off. It prints the output at both ends of the step (1.34 to 1.35 V before, 0.34 to 0.36 V after, on the schematic).
    * - R2
      - A pfet_01v8 input pair reaches a gm/ID of only 14 to 18, and settling misses at ss.
      - serious
@@ -31,12 +31,12 @@ First review
      - In a plain folded cascode the cascodes share a fixed current, so most of the step is slewed and settling misses, which also hides the half-tail fault.
      - serious
      - Recycling folded cascode with K = 3.
-     - ``step`` bench at every corner (worst 1.53 us at ss, -40 C on the schematic). The ``tail_half`` fault is planted and caught by ``spec:settle/schematic`` (2.67 us at ss, 85 C). After extraction it moves to ``spec:settle`` once colamp has a layout.
+     - ``step`` bench at every corner (worst 1.52 us at ss, -40 C on the schematic). The ``tail_half`` fault is planted and caught by ``spec:settle/schematic`` (2.66 us at ss, 85 C). After extraction it moves to ``spec:settle`` once colamp has a layout.
    * - R4
      - Settling and supply cannot both be met with the folded cascode over the PTAT current's spread.
      - serious
      - Recycling folded cascode at a tail of 5.97 uA (tt) and about 1 uA of bias.
-     - ``op`` and ``step`` benches at every corner: 17.6 uA worst (ff, 85 C) and 1.53 us worst (ss, -40 C) on the schematic. The same rows after extraction wait for the colamp layout.
+     - ``op`` and ``step`` benches at every corner: 17.6 uA worst (ff, 85 C) and 1.52 us worst (ss, -40 C) on the schematic. The same rows after extraction wait for the colamp layout.
    * - R5
      - In the amplify phase the summing node has no DC path, so an ``.op`` puts the OTA on a rail and every small-signal figure is taken on a railed OTA.
      - serious

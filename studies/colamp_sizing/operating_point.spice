@@ -10,7 +10,7 @@ xdut in out out vref rst vdd 0 colamp
 
 * unit capacitor on its own
 vunit unit 0 dc 0 ac 1
-xunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+xunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
 
 .control
 set num_threads=1

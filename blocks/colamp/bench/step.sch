@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {The column holds the signal level while rst is high. After rst falls, the pixel reset
-at 3.5 us raises the column by 125 mV and steps the output down by about 1 V. A first run scales iphoto to that step.
+at 3.5 us raises the column by 125 mV and steps the output down by about 1 V. Two first runs scale iphoto to that step.
 The measure times in the control block follow these edges and must move with them.} 640 -820 0 0 0.3 0.3 {}
 N 40 -760 40 -730 {lab=vdd}
 N 40 -670 40 -640 {lab=GND}
@@ -108,9 +108,17 @@ set num_threads=1
 tran 1n 10u 0 1n
 
 * scale the photocurrent for a 125 mV column step at this corner
-meas tran trial_in_start_v find v(in) at=3.49u
-meas tran trial_in_end_v find v(in) at=10u
-let scale = 0.125 / (trial_in_end_v - trial_in_start_v)
+* Two passes, because the photodiode's capacitance and the follower's gain change with the level.
+meas tran trial1_in_start_v find v(in) at=3.49u
+meas tran trial1_in_end_v find v(in) at=10u
+let scale = 0.125 / (trial1_in_end_v - trial1_in_start_v)
+set first_scale = $&scale
+alterparam iscale = $&scale
+reset
+tran 1n 10u 0 1n
+meas tran trial2_in_start_v find v(in) at=3.49u
+meas tran trial2_in_end_v find v(in) at=10u
+let scale = $first_scale * 0.125 / (trial2_in_end_v - trial2_in_start_v)
 alterparam iscale = $&scale
 reset
 tran 1n 10u 0 1n
@@ -127,5 +135,14 @@ let reset_edge = 3.5u
 let outside = (time gt reset_edge) * (abs(v(out) - out_end_v) gt 1m)
 let settle_us = (vecmax(outside * time) - reset_edge) * 1e6
 print gain settle_us
+
+* a run without its 125 mV step, or without a settling edge, is void
+let column_step = in_end_v - in_start_v
+if abs(column_step / 0.125 - 1) gt 0.02
+  echo error: the column step is $&column_step V, not 125 mV
+end
+if vecmax(outside) eq 0
+  echo error: the output never left 1 mV of its final value
+end
 .endc
 "}

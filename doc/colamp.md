@@ -77,14 +77,14 @@ All six binding rows are met on the schematic. The figures come from `signoff ru
 | Row | Limit | Worst | Where | Best |
 |---|---|---|---|---|
 | gain | 7.76 to 8.24 | 7.950 | ff, 85 C | 7.979 |
-| settle | 2 us at most | 1.53 us | ss, -40 C | 1.09 us |
+| settle | 2 us at most | 1.52 us | ss, -40 C | 1.10 us |
 | pm_amplify | 60 deg at least | 91.9 deg | ff, -40 C | 93.7 deg |
 | pm_reset | 60 deg at least | 70.0 deg | ff, 85 C | 73.2 deg |
 | noise | 250 uV at most | 172 uV | ss, 85 C | 127 uV |
 | idd | 20 uA at most | 17.6 uA | ff, 85 C | 9.0 uA |
 | noise (stretch) | 150 uV at most | 172 uV, missed at 4 of 9 points | ss, 85 C | 127 uV |
 
-The thinnest margins are supply current (12%) and settling (23%). The reset-phase margin, which the plan expected near 60 deg, came out at 70 deg because the lvt recycling mirror's pole sits higher than budgeted. The loop's unity-gain frequency is 0.83 to 1.19 MHz in the amplify phase and 5.5 to 8.4 MHz in the reset phase.
+The thinnest margins are supply current (12%) and settling (24%). The reset-phase margin, which the plan expected near 60 deg, came out at 70 deg because the lvt recycling mirror's pole sits higher than budgeted. The loop's unity-gain frequency is 0.83 to 1.19 MHz in the amplify phase and 5.5 to 8.4 MHz in the reset phase.
 
 Noise is three times the plan's 50 uV. The plan counted only the input pair's thermal noise with Gm in place of each device's gm. In the recycling OTA the noise current of M1b and M2b reaches the output multiplied by K, so those two devices alone give 79 and 82 uV at tt, and the load mirror M7/M8 and the recycling diodes add about 40 uV each. The binding row holds with 31% margin, but the stretch row of 150 uV is missed at 85 C and at ss, 27 C. Lowering it needs more current in the input devices, which the supply row does not allow at this topology.
 
@@ -93,7 +93,7 @@ Noise is three times the plan's 50 uV. The plan counted only the input pair's th
 | Bench | Prints | Notes |
 |---|---|---|
 | `op` | `idd_ua`, `offset_mv`, `vds_min_v` | supply current in both phases, the larger one. The amplify-phase operating point uses the 1 TH inductor from `x` to `fb`. |
-| `step` | `gain`, `settle_us`, levels at both ends of the step | 3T order with the pixel. A first run scales the photocurrent so that the column rises by 125 mV at the corner in hand, then the real run follows. |
+| `step` | `gain`, `settle_us`, levels at both ends of the step | 3T order with the pixel. Two first runs scale the photocurrent so that the column rises by 125 mV at the corner in hand, then the real run follows. A column step more than 2% off 125 mV, or an output that never leaves the 1 mV band, voids the run. |
 | `loop` | `pm_amp_deg`, `pm_reset_deg`, unity-gain frequencies, `op_amp_mv` | Tian probe between `out` and `fb`, two AC runs a phase |
 | `noise` | `in_uv`, `pixel_uv`, `total_uv`, `op_amp_mv` | `.noise` in the amplify phase, then `noise_sum.py` |
 
