@@ -3,20 +3,14 @@
 import importlib.util
 import math
 import os
-import re
-import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+from benchtools import CASES, ROOT, control, figures, run_ngspice
+
 NOISE_SUM = ROOT / "blocks" / "colamp" / "bench" / "noise_sum.py"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-SPINIT = Path(PDK_ROOT) / "sky130A" / "libs.tech" / "combined" / "spinit"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # hand calculations, shown in the decks under tests/cases
 TIAN_PM_DEG = 56.85
@@ -39,34 +33,6 @@ noise_sum = load_noise_sum()
 
 # running the benches
 
-@pytest.fixture(scope="session")
-def netlists(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlists")
-    home = folder / "home"
-    (home / ".xschem").mkdir(parents=True)
-    environment = dict(os.environ, HOME=str(home), PDK_ROOT=PDK_ROOT)
-    decks = {}
-    for bench in ("loop", "noise"):
-        subprocess.run(
-            ["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschemrc",
-             "--tcl", "set undo_type memory", "-o", str(folder), "-N", f"{bench}.spice",
-             f"blocks/colamp/bench/{bench}.sch"],
-            cwd=ROOT, env=environment, check=True, capture_output=True, timeout=300)
-        deck = (folder / f"{bench}.spice").read_text()
-        assert ".control" in deck and "xdut " in deck, f"{bench}.sch netlisted without its bench"
-
-        # xschem names a net netN where a pin meets no label, such as after a symbol is redrawn
-        top = deck[:deck.index("**** begin user architecture code")]
-        assert not re.search(r"\bnet\d+\b", top), f"{bench}.sch has an unconnected pin"
-        decks[bench] = deck
-    return decks
-
-
-def control(deck):
-    lines = deck.splitlines()
-    return "\n".join(lines[lines.index(".control"):lines.index(".endc") + 1])
-
-
 def linear_deck(case, bench_deck, vos_mv=0.0, changes=()):
     text = (CASES / case).read_text()
     for old, new in (("\n.param vos=0\n", f"\n.param vos={vos_mv}m\n"), *changes):
@@ -76,27 +42,13 @@ def linear_deck(case, bench_deck, vos_mv=0.0, changes=()):
 
 
 def simulate(deck, folder):
-    shutil.copy(SPINIT, folder / ".spiceinit")
-    (folder / "bench.spice").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=folder,
-                            capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result.stdout
+    return run_ngspice(deck, folder).stdout
 
 
 def run_noise_sum(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, "-B", str(NOISE_SUM)], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=300)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
 
 
 def errors(output):

@@ -1,19 +1,13 @@
 """Checks of the colamp op and step benches."""
 
 import math
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-SPINIT = Path(PDK_ROOT) / "sky130A" / "libs.tech" / "combined" / "spinit"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+from benchtools import CASES, control, run_ngspice
+from benchtools import figures as output_figures
+
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 
 # hand calculations, shown in the decks under tests/cases
@@ -29,32 +23,6 @@ COLUMN_STEP_PROBE = "let column_step_mv = (in_end_v - in_start_v) * 1e3\nprint c
 
 
 # running the benches
-
-@pytest.fixture(scope="session")
-def netlists(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlists")
-    home = folder / "home"
-    (home / ".xschem").mkdir(parents=True)
-    environment = dict(os.environ, HOME=str(home), PDK_ROOT=PDK_ROOT)
-    decks = {}
-    for bench in ("op", "step"):
-        subprocess.run(
-            ["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschemrc",
-             "--tcl", "set undo_type memory", "-o", str(folder), "-N", f"{bench}.spice",
-             f"blocks/colamp/bench/{bench}.sch"],
-            cwd=ROOT, env=environment, check=True, capture_output=True, timeout=300)
-        deck = (folder / f"{bench}.spice").read_text()
-        assert ".control" in deck and "xdut " in deck, f"{bench}.sch netlisted without its bench"
-        top = deck[:deck.index("**** begin user architecture code")]
-        assert not re.search(r"\bnet\d+\b", top), f"{bench}.sch has an unconnected pin"
-        decks[bench] = deck
-    return decks
-
-
-def control(deck):
-    lines = deck.splitlines()
-    return "\n".join(lines[lines.index(".control"):lines.index(".endc") + 1])
-
 
 def observed(deck, lines):
     """The deck with more lines at the end of its control block, after the bench's own."""
@@ -73,22 +41,8 @@ def linear_deck(case, bench_deck, params=None, changes=()):
     return f"{text}\n{control(bench_deck)}\n.end\n"
 
 
-def simulate(deck, folder):
-    shutil.copy(SPINIT, folder / ".spiceinit")
-    (folder / "bench.spice").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=folder,
-                            capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result
-
-
 def figures(result):
-    values = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
+    return output_figures(result.stdout)
 
 
 def bench_errors(result):
@@ -108,7 +62,7 @@ def finite(values, name):
 # the real benches at tt
 
 def test_op_bench_at_tt(netlists, tmp_path):
-    result = simulate(netlists["op"], tmp_path)
+    result = run_ngspice(netlists["op"], tmp_path)
     assert not any_errors(result)
     values = figures(result)
     assert set(values) == {"idd_ua", "offset_mv", "vds_min_v"}
@@ -118,7 +72,7 @@ def test_op_bench_at_tt(netlists, tmp_path):
 
 
 def test_step_bench_at_tt(netlists, tmp_path):
-    result = simulate(observed(netlists["step"], COLUMN_STEP_PROBE), tmp_path)
+    result = run_ngspice(observed(netlists["step"], COLUMN_STEP_PROBE), tmp_path)
     assert not any_errors(result)
     values = figures(result)
     assert set(values) == {"gain", "settle_us", "column_step_mv"}
@@ -130,7 +84,7 @@ def test_step_bench_at_tt(netlists, tmp_path):
 # op: figures, worst cases and the offset bound
 
 def test_op_matches_hand_calculation(netlists, tmp_path):
-    result = simulate(linear_deck("op_linear.spice", netlists["op"]), tmp_path)
+    result = run_ngspice(linear_deck("op_linear.spice", netlists["op"]), tmp_path)
     assert not any_errors(result)
     values = figures(result)
     assert values["idd_ua"] == pytest.approx(12, rel=1e-6)
@@ -141,7 +95,7 @@ def test_op_matches_hand_calculation(netlists, tmp_path):
 @pytest.mark.parametrize("reset, amplify, larger", [("12u", "9u", 12), ("9u", "14u", 14)])
 def test_supply_current_is_the_larger_phase(netlists, tmp_path, reset, amplify, larger):
     params = {"ireset": reset, "iamplify": amplify}
-    result = simulate(linear_deck("op_linear.spice", netlists["op"], params), tmp_path)
+    result = run_ngspice(linear_deck("op_linear.spice", netlists["op"], params), tmp_path)
     assert not any_errors(result)
     assert figures(result)["idd_ua"] == pytest.approx(larger, rel=1e-6)
 
@@ -150,7 +104,7 @@ def test_supply_current_is_the_larger_phase(netlists, tmp_path, reset, amplify, 
 @pytest.mark.parametrize("right, left, smaller", [(0.645, 0.55, 0.55), (0.5, 0.62, 0.5)])
 def test_vds_is_the_smaller_side_in_reset(netlists, tmp_path, right, left, smaller):
     params = {"vdsr": right, "vdsl": left}
-    result = simulate(linear_deck("op_linear.spice", netlists["op"], params), tmp_path)
+    result = run_ngspice(linear_deck("op_linear.spice", netlists["op"], params), tmp_path)
     assert not any_errors(result)
     assert figures(result)["vds_min_v"] == pytest.approx(smaller, rel=1e-6)
 
@@ -159,7 +113,7 @@ def test_vds_is_the_smaller_side_in_reset(netlists, tmp_path, right, left, small
 @pytest.mark.parametrize("vos_mv, void", [(49, False), (-49, False), (51, True), (-51, True)])
 def test_offset_bound(netlists, tmp_path, vos_mv, void):
     params = {"vos": f"{vos_mv}m"}
-    result = simulate(linear_deck("op_linear.spice", netlists["op"], params), tmp_path)
+    result = run_ngspice(linear_deck("op_linear.spice", netlists["op"], params), tmp_path)
     assert figures(result)["offset_mv"] == pytest.approx(vos_mv, abs=1e-3)
     assert bool(bench_errors(result)) == void
     if not void:
@@ -172,7 +126,7 @@ def test_offset_bound(netlists, tmp_path, vos_mv, void):
     (("vrst rst 0 1.8", "vreset rst 0 1.8"),),
 ], ids=["no pl", "no vvdd", "no vrst"])
 def test_op_with_missing_net_or_source_is_void(netlists, tmp_path, changes):
-    result = simulate(linear_deck("op_linear.spice", netlists["op"], changes=changes), tmp_path)
+    result = run_ngspice(linear_deck("op_linear.spice", netlists["op"], changes=changes), tmp_path)
     values = figures(result)
     assert any_errors(result) or not {"idd_ua", "offset_mv", "vds_min_v"} & set(values)
 
@@ -183,7 +137,7 @@ def test_op_with_missing_net_or_source_is_void(netlists, tmp_path, changes):
 def test_step_matches_hand_calculation(netlists, tmp_path, column, tau_us):
     params = {"column": column, "tau": f"{tau_us}u"}
     deck = linear_deck("step_linear.spice", observed(netlists["step"], COLUMN_STEP_PROBE), params)
-    result = simulate(deck, tmp_path)
+    result = run_ngspice(deck, tmp_path)
     assert not any_errors(result)
     values = figures(result)
     hand = tau_us * math.log(1000)
@@ -200,7 +154,7 @@ def test_step_matches_hand_calculation(netlists, tmp_path, column, tau_us):
 ])
 def test_settling_band_is_1_mv(netlists, tmp_path, late_mv, settle_us):
     params = {"late": f"{late_mv}m"}
-    result = simulate(linear_deck("step_linear.spice", netlists["step"], params), tmp_path)
+    result = run_ngspice(linear_deck("step_linear.spice", netlists["step"], params), tmp_path)
     assert not any_errors(result)
     values = figures(result)
     print(f"late {late_mv} mV: settle_us {values['settle_us']:.6f} (hand {settle_us:.6f})")
@@ -213,7 +167,7 @@ def test_settling_band_is_1_mv(netlists, tmp_path, late_mv, settle_us):
     ({"ring": "5m"}, WINDOW_US - math.asin(0.2) / (2 * math.pi)),
 ], ids=["slow pole", "ringing"])
 def test_output_that_never_settles_reads_late(netlists, tmp_path, params, settle_us):
-    result = simulate(linear_deck("step_linear.spice", netlists["step"], params), tmp_path)
+    result = run_ngspice(linear_deck("step_linear.spice", netlists["step"], params), tmp_path)
     assert not any_errors(result)
     values = figures(result)
     print(f"{params}: settle_us {values['settle_us']:.6f} (hand {settle_us:.6f})")
@@ -223,14 +177,14 @@ def test_output_that_never_settles_reads_late(netlists, tmp_path, params, settle
 
 def test_column_without_step_is_void(netlists, tmp_path):
     params = {"column": "0"}
-    result = simulate(linear_deck("step_linear.spice", netlists["step"], params), tmp_path)
+    result = run_ngspice(linear_deck("step_linear.spice", netlists["step"], params), tmp_path)
     values = figures(result)
     assert not finite(values, "gain") and not finite(values, "settle_us")
 
 
 def test_output_that_never_moves_has_no_settle_time(netlists, tmp_path):
     changes = (("gota pole vref in level {8 / 10k}", "gota pole vref in level 0"),)
-    result = simulate(linear_deck("step_linear.spice", netlists["step"], changes=changes), tmp_path)
+    result = run_ngspice(linear_deck("step_linear.spice", netlists["step"], changes=changes), tmp_path)
     values = figures(result)
     print(f"dead output: {values}")
     assert any_errors(result) or not finite(values, "settle_us")
@@ -239,7 +193,7 @@ def test_output_that_never_moves_has_no_settle_time(netlists, tmp_path):
 def test_column_step_missing_its_target_is_void(netlists, tmp_path):
     changes = (("{1 + column * iscale}", "{1 + column}"),)
     deck = linear_deck("step_linear.spice", observed(netlists["step"], COLUMN_STEP_PROBE), changes=changes)
-    result = simulate(deck, tmp_path)
+    result = run_ngspice(deck, tmp_path)
     values = figures(result)
     print(f"column step ignoring iscale: {values}")
     assert values["column_step_mv"] == pytest.approx(100, rel=1e-4)
@@ -253,7 +207,7 @@ def test_column_step_tolerance(netlists, tmp_path, skew, void):
     step = 0.125 * (1 + skew)
     changes = (("{1 + column * iscale}", f"{{1 + {step:.6f}}}"),)
     deck = linear_deck("step_linear.spice", observed(netlists["step"], COLUMN_STEP_PROBE), changes=changes)
-    result = simulate(deck, tmp_path)
+    result = run_ngspice(deck, tmp_path)
     values = figures(result)
     assert values["column_step_mv"] == pytest.approx(1e3 * step, rel=1e-4)
     assert bool(any_errors(result)) == void

@@ -1,0 +1,57 @@
+"""Netlisting the colamp benches and running decks in ngspice, for the bench tests."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+SPINIT = Path(PDK_ROOT) / "sky130A" / "libs.tech" / "combined" / "spinit"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def netlist_benches(folder, benches):
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True)
+    environment = dict(os.environ, HOME=str(home), PDK_ROOT=PDK_ROOT)
+    decks = {}
+    for bench in benches:
+        subprocess.run(
+            ["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschemrc",
+             "--tcl", "set undo_type memory", "-o", str(folder), "-N", f"{bench}.spice",
+             f"blocks/colamp/bench/{bench}.sch"],
+            cwd=ROOT, env=environment, check=True, capture_output=True, timeout=300)
+        deck = (folder / f"{bench}.spice").read_text()
+        assert ".control" in deck and "xdut " in deck, f"{bench}.sch netlisted without its bench"
+
+        # xschem names a net netN where a pin meets no label, such as after a symbol is redrawn
+        top = deck[:deck.index("**** begin user architecture code")]
+        assert not re.search(r"\bnet\d+\b", top), f"{bench}.sch has an unconnected pin"
+        decks[bench] = deck
+    return decks
+
+
+def control(deck):
+    lines = deck.splitlines()
+    return "\n".join(lines[lines.index(".control"):lines.index(".endc") + 1])
+
+
+def run_ngspice(deck, folder):
+    shutil.copy(SPINIT, folder / ".spiceinit")
+    (folder / "bench.spice").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=folder,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values

@@ -21,6 +21,7 @@ The tool itself is not in the repository yet. Today the repository builds the co
 | `blocks/colamp/bench/` | the testbenches that sign-off runs (`op`, `step`, `loop`, `noise`) |
 | `blocks/colamp/layout/` | Magic Tcl layout scripts, one a cell |
 | `blocks/pixel3t/` | the 3T pixel and its column current source, bench parts only |
+| `studies/colamp_sizing/` | ngspice decks behind the design note's hand calculation, run by `make study-sizing` |
 | `signoff/` | `colamp.toml`, the locked specification `colamp.limits.toml`, and `pending`, the list of open items |
 | `tests/` | the project's own tests; `tests/cases/` holds inputs that the project writes, `tests/fixtures/` files from elsewhere |
 | `doc/` | the column amplifier's design note and the design review table |
