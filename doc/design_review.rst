@@ -35,7 +35,7 @@ First review
    * - R4
      - Settling and supply cannot both be met with the folded cascode over the PTAT current's spread.
      - serious
-     - Recycling folded cascode at a tail of 5.97 uA (tt) and about 1 uA of bias.
+     - Recycling folded cascode at a tail of 5.97 uA (tt), with four bias branches at the reference current of 0.458 uA.
      - ``op`` and ``step`` benches at every corner: 17.6 uA worst (ff, 85 C) and 1.52 us worst (ss, -40 C) on the schematic. The same rows after extraction wait for the colamp layout.
    * - R5
      - In the amplify phase the summing node has no DC path, so an ``.op`` puts the OTA on a rail and every small-signal figure is taken on a railed OTA.

@@ -42,15 +42,15 @@ The OTA's devices:
 
 M1b and M2b each feed a recycling diode, whose mirror returns three times their signal current to the opposite folding node. M1a and M2a feed the folding nodes directly. So the OTA's transconductance is gm(M1a) + K·gm(M1b), about four times that of one input device, and a full input swing can pull 1.5·It from either side.
 
-The bias is a beta multiplier with a 4:1 NMOS pair and ten res_high_po segments of 0.35 x 12 um in series. Its PMOS mirror also feeds the `vcn` branch, and an NMOS mirror from `vbn` feeds the `vcp` branch. Each cascode gate comes from a diode-connected device stacked on a long device with the same gate, so the bias sits a little more than one VGS from the rail. The start-up branch is a long PMOS (0.42/20) biased from `vbn` and a small NMOS that pulls the PMOS mirror's gate low while `vbn` is still at ground. Once the reference runs, `vbn` turns the long PMOS nearly off and a copy of the reference current holds the start-up node low.
+The bias is a beta multiplier with a 4:1 NMOS pair and ten res_high_po segments of 0.35 x 12 um in series. Its PMOS mirror also feeds the `vcn` branch, and an NMOS mirror from `vbn` feeds the `vcp` branch. Each cascode gate comes from a diode-connected device stacked on a long device with the same gate, so the bias sits a little more than one VGS from the rail. The start-up branch is a long PMOS (0.42/20) biased from `vbn` and a small NMOS that pulls the PMOS mirror's gate low while `vbn` is still at ground. Once the reference runs, `vbn` leaves only a small current in the long PMOS, and a copy of the reference current holds the start-up node low.
 
 ## Sizing
 
 We started from the plan's budget (It about 5.5 uA, 1.5 uA of bias, Cf = 100 fF) and moved three things after simulation.
 
-The recycling mirrors are lvt devices. With standard pfet_01v8 diodes the input devices that feed them are left with 0.117 V of drain-source voltage at a 1.35 V common mode, which starves their gain and the mirror ratio. The lvt diodes drop about 0.45 V less and leave 0.645 V (both at tt, from `make study-sizing`, deck `recycling_diode.spice`). The `op` bench prints this voltage at every corner. Its least value is 0.508 V, at ss and -40 C.
+The recycling mirrors are lvt devices. With standard pfet_01v8 diodes the input devices that feed them are left with 0.117 V of drain-source voltage at a 1.35 V common mode, which starves their gain and the mirror ratio. The lvt diodes drop 0.53 V less and leave 0.645 V (both at tt, from `make study-sizing`, deck `recycling_diode.spice`). The `op` bench prints this voltage at every corner. Its least value is 0.508 V, at ss and -40 C.
 
-`vref` is 1.35 V. The output must swing from `vref` down by 1 V, and it has two NMOS devices below it and two PMOS devices above. At 1.35 V the bottom of the step (about 0.35 V) still leaves the load's cascode and mirror more than 0.1 V each.
+`vref` is 1.35 V. The output must swing from `vref` down by 1 V, and it has two NMOS devices below it and two PMOS devices above. At 1.35 V the bottom of the step (0.34 to 0.36 V, the `step` bench's `out_end_v`) still leaves room for the load's cascode and mirror, which run in weak inversion.
 
 The tail is 13 times the reference, and the resistor sets the reference. Ten segments of 12 um give a reference of 0.458 uA and a tail of 5.97 uA at tt. The segment length trades settling at ss and -40 C against supply current at ff and 85 C, and 12 um leaves a margin on both (see the figures below).
 
@@ -84,9 +84,9 @@ All six binding rows are met on the schematic. The figures come from `signoff ru
 | idd | 20 uA at most | 17.6 uA | ff, 85 C | 9.0 uA |
 | noise (stretch) | 150 uV at most | 172 uV, missed at 4 of 9 points | ss, 85 C | 127 uV |
 
-The thinnest margins are supply current (12%) and settling (24%). The reset-phase margin, which the plan expected near 60 deg, came out at 70 deg because the lvt recycling mirror's pole sits higher than budgeted. The loop's unity-gain frequency is 0.83 to 1.19 MHz in the amplify phase and 5.5 to 8.4 MHz in the reset phase.
+The thinnest margins are supply current (12%) and settling (24%). The reset-phase margin, which the plan expected near 60 deg, is at least 70 deg on the schematic. The loop's unity-gain frequency is 0.83 to 1.19 MHz in the amplify phase and 5.5 to 8.4 MHz in the reset phase.
 
-Noise is three times the plan's 50 uV. The plan counted only the input pair's thermal noise with Gm in place of each device's gm. In the recycling OTA the noise current of M1b and M2b reaches the output multiplied by K, so those two devices alone give 79 and 82 uV at tt, and the load mirror M7/M8 and the recycling diodes add about 40 uV each. The binding row holds with 31% margin, but the stretch row of 150 uV is missed at 85 C and at ss, 27 C. Lowering it needs more current in the input devices, which the supply row does not allow at this topology.
+Noise is three times the plan's 50 uV. In the recycling OTA the noise current of M1b and M2b reaches the output multiplied by K, so those two devices alone give 79 and 82 uV at tt, and the load mirror M7/M8 and the recycling diodes add about 40 uV each. The binding row holds with 31% margin, but the stretch row of 150 uV is missed at 85 C and at ss, 27 C. Lowering it needs more current in the input devices, which the supply row does not allow at this topology.
 
 ## Benches
 
@@ -99,7 +99,7 @@ Noise is three times the plan's 50 uV. The plan counted only the input pair's th
 
 The `loop` and `noise` benches hold the operating point of the amplify phase with a 1 TH inductor from `xdut.x` to `fb`. The open switch has no useful DC conductance, so without it the OTA sits on a rail. Each prints `out − vref` at its operating point and voids its run with an `error:` line beyond 50 mV. The tests show both benches failing that check when the inductor is removed.
 
-The noise figure is the root sum of squares of each colamp device's input-referred integral from 1 kHz to 10 MHz, referred to the column line. ngspice's own per-device integrals refer to the `.noise` input source, which is the pixel's supply, and the pixel's gain to the column line falls from 0.57 at 1 kHz to 0.43 at 3 MHz. So `noise_sum.py` divides each device's output spectrum by the gain from `in` to `out` at every frequency point and integrates the result. On a linear deck whose answer is 68.5 uV by hand, it gives 68.25 uV, while the output noise divided by the gain gives 25.8 uV (`tests/test_benches.py`).
+The noise figure is the root sum of squares of each colamp device's input-referred integral from 1 kHz to 10 MHz, referred to the column line. ngspice's own per-device integrals refer to the `.noise` input source, which is the pixel's supply, and the pixel's gain to the column line falls inside the band. So `noise_sum.py` divides each device's output spectrum by the gain from `in` to `out` at every frequency point and integrates the result. On a linear deck whose answer is 68.5 uV by hand, it gives 68.25 uV, while the output noise divided by the gain gives 25.8 uV (`tests/test_benches.py`).
 
 ## Layout
 
@@ -109,4 +109,4 @@ Only `colamp_ota` is drawn so far (`blocks/colamp/layout/colamp_ota.tcl`). It is
 
 Start-up needs a bench that begins in the dead state. After a 1 ms supply ramp at tt, the reference reaches its full 0.458 uA even with the start-up branch held off, because leakage alone kicks it (`startup_power_up.spice`). Started from the dead state at ss (nominal resistors) and -40 C (`startup_dead_state.spice`), the reference with its start-up branch is at 0.413 uA after 5 us, while the copy with the branch held off is at 0.53 nA after 5 us and 0.15 nA after 20 us, and creeps up to full current only by 100 us. So the `startup` bench must force the dead state, time the rise to a fixed current set below the lowest live reference (not to 90% of its own final value), and run at -40, 27 and 85 C.
 
-The pitch row needs the whole column. A check of three `colamp_ota` cells side by side at 15 um pitch is described in the design review table. The full column, with its capacitor stack, must keep every well and ring far enough from its side edges to repeat at 15 um.
+The pitch row needs the whole column. For the OTA, `colamp_ota_x3` places three copies at 15 um pitch, and sign-off runs DRC and LVS on it, clean, with 1.39 um between neighbouring n-wells. The full column, with its capacitor stack, must keep every well, ring and implant far enough from its side edges to repeat at 15 um in the same way.
