@@ -175,6 +175,19 @@ def test_output_that_never_settles_reads_late(netlists, tmp_path, params, settle
     assert values["settle_us"] > WINDOW_US - 0.05
 
 
+# two proportional passes left this pixel at 118.5 mV, which voided the run
+def test_rescale_converges_on_a_mismatched_pixel(netlists, tmp_path):
+    params = {"column": "139m", "pedestal": "49m"}
+    deck = linear_deck("step_linear.spice", observed(netlists["step"], COLUMN_STEP_PROBE), params)
+    result = run_ngspice(deck, tmp_path)
+    assert not any_errors(result)
+    values = figures(result)
+    print(f"mismatched pixel: {values}")
+    assert values["column_step_mv"] == pytest.approx(125, rel=1e-4)
+    assert values["gain"] == pytest.approx(8, rel=1e-3)
+    assert values["settle_us"] == pytest.approx(SETTLE_US, abs=SETTLE_TOLERANCE_US)
+
+
 def test_column_without_step_is_void(netlists, tmp_path):
     params = {"column": "0"}
     result = run_ngspice(linear_deck("step_linear.spice", netlists["step"], params), tmp_path)
@@ -191,7 +204,7 @@ def test_output_that_never_moves_has_no_settle_time(netlists, tmp_path):
 
 
 def test_column_step_missing_its_target_is_void(netlists, tmp_path):
-    changes = (("{1 + column * iscale}", "{1 + column}"),)
+    changes = (("{1 + column * iscale - pedestal}", "{1 + column}"),)
     deck = linear_deck("step_linear.spice", observed(netlists["step"], COLUMN_STEP_PROBE), changes=changes)
     result = run_ngspice(deck, tmp_path)
     values = figures(result)
@@ -205,7 +218,7 @@ def test_column_step_missing_its_target_is_void(netlists, tmp_path):
 def test_column_step_tolerance(netlists, tmp_path, skew, void):
     # a column step that ignores iscale, so the rescale cannot move it
     step = 0.125 * (1 + skew)
-    changes = (("{1 + column * iscale}", f"{{1 + {step:.6f}}}"),)
+    changes = (("{1 + column * iscale - pedestal}", f"{{1 + {step:.6f}}}"),)
     deck = linear_deck("step_linear.spice", observed(netlists["step"], COLUMN_STEP_PROBE), changes=changes)
     result = run_ngspice(deck, tmp_path)
     values = figures(result)

@@ -11,12 +11,17 @@
 *   settle_us = 0.2 us * ln(1 V / 0.1 mV) = 1.8421 us, gain = 8 * 1.0009 = 8.0072
 * Outputs that never settle: tau = 3 us gives 6.4739 us, and ring = 5 mV (1 MHz from 3.5 us)
 * gives 6.5 us - asin(0.2) / (2 pi * 1 MHz) = 6.4680 us.
+* A mismatched pixel whose column compresses near the reset level: column = 139 mV and
+* pedestal = 49 mV give a step of 0.139 * iscale - 0.049 V, close to a mismatched pixel at ss, -40 C.
+* Two proportional passes give iscale = 1.3889, then 1.2052 and a step of 118.5 mV (5.2% off).
+* A secant through two runs is exact on a straight line: iscale = 1.2518, step 125.0 mV.
 
 .param iscale=1
 .param column=100m
 .param tau=200n
 .param late=0
 .param ring=0
+.param pedestal=0
 
 .subckt colamp in out fb vref rst vdd vss
 vlevel level vss 1
@@ -30,5 +35,5 @@ vring out drop sin(0 {ring} 1meg 3.5u)
 vvdd vdd 0 1.8
 vref vref 0 1.35
 vrst rst 0 pwl(0 1.8 2.5u 1.8 2.51u 0)
-vin in 0 pwl(0 1 3.5u 1 3.500001u {1 + column * iscale})
+vin in 0 pwl(0 1 3.5u 1 3.500001u {1 + column * iscale - pedestal})
 xdut in out out vref rst vdd 0 colamp

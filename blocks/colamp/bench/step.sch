@@ -108,17 +108,25 @@ set num_threads=1
 tran 1n 10u 0 1n
 
 * scale the photocurrent for a 125 mV column step at this corner
-* Two passes, because the photodiode's capacitance and the follower's gain change with the level.
+* The follower compresses levels near the reset level, so the step is not proportional to
+* the photocurrent, and under mismatch two proportional passes can stay 6% off.
+* The second pass takes the secant through the first two runs instead.
 meas tran trial1_in_start_v find v(in) at=3.49u
 meas tran trial1_in_end_v find v(in) at=10u
-let scale = 0.125 / (trial1_in_end_v - trial1_in_start_v)
-set first_scale = $&scale
+let step = trial1_in_end_v - trial1_in_start_v
+let scale = 0.125 / step
+set first_step = $&step
+set second_scale = $&scale
 alterparam iscale = $&scale
 reset
 tran 1n 10u 0 1n
 meas tran trial2_in_start_v find v(in) at=3.49u
 meas tran trial2_in_end_v find v(in) at=10u
-let scale = $first_scale * 0.125 / (trial2_in_end_v - trial2_in_start_v)
+let step = trial2_in_end_v - trial2_in_start_v
+let scale = $second_scale
+if abs(step - $first_step) gt 1u
+  let scale = $second_scale + (0.125 - step) * ($second_scale - 1) / (step - $first_step)
+end
 alterparam iscale = $&scale
 reset
 tran 1n 10u 0 1n
