@@ -270,10 +270,10 @@ C {devices/lab_pin.sym} 620 250 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l55 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 620 280 0 1 {name=l56 sig_type=std_logic lab=s}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M0
-L=2
-W=1
+L=4
+W=4
 nf=1
-mult=13
+mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -6,7 +6,7 @@ set sizes {
     M1b  nfet_01v8      10   0.5  2  1
     M2a  nfet_01v8      10   0.5  2  1
     M2b  nfet_01v8      10   0.5  2  1
-    M0   nfet_01v8       1   2    1  13
+    M0   nfet_01v8       4   4    1  15
     M3a  pfet_01v8_lvt  24   1    6  1
     M3b  pfet_01v8_lvt   8   1    2  1
     M4a  pfet_01v8_lvt  24   1    6  1
@@ -26,7 +26,7 @@ set drawing {
     M1b  1   0 1
     M2a  1   0 1
     M2b  1   0 1
-    M0   13  1 1
+    M0   5   1 1
     M3a  2   1 1
     M3b  1   1 0
     M4a  2   1 1
@@ -51,8 +51,12 @@ set ports {
     vss  inout  ground
 }
 set max_width 15.0
-set ring_width 0.34
-set ring_gap 0.3
+
+# The rings are thin and close to the devices because the NMOS ring may be
+# at most 14.37 um wide, which leaves 0.38 um between the p+ implants of
+# neighbouring columns.
+set ring_width 0.33
+set ring_gap 0.27
 
 # device records
 
@@ -275,17 +279,18 @@ load $cell
 box values 0 0 0 0
 units microns
 
-# NMOS: tail column on the left, rows of devices beside it
+# NMOS: tail across the bottom, rows of devices above it
 
 set m0_corner [expr {$ring_width + $ring_gap}]
 place M0 $m0_corner $m0_corner
 
 set input_gap 0.4
-set stack_left [expr {[right M0] + 0.5}]
+set center [expr {($m0_corner + [right M0]) / 2.0}]
 set row_width [expr {4 * [width M1a] + 3 * $input_gap}]
-set center [expr {$stack_left + $row_width / 2.0}]
+set stack_left [expr {$center - $row_width / 2.0}]
+set floor [expr {[top M0] + 0.2}]
 
-set y [expr {$ring_width + 0.5 - [extent M7 bottom]}]
+set y [expr {$floor + $ring_width + 0.5 - [extent M7 bottom]}]
 place M7 [expr {$center - 0.3 - [width M7]}] $y
 place M8 [expr {$center + 0.3}] $y
 
@@ -294,7 +299,7 @@ set y [expr {[diff_top M7] + 1.5 - [extent M9 bottom]}]
 place M9 [expr {[contact_x M7 1] - 0.145}] $y
 place M10 [expr {[contact_x M8 1] - 0.145}] $y
 
-set y [expr {[top M0] - [height M1a]}]
+set y [expr {[top M9] + 1.0}]
 set x $stack_left
 foreach name {M1a M2b M2a M1b} {
     place $name $x $y
@@ -303,7 +308,7 @@ foreach name {M1a M2b M2a M1b} {
 
 # PMOS: rows above on the same centre line
 
-set nmos_top [expr {max([top M0], [top M1a]) + $ring_gap + $ring_width}]
+set nmos_top [expr {[top M1a] + $ring_gap + $ring_width}]
 set well_bottom [expr {$nmos_top + 0.5}]
 set inner [expr {$well_bottom + 0.18 + $ring_width}]
 
@@ -325,6 +330,10 @@ set nmos_right 0
 foreach name {M0 M1b M8 M10} {
     set nmos_right [expr {max($nmos_right, [right $name])}]
 }
+set pmos_left $max_width
+foreach name {M4a M4b M5} {
+    set pmos_left [expr {min($pmos_left, $device($name,x))}]
+}
 set pmos_right 0
 foreach name {M3a M3b M6} {
     set pmos_right [expr {max($pmos_right, [right $name])}]
@@ -338,11 +347,13 @@ if {$cell_width > $max_width} {
 set pmos_top [expr {[top M4a] + $ring_gap + $ring_width}]
 set cell_height [expr {$pmos_top + 0.18}]
 
-set nring_left 0.18
-set nring_right [expr {$cell_width - 0.18}]
+# The n-tap ring hugs the PMOS rather than the cell edges, to keep the
+# n-well 1.27 um clear of the next column's.
+set nring_left [expr {$pmos_left - $ring_gap - $ring_width}]
+set nring_right [expr {$pmos_right + $ring_gap + $ring_width}]
 ring psd psc 0 0 $cell_width $nmos_top
 ring nsd nsc $nring_left [expr {$well_bottom + 0.18}] $nring_right $pmos_top
-rect nwell 0 $well_bottom $cell_width $cell_height
+rect nwell [expr {$nring_left - 0.18}] $well_bottom [expr {$nring_right + 0.18}] $cell_height
 set left_ring [expr {$nring_left + $ring_width / 2.0}]
 set right_ring [expr {$nring_right - $ring_width / 2.0}]
 
@@ -362,24 +373,38 @@ foreach {a xa} [lrange $order 0 end-2] {b xb} [lrange $order 2 end] {
 }
 
 # tail: sources to the ring, drains on a met2 trunk, gates chained in poly
+# Each row has its sources on contacts 0 and 2 and its drains on 1 and 3,
+# joined by met2 bars above and below the row's middle.
 
+set offset [expr {$device(M0,w) / 4.0}]
+set trunk_x [contact_x M0 3]
 for {set row 0} {$row < $device(M0,rows)} {incr row} {
-    set y [diff_middle M0 $row]
-    rect m1 [expr {$ring_width / 2.0}] [expr {$y - 0.2}] \
-        [expr {[contact_x M0 0] + 0.115}] [expr {$y + 0.2}]
-    via1 [contact_x M0 1] $y v v
+    set middle [diff_middle M0 $row]
+    rect m1 [expr {$ring_width / 2.0}] [expr {$middle - 0.2}] \
+        [expr {[contact_x M0 0] + 0.115}] [expr {$middle + 0.2}]
+    set bars [list {0 2} [expr {$middle + $offset}] {1 3} [expr {$middle - $offset}]]
+    foreach {contacts y} $bars {
+        foreach k $contacts {
+            via1 [contact_x M0 $k] $y
+        }
+        bar m2 [expr {[contact_x M0 [lindex $contacts 0]] - 0.16}] \
+            [expr {[contact_x M0 [lindex $contacts end]] + 0.16}] $y
+    }
 }
-set trunk_x [contact_x M0 1]
-rect m2 [expr {$trunk_x - 0.15}] [expr {[diff_middle M0 0] - 0.16}] \
-    [expr {$trunk_x + 0.15}] [expr {[diff_middle M0 [expr {$device(M0,rows) - 1}]] + 0.16}]
 set pin(vbn) [list m1 {*}[gate_bar M0 0]]
 rect {*}$pin(vbn)
+
+# vss floor for the NMOS rows above the tail
+rect m1 [expr {$ring_width / 2.0}] $floor [expr {$cell_width - $ring_width / 2.0}] \
+    [expr {$floor + $ring_width}]
 
 # input quad: sources to the tail trunk, drains out to the tracks
 
 set source_y [expr {[diff_bottom M1a] + 0.4}]
 set drain_y [expr {[diff_top M1a] - 0.4}]
-bar m2 [expr {$trunk_x - 0.15}] [expr {[contact_x M1b 1] + 0.16}] $source_y
+bar m2 [expr {[contact_x M1a 1] - 0.16}] [expr {$trunk_x + 0.15}] $source_y
+rect m2 [expr {$trunk_x - 0.15}] [expr {[diff_middle M0 0] - $offset - 0.15}] \
+    [expr {$trunk_x + 0.15}] $source_y
 foreach {name net} {M1a fl M2b pl M2a fr M1b pr} {
     via1 [contact_x $name 1] $source_y
     bar m2 [expr {[contact_x $name 0] - 0.16}] [expr {[contact_x $name 2] + 0.16}] $drain_y
@@ -423,7 +448,7 @@ foreach {lower upper} {M7 M9 M8 M10} {
     via1 $x $y1 v v
     rect m2 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
     set x [contact_x $lower 0]
-    rect m1 [expr {$x - 0.115}] [expr {$ring_width / 2.0}] [expr {$x + 0.115}] [diff_bottom $lower]
+    rect m1 [expr {$x - 0.115}] $floor [expr {$x + 0.115}] [diff_bottom $lower]
 }
 
 set cascode_y [expr {[diff_top M9] - 0.5}]
