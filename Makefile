@@ -9,10 +9,11 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc
 
 CELLS := colamp colamp_ota colamp_ota_x3 colamp_bias colamp_caps colamp_switch
-BENCHES := op step loop noise
+BENCHES := op step loop noise startup
 SCHEMATICS := $(wildcard blocks/*/*.sch blocks/*/*.sym)
 
-PYTHON ?= build/venv/bin/python
+VENV := $(BUILD)/venv
+PYTHON ?= $(VENV)/bin/python
 
 .PHONY: all run test pytest netlists benches layout signoff study-sizing clean
 
@@ -24,14 +25,19 @@ test: all pytest
 	@echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending
 	signoff run signoff/colamp.toml
 
-pytest: netlists benches
+pytest: netlists benches $(VENV)/bin/python
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+# the startup fault runs its test with the venv's Python
+signoff: all $(VENV)/bin/python
 	signoff run signoff/colamp.toml
 
 netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
 benches: $(BENCHES:%=$(BUILD)/bench/%.spice)
+
+$(VENV)/bin/python: tests/requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r $<
 
 $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@

@@ -39,12 +39,13 @@ def control(deck):
     return "\n".join(lines[lines.index(".control"):lines.index(".endc") + 1])
 
 
-def run_ngspice(deck, folder):
+def run_ngspice(deck, folder, check=True):
     shutil.copy(SPINIT, folder / ".spiceinit")
     (folder / "bench.spice").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=folder,
                             capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
+    if check:
+        assert result.returncode == 0, result.stdout + result.stderr
     return result
 
 
