@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through one review before any design work, and a second reading later added three cases. Each row gives the failing case, its severity, the fix (or why there is none) and the test or run that covers it. A row whose test belongs to a part that is not built yet says so.
+The plan went through one review before any design work, and a second and a third reading later added cases. Each row gives the failing case, its severity, the fix (or why there is none) and the test or run that covers it. A row whose test belongs to a part that is not built yet says so.
 
 The runs named here are ``signoff run signoff/colamp.toml`` (sign-off, on the schematic until colamp has a layout), ``make study-sizing`` and the project's tests under ``tests/``.
 
@@ -31,12 +31,12 @@ First review
      - In a plain folded cascode the cascodes share a fixed current, so most of the step is slewed and settling misses, which also hides the half-tail fault.
      - serious
      - Recycling folded cascode with K = 3.
-     - ``step`` bench at every corner (worst 1.52 us at ss, -40 C on the schematic). The ``tail_half`` fault is planted and caught by ``spec:settle/schematic`` (2.66 us at ss, 85 C). After extraction it moves to ``spec:settle`` once colamp has a layout.
+     - ``step`` bench at every corner (worst 1.61 us at ss, -40 C on the schematic). The ``tail_half`` fault is planted and caught by ``spec:settle/schematic`` (3.29 us at ss, -40 C). After extraction it moves to ``spec:settle`` once colamp has a layout.
    * - R4
      - Settling and supply cannot both be met with the folded cascode over the PTAT current's spread.
      - serious
-     - Recycling folded cascode at a tail of 5.97 uA (tt), with four bias branches at the reference current of 0.458 uA.
-     - ``op`` and ``step`` benches at every corner: 17.6 uA worst (ff, 85 C) and 1.52 us worst (ss, -40 C) on the schematic. The same rows after extraction wait for the colamp layout.
+     - Recycling folded cascode at a tail of 5.92 uA (tt), with four bias branches at the reference current of 0.391 uA.
+     - ``op`` and ``step`` benches at every corner: 17.4 uA worst (ff, 85 C) and 1.61 us worst (ss, -40 C) on the schematic. The same rows after extraction wait for the colamp layout.
    * - R5
      - In the amplify phase the summing node has no DC path, so an ``.op`` puts the OTA on a rail and every small-signal figure is taken on a railed OTA.
      - serious
@@ -109,7 +109,7 @@ Second review
      - A start-up row that times the rise to 90% of the current's own final value passes when the reference never starts, because the final value is then the leakage.
      - serious
      - Force the dead state, time the rise to a fixed current below the lowest live reference, and run at -40, 27 and 85 C.
-     - Not built yet. ``make study-sizing`` shows why: after a 1 ms ramp the reference starts at tt even with its start-up branch held off, while from the dead state at ss and -40 C the held-off copy is still at 0.15 nA after 20 us and the real one at 0.413 uA after 5 us. The ``startup`` bench and its row come with the colamp layout, since the locked pending list admits no new row before then.
+     - The ``startup`` bench at every corner and at -40, 27 and 85 C, with a goal of 1 us on its slowest point (100 ns at ss, -40 C on the schematic). The planted fault ``startup_held_off`` stays below 0.1 uA through the 20 us window and fails the bench's own test at tt. Sign-off takes no goal as the check that catches a fault, so that test stands in. The figures first given here came from a study run with ``uic`` and are withdrawn (T2).
    * - S3
      - The ``pitch`` row reads one cell's width, and DRC sees one cell. A 14 um cell whose n-well reaches both edges passes, yet two columns at 15 um pitch leave 1.0 um between n-wells where 1.27 um is required.
      - serious
@@ -131,3 +131,51 @@ Checked and not a fault
      - The ``loop`` bench gives 70.0 to 73.2 deg on the schematic. The lvt recycling mirror's pole sits higher than the plan assumed.
    * - Charge injection is stored and removed by the double sampling.
      - Not simulated separately yet.
+
+Third reading
+-------------
+
+One reviewer ran the benches at the corners, at crossings and under the kit's mismatch models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The reference sits in every column with 1/2 um devices and 59 mV across its resistor, so the tail's sigma is 14% at tt. At ss, -40 C two of 30 samples settle in 2.05 and 2.17 us, and at ff, 85 C 12 of 100 samples draw more than 20 uA.
+     - serious
+     - 4/4 um NMOS units, an 8:1 pair, a 4/16 um PMOS mirror and a tail of 15 units, with the resistor re-centred. Tail sigma 3.2% at tt (Pelgrom hand calculation 3.5%). Settling sized for the tail at -3σ (1.80 us with 13 of 15 units at ss, -40 C).
+     - Locked row ``settle_mismatch``: 30 samples at ss, -40 C, slowest 1.73 us on the schematic. ``tail_mismatch.spice`` in ``make study-sizing``. Supply under mismatch at ff, 85 C: 15.9 to 18.7 uA over 100 samples (``signoff sim``), to be kept in the crossing study.
+   * - T2
+     - The start-up study used ``uic``, which starts every node without an ``.ic`` at 0 V and kicks a reference that should stay dead, so both copies started.
+     - serious
+     - The ``startup`` bench forces the dead state through the initial operating point, voids a run above 1 nA at release and times a rising crossing of 0.1 uA. The ``uic`` study deck is removed and its figures withdrawn.
+     - ``startup`` bench and its goal at nine points. The fault ``startup_held_off``. ``tests/test_startup.py`` on a linear reference with hand figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - #
+     - Minor case
+     - Fix, or what covers it
+   * - t1
+     - The worst supply and settling points are crossings of process and resistor corners, not the locked corners.
+     - The crossing study, not built yet (``study:crossings`` in the pending list).
+   * - t2
+     - Offset sigma is about 2.9 mV, so the 2 mV stretch row will print unmet.
+     - Comes with the ``offset`` bench, not built yet. The ``op`` bench's ``offset_mv`` under 100 samples at ff, 85 C has a sigma of 2.95 mV.
+   * - t3
+     - The reset-phase margin needs the 2 pF load (60.7 deg with 1 pF, 50.6 deg with 0.5 pF).
+     - The datasheet must state a minimum load. It is not written yet (``views:datasheet``).
+   * - t4
+     - Each fF from ``x`` to ``out`` costs about 0.84% of gain.
+     - Cf at the OTA end of the capacitor stack, and the extracted ``x``-to-``fb`` capacitance printed. Comes with the colamp layout.
+   * - t5
+     - The summing node is never exactly floating, so a structural test in intoc misses it.
+     - A numeric test in intoc's analysis core, not built yet (``intoc:outputs:stage_report``).

@@ -13,15 +13,17 @@ The tool itself is not in the repository yet. Today the repository builds the co
 
 `.ci/run` sets up a Python environment in `build/venv` and calls `make test`. The tools come with the machine: xschem, Magic, Netgen, ngspice, KLayout, `signoff`, and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`).
 
+`signoff` is the project's sign-off, and the project needs it. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `blocks/colamp/` | xschem schematics and symbols of the column amplifier and its cells |
-| `blocks/colamp/bench/` | the testbenches that sign-off runs (`op`, `step`, `loop`, `noise`) |
+| `blocks/colamp/bench/` | the testbenches that sign-off runs (`op`, `step`, `loop`, `noise`, `startup`) |
 | `blocks/colamp/layout/` | Magic Tcl layout scripts, one a cell |
 | `blocks/pixel3t/` | the 3T pixel and its column current source, bench parts only |
-| `studies/colamp_sizing/` | ngspice decks behind the design note's hand calculation, run by `make study-sizing` |
+| `studies/colamp_sizing/` | ngspice decks behind the design note's hand calculations and the tail's Monte Carlo, run by `make study-sizing` |
 | `signoff/` | `colamp.toml`, the locked specification `colamp.limits.toml`, and `pending`, the list of open items |
 | `tests/` | the project's own tests; `tests/cases/` holds inputs that the project writes, `tests/fixtures/` files from elsewhere |
 | `doc/` | the column amplifier's design note and the design review table |

@@ -23,7 +23,7 @@ The readout follows the 3T order. When a row is selected the column line already
 |---|---|
 | `colamp` | the cells below, wiring, pins and the `x` label |
 | `colamp_ota` | NMOS-input recycling folded cascode, recycling ratio K = 3, PMOS cascodes, cascoded NMOS mirror load |
-| `colamp_bias` | res_high_po constant-gm reference (4:1), start-up branch, the two cascode gate biases |
+| `colamp_bias` | res_high_po constant-gm reference (8:1), start-up branch, the two cascode gate biases |
 | `colamp_caps` | cap_mim_m3_1 units of 7 x 7 um: eight for Cin, one for Cf, two dummies |
 | `colamp_switch` | PMOS reset switch at `x`, driven through an inverter from `rst` |
 
@@ -33,7 +33,7 @@ The OTA's devices:
 |---|---|---|---|
 | M1a, M1b | nfet_01v8 | 10/0.5 (2 fingers) | `vref` side of the input quad |
 | M2a, M2b | nfet_01v8 | 10/0.5 (2 fingers) | `x` side of the input quad |
-| M0 | nfet_01v8 | 1/2, 13 in parallel | tail, 13 times the reference device |
+| M0 | nfet_01v8 | 4/4, 15 in parallel | tail, 15 times the reference device |
 | M3b, M4b | pfet_01v8_lvt | 8/1 (2 fingers) | recycling diodes |
 | M3a, M4a | pfet_01v8_lvt | 24/1 (6 fingers) | recycling mirror outputs, K = 3 |
 | M5, M6 | pfet_01v8 | 4/0.5 | folding cascodes, gate `vcp` |
@@ -42,51 +42,83 @@ The OTA's devices:
 
 M1b and M2b each feed a recycling diode, whose mirror returns three times their signal current to the opposite folding node. M1a and M2a feed the folding nodes directly. So the OTA's transconductance is gm(M1a) + K·gm(M1b), about four times that of one input device, and a full input swing can pull 1.5·It from either side.
 
-The bias is a beta multiplier with a 4:1 NMOS pair and ten res_high_po segments of 0.35 x 12 um in series. Its PMOS mirror also feeds the `vcn` branch, and an NMOS mirror from `vbn` feeds the `vcp` branch. Each cascode gate comes from a diode-connected device stacked on a long device with the same gate, so the bias sits a little more than one VGS from the rail. The start-up branch is a long PMOS (0.42/20) biased from `vbn` and a small NMOS that pulls the PMOS mirror's gate low while `vbn` is still at ground. Once the reference runs, `vbn` leaves only a small current in the long PMOS, and a copy of the reference current holds the start-up node low.
+The bias is a beta multiplier with an 8:1 NMOS pair of 4/4 um units (MB1 one unit, MB2 eight), a PMOS mirror of 4/16 um devices (MB3, MB4) and ten res_high_po segments of 0.35 x 18 um in series. The PMOS mirror also feeds the `vcn` branch through a 2/8 um copy (MC1), and a 4/4 um unit from `vbn` (MC4) feeds the `vcp` branch. Each cascode gate comes from a diode-connected device stacked on a long device with the same gate, so the bias sits a little more than one VGS from the rail. The start-up branch is a long PMOS (0.42/20) biased from `vbn` and a small NMOS that pulls the PMOS mirror's gate low while `vbn` is still at ground. Once the reference runs, `vbn` leaves only a small current in the long PMOS, and a copy of the reference current holds the start-up node low.
 
 ## Sizing
 
 We started from the plan's budget (It about 5.5 uA, 1.5 uA of bias, Cf = 100 fF) and moved three things after simulation.
 
-The recycling mirrors are lvt devices. With standard pfet_01v8 diodes the input devices that feed them are left with 0.117 V of drain-source voltage at a 1.35 V common mode, which starves their gain and the mirror ratio. The lvt diodes drop 0.53 V less and leave 0.645 V (both at tt, from `make study-sizing`, deck `recycling_diode.spice`). The `op` bench prints this voltage at every corner. Its least value is 0.508 V, at ss and -40 C.
+The recycling mirrors are lvt devices. With standard pfet_01v8 diodes the input devices that feed them are left with 0.146 V of drain-source voltage at a 1.35 V common mode, which starves their gain and the mirror ratio. The lvt diodes drop 0.53 V less and leave 0.645 V (both at tt, from `make study-sizing`, deck `recycling_diode.spice`). The `op` bench prints this voltage at every corner. Its least value is 0.508 V, at ss and -40 C.
 
 `vref` is 1.35 V. The output must swing from `vref` down by 1 V, and it has two NMOS devices below it and two PMOS devices above. At 1.35 V the bottom of the step (0.34 to 0.36 V, the `step` bench's `out_end_v`) still leaves room for the load's cascode and mirror, which run in weak inversion.
 
-The tail is 13 times the reference, and the resistor sets the reference. Ten segments of 12 um give a reference of 0.458 uA and a tail of 5.97 uA at tt. The segment length trades settling at ss and -40 C against supply current at ff and 85 C, and 12 um leaves a margin on both (see the figures below).
+The tail is 15 units of the reference device, and the resistor sets the reference. Ten segments of 18 um give a reference of 0.391 uA and a tail of 5.92 uA at tt. The segment length trades settling at ss and -40 C against supply current at ff and 85 C, and 18 um leaves a margin on both (see the figures below). The devices are large because the reference sits in every column, so its mismatch is the column's (see the next section).
 
 The hand calculation at tt, with the operating point from `make study-sizing` (deck `operating_point.spice`):
 
 | Quantity | Value |
 |---|---|
 | unit capacitor, 7 x 7 um | 102.2 fF, so Cin = 818 fF and Cf = 102 fF |
-| input devices | gm 35.8 uS at 1.52 uA (M2a) and 34.3 uS at 1.45 uA (M2b), cgg 38.3 fF for the pair |
-| recycling ratio as simulated | 2.74 (K = 3 less the mirror's drain-voltage mismatch) |
-| Gm = gm(M2a) + 2.74·gm(M2b) | 130 uS |
+| input devices | gm 35.6 uS at 1.51 uA (M2a) and 34.0 uS at 1.44 uA (M2b), cgg 38.3 fF for the pair |
+| recycling ratio as simulated | 2.70 (K = 3 less the mirror's drain-voltage mismatch) |
+| Gm = gm(M2a) + 2.70·gm(M2b) | 127 uS |
 | Cp at `x` (the pair's cgg plus overlap, about) | 45 fF |
 | β = Cf/(Cin + Cf + Cp) | 0.106 |
 | CL,eff = 2 pF + Cf(1 − β) + drains | about 2.14 pF |
-| loop unity-gain frequency, amplify phase, β·Gm/(2π·CL,eff) | 1.02 MHz, against 1.004 MHz from the `loop` bench at tt |
-| τ = CL,eff/(β·Gm) | 155 ns |
-| slew current, the whole tail in M2a and M2b, K·It/2 with K = 2.74 | 8.2 uA, or 3.8 V/us |
-| settling: slew to I/(β·Gm) = 0.60 V of error, then ln(600)·τ | 0.10 + 0.99 = 1.09 us, plus the pixel, against 1.28 us from the `step` bench at tt |
+| loop unity-gain frequency, amplify phase, β·Gm/(2π·CL,eff) | 1.00 MHz, against 0.973 MHz from the `loop` bench at tt |
+| τ = CL,eff/(β·Gm) | 159 ns |
+| slew current, the whole tail in M2a and M2b, K·It/2 with K = 2.70 | 8.0 uA, or 3.7 V/us |
+| settling: slew to I/(β·Gm) = 0.59 V of error, then ln(590)·τ | 0.11 + 1.01 = 1.12 us, plus the pixel, against 1.31 us from the `step` bench at tt |
+
+## Column bias under mismatch
+
+The reference sits in every column, so the kit's mismatch moves each column's tail current, and the slowest column must still settle. The first bias had 1/2 um devices and a 4:1 pair with 59 mV across its resistor, which left a tail sigma of 14% at tt. We moved to 4/4 um NMOS units, an 8:1 pair (74 mV across the resistor), a 4/16 um PMOS mirror in strong inversion and a tail of 15 units, and re-centred the resistor.
+
+The deck `tail_mismatch.spice` (`make study-sizing`) draws 100 samples of the kit's mismatch at tt with fixed seeds (1 to 100) and compares the tail's sigma with a Pelgrom hand calculation. The hand calculation takes each device's threshold sigma from the kit's constants (3.356 mV·um for nfet_01v8, 5.856 mV·um for pfet_01v8, over the root of W·L·m) and weights it by the operating point. The pair's and the mirror's errors reach the current through R + 1/gm2 − 1/gm1, and the tail adds its own threshold error against MB1 at the same gm/ID.
+
+| Bias | Tail sigma, Monte Carlo | Tail sigma, hand | Reference sigma, Monte Carlo |
+|---|---|---|---|
+| first, 1/2 um units, 4:1 | 14.2% | 17.5% | 11.3% |
+| now, 4/4 um units, 8:1 | 3.2% | 3.5% | 1.7% |
+
+Both runs use the same deck, the first on the netlist before the change. The two estimates agree within a factor of 1.1 now and 1.23 before.
+
+We sized settling for the tail at −3σ. With 13 of the 15 tail units, 13% less current and so about −3σ at ss and −40 C, where the tail sigma is somewhat larger than at tt, the `step` bench settles in 1.80 us on the schematic (`signoff sim signoff/colamp.toml step --corner ss --schematic --at temp=-40` on a copy with M0 at 13 units). The locked row `settle_mismatch` runs the `step` bench in 30 mismatch samples at ss and −40 C. The slowest sample settles in 1.73 us.
+
+The supply current moves with the tail in the other direction. At ff, 85 C (resistors low), 100 mismatch samples of the `op` bench draw 15.9 to 18.7 uA, with a sigma of 0.62 uA around the nominal 17.4 uA (`signoff sim signoff/colamp.toml op --corner ff --schematic --samples 100 --at temp=85`). With the first bias, 12 of 100 samples drew more than 20 uA there.
+
+## Start-up
+
+A beta multiplier also has a stable state with no current. The start-up branch is a long PMOS (MS1, 0.42/20 um) that pulls `su` high while `vbn` is near ground, so that MS2 pulls the PMOS mirror's gate down. Once the reference runs, MS3 holds `su` low and MS1 carries only a small current.
+
+The `startup` bench forces the dead state through the initial operating point. Its `.ic` lines hold `pg` at `vdd` and `vbn` at ground, and ngspice releases them at t = 0 (no `uic`, which would start every other node at 0 V and kick the reference). The bench reads the reference current as the bias resistor's voltage over the chain's value, which a replica segment gives at the corner and temperature, since device currents are not reachable on an extracted netlist. A run whose reference carries more than 1 nA at release is void. The figure is the time for the reference to rise through 0.1 uA, or the whole 20 us window if it never gets there. The level sits well below the live reference, which the bench prints at the end of the window (0.29 uA at ss, −40 C, the least of the nine points).
+
+| Corner | −40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | 87 ns | 63 ns | 52 ns |
+| ss | 100 ns | 76 ns | 62 ns |
+| ff | 75 ns | 51 ns | 43 ns |
+
+A goal holds the slowest of these to 1 us. A copy with MS2's gate on `vss` (the planted fault `startup_held_off`) stays below 0.1 uA through the 20 us window, and the bench prints the window. The same copy also stays dead after a 1 ms supply ramp at tt, with 17 pA in the reference (`startup_power_up.spice`).
 
 ## Figures on the schematic
 
-All six binding rows are met on the schematic. The figures come from `signoff run signoff/colamp.toml` (the `ROW/schematic` items, written to `build/signoff/colamp/spec/values.csv`), over tt, ss and ff at -40, 27 and 85 C.
+All seven binding rows are met on the schematic. The figures come from `signoff run signoff/colamp.toml` (the `ROW/schematic` items, written to `build/signoff/colamp/spec/values.csv`), over tt, ss and ff at -40, 27 and 85 C, and for `settle_mismatch` over 30 mismatch samples at ss and -40 C.
 
 | Row | Limit | Worst | Where | Best |
 |---|---|---|---|---|
-| gain | 7.76 to 8.24 | 7.950 | ff, 85 C | 7.979 |
-| settle | 2 us at most | 1.52 us | ss, -40 C | 1.10 us |
-| pm_amplify | 60 deg at least | 91.9 deg | ff, -40 C | 93.7 deg |
-| pm_reset | 60 deg at least | 70.0 deg | ff, 85 C | 73.2 deg |
-| noise | 250 uV at most | 172 uV | ss, 85 C | 127 uV |
-| idd | 20 uA at most | 17.6 uA | ff, 85 C | 9.0 uA |
-| noise (stretch) | 150 uV at most | 172 uV, missed at 4 of 9 points | ss, 85 C | 127 uV |
+| gain | 7.76 to 8.24 | 7.953 | ff, 85 C | 7.979 |
+| settle | 2 us at most | 1.61 us | ss, -40 C | 1.11 us |
+| settle_mismatch | 2 us at most | 1.73 us | ss, -40 C, sample 9 | 1.47 us |
+| pm_amplify | 60 deg at least | 91.8 deg | ff, -40 C | 93.6 deg |
+| pm_reset | 60 deg at least | 70.3 deg | ff, 85 C | 74.0 deg |
+| noise | 250 uV at most | 170 uV | ss, 85 C | 127 uV |
+| idd | 20 uA at most | 17.4 uA | ff, 85 C | 8.4 uA |
+| noise (stretch) | 150 uV at most | 170 uV, missed at 4 of 9 points | ss, 85 C | 127 uV |
 
-The thinnest margins are supply current (12%) and settling (24%). The reset-phase margin, which the plan expected near 60 deg, is at least 70 deg on the schematic. The loop's unity-gain frequency is 0.83 to 1.19 MHz in the amplify phase and 5.5 to 8.4 MHz in the reset phase.
+The thinnest margins are supply current (13%) and settling (20%, 13% in the slowest mismatch sample). The reset-phase margin, which the plan expected near 60 deg, is at least 70 deg on the schematic. The loop's unity-gain frequency is 0.78 to 1.17 MHz in the amplify phase and 5.2 to 8.3 MHz in the reset phase.
 
-Noise is three times the plan's 50 uV. In the recycling OTA the noise current of M1b and M2b reaches the output multiplied by K, so those two devices alone give 79 and 82 uV at tt, and the load mirror M7/M8 and the recycling diodes add about 40 uV each. The binding row holds with 31% margin, but the stretch row of 150 uV is missed at 85 C and at ss, 27 C. Lowering it needs more current in the input devices, which the supply row does not allow at this topology.
+Noise is three times the plan's 50 uV. In the recycling OTA the noise current of M1b and M2b reaches the output multiplied by K, so those two devices alone give 79 and 82 uV at tt, and the load mirror M7/M8 and the recycling diodes add about 40 uV each. The binding row holds with 32% margin, but the stretch row of 150 uV is missed at 85 C and at ss, 27 C. Lowering it needs more current in the input devices, which the supply row does not allow at this topology.
 
 ## Benches
 
@@ -94,6 +126,7 @@ Noise is three times the plan's 50 uV. In the recycling OTA the noise current of
 |---|---|---|
 | `op` | `idd_ua`, `offset_mv`, `vds_min_v` | supply current in both phases, the larger one. The amplify-phase operating point uses the 1 TH inductor from `x` to `fb`. |
 | `step` | `gain`, `settle_us`, levels at both ends of the step | 3T order with the pixel. Two first runs scale the photocurrent so that the column rises by 125 mV at the corner in hand, then the real run follows. A column step more than 2% off 125 mV, or an output that never leaves the 1 mV band, voids the run. |
+| `startup` | `t_us`, `iref_release_na` | forced dead state, time for the reference to pass 0.1 uA (see Start-up) |
 | `loop` | `pm_amp_deg`, `pm_reset_deg`, unity-gain frequencies, `op_amp_mv` | Tian probe between `out` and `fb`, two AC runs a phase |
 | `noise` | `in_uv`, `pixel_uv`, `total_uv`, `op_amp_mv` | `.noise` in the amplify phase, then `noise_sum.py` |
 
@@ -101,12 +134,14 @@ The `loop` and `noise` benches hold the operating point of the amplify phase wit
 
 The noise figure is the root sum of squares of each colamp device's input-referred integral from 1 kHz to 10 MHz, referred to the column line. ngspice's own per-device integrals refer to the `.noise` input source, which is the pixel's supply, and the pixel's gain to the column line falls inside the band. So `noise_sum.py` divides each device's output spectrum by the gain from `in` to `out` at every frequency point and integrates the result. On a linear deck whose answer is 68.5 uV by hand, it gives 68.25 uV, while the output noise divided by the gain gives 25.8 uV (`tests/test_benches.py`).
 
+The pixel's column step is not proportional to the photocurrent, because the follower compresses levels near the reset level. Under mismatch the step is close to a straight line with an offset (0.139 · iscale − 0.049 V in sample 1 at ss, -40 C), and in the first `signoff run` with the `settle_mismatch` row two proportional passes left 7 of 30 samples more than 2% off. The second pass now takes the secant through the first two runs, which is exact on such a line (`tests/test_op_step.py`).
+
 ## Layout
 
-Only `colamp_ota` is drawn so far (`blocks/colamp/layout/colamp_ota.tcl`). It is 13.61 x 43.69 um. The NMOS devices sit inside a p-tap ring tied to `vss`, and the n-well with the PMOS devices inside an n-tap ring tied to `vdd`. The input quad is one row in the order M1a, M2b, M2a, M1b, and every matched pair sits side by side with the same orientation. Six vertical met3 tracks carry the folding nodes, the recycling diodes' nodes, the mirror gate and `out`. It is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and carries 100.8 fF of extracted wiring capacitance (all from `signoff run`).
+Only `colamp_ota` is drawn so far (`blocks/colamp/layout/colamp_ota.tcl`). It is 14.36 x 63.70 um. The tail fills the bottom of the cell as 5 rows of 3 fingers of 4/4 um. The NMOS devices sit inside a p-tap ring tied to `vss`, and the PMOS devices inside an n-tap ring tied to `vdd`, whose n-well stays inside the cell's side edges. The input quad is one row in the order M1a, M2b, M2a, M1b, and every matched pair sits side by side with the same orientation. Six vertical met3 tracks carry the folding nodes, the recycling diodes' nodes, the mirror gate and `out`. It is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and carries 118.1 fF of extracted wiring capacitance (all from `signoff run`). Most of the rise from the first layout's 100.8 fF is on the tail's own nets (`vbn`, `s`).
 
 ## Open points
 
-Start-up needs a bench that begins in the dead state. After a 1 ms supply ramp at tt, the reference reaches its full 0.458 uA even with the start-up branch held off, because leakage alone kicks it (`startup_power_up.spice`). Started from the dead state at ss (nominal resistors) and -40 C (`startup_dead_state.spice`), the reference with its start-up branch is at 0.413 uA after 5 us, while the copy with the branch held off is at 0.53 nA after 5 us and 0.15 nA after 20 us, and creeps up to full current only by 100 us. So the `startup` bench must force the dead state, time the rise to a fixed current set below the lowest live reference (not to 90% of its own final value), and run at -40, 27 and 85 C.
+The pitch row needs the whole column. For the OTA, `colamp_ota_x3` places three copies at 15 um pitch, and sign-off runs DRC and LVS on it, clean. The full column, with its capacitor stack and the bias cell, must keep every well, ring and implant far enough from its side edges to repeat at 15 um in the same way.
 
-The pitch row needs the whole column. For the OTA, `colamp_ota_x3` places three copies at 15 um pitch, and sign-off runs DRC and LVS on it, clean, with 1.39 um between neighbouring n-wells. The full column, with its capacitor stack, must keep every well, ring and implant far enough from its side edges to repeat at 15 um in the same way.
+The bias cell is not drawn yet. Its NMOS pair (nine 4/4 um units) and its PMOS mirror (two 4/16 um devices) alone hold 272 um² of gate area, beside the resistor.
