@@ -34,6 +34,18 @@ def netlist_benches(folder, benches):
     return decks
 
 
+def edit_case(case, params=None, changes=()):
+    """A deck from tests/cases with some .param values and lines replaced, each exactly once."""
+    text = (CASES / case).read_text()
+    for name, value in (params or {}).items():
+        text, count = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value}", text)
+        assert count == 1, f"{case} has no single .param {name}"
+    for old, new in changes:
+        assert text.count(old) == 1, f"{case} has no single {old.strip()!r}"
+        text = text.replace(old, new)
+    return text
+
+
 def control(deck):
     lines = deck.splitlines()
     return "\n".join(lines[lines.index(".control"):lines.index(".endc") + 1])

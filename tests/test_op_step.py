@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from benchtools import CASES, control, run_ngspice
+from benchtools import control, edit_case, run_ngspice
 from benchtools import figures as output_figures
 
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
@@ -31,14 +31,7 @@ def observed(deck, lines):
 
 
 def linear_deck(case, bench_deck, params=None, changes=()):
-    text = (CASES / case).read_text()
-    for name, value in (params or {}).items():
-        text, count = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value}", text)
-        assert count == 1, f"{case} has no single .param {name}"
-    for old, new in changes:
-        assert text.count(old) == 1, f"{case} has no single {old.strip()!r}"
-        text = text.replace(old, new)
-    return f"{text}\n{control(bench_deck)}\n.end\n"
+    return f"{edit_case(case, params, changes)}\n{control(bench_deck)}\n.end\n"
 
 
 def figures(result):

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from benchtools import CASES, figures, run_ngspice
+from benchtools import edit_case, figures, run_ngspice
 
 # hand calculations, shown in the deck under tests/cases
 TAU_US = 0.5
@@ -22,13 +22,7 @@ def stand_in(deck, params=None, changes=()):
     assert "colamp" in cells and "colamp_bias" in cells
     for text in cells.values():
         deck = deck.replace(text, "")
-    case = (CASES / "startup_linear.spice").read_text()
-    for name, value in (params or {}).items():
-        case, count = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value}", case)
-        assert count == 1, f"startup_linear.spice has no single .param {name}"
-    for old, new in changes:
-        assert case.count(old) == 1, f"startup_linear.spice has no single {old.strip()!r}"
-        case = case.replace(old, new)
+    case = edit_case("startup_linear.spice", params, changes)
     assert deck.rstrip().endswith(".end")
     return deck.rstrip()[:-len(".end")] + case + "\n.end\n"
 
