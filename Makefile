@@ -59,6 +59,7 @@ study-sizing: $(BUILD)/netlist/colamp.spice
 	mkdir -p $(BUILD)/studies/colamp_sizing
 	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit $(BUILD)/studies/colamp_sizing/.spiceinit
 	cd $(BUILD)/studies/colamp_sizing && for deck in $(abspath $(wildcard studies/colamp_sizing/*.spice)); do \
+	  echo "== $$(basename $$deck)"; \
 	  ngspice -b $$deck > $$(basename $$deck .spice).out 2>&1 || exit 1; \
 	  ! grep -i 'error' $$(basename $$deck .spice).out || exit 1; \
 	  grep -E '^[a-z_0-9]+ *= ' $$(basename $$deck .spice).out; done

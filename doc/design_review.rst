@@ -150,7 +150,7 @@ One reviewer ran the benches at the corners, at crossings and under the kit's mi
      - The reference sits in every column with 1/2 um devices and 59 mV across its resistor, so the tail's sigma is 14% at tt. At ss, -40 C two of 30 samples settle in 2.05 and 2.17 us, and at ff, 85 C 12 of 100 samples draw more than 20 uA.
      - serious
      - 4/4 um NMOS units, an 8:1 pair, a 4/16 um PMOS mirror and a tail of 15 units, with the resistor re-centred. Tail sigma 3.2% at tt (Pelgrom hand calculation 3.5%). Settling sized for the tail at -3σ (1.80 us with 13 of 15 units at ss, -40 C).
-     - Locked row ``settle_mismatch``: 30 samples at ss, -40 C, slowest 1.73 us on the schematic. ``tail_mismatch.spice`` in ``make study-sizing``. Supply under mismatch at ff, 85 C: 15.9 to 18.7 uA over 100 samples (``signoff sim``), to be kept in the crossing study.
+     - Locked row ``settle_mismatch``: 30 samples at ss, -40 C, slowest 1.73 us on the schematic. ``tail_mismatch_tt.spice`` and ``tail_mismatch_ss_cold.spice`` in ``make study-sizing`` (3.9% at ss, -40 C). Supply under mismatch at ff, 85 C: 15.9 to 18.7 uA over 100 samples (``signoff sim``), to be kept in the crossing study.
    * - T2
      - The start-up study used ``uic``, which starts every node without an ``.ic`` at 0 V and kicks a reference that should stay dead, so both copies started.
      - serious

@@ -1,5 +1,4 @@
-* tail current of colamp_ota under the kit's mismatch at tt, against a Pelgrom hand calculation
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+* colamp in reset with the tail's Monte Carlo and its Pelgrom hand calculation, for the tail_mismatch decks
 .include ../../build/netlist/colamp.spice
 
 vvdd vdd 0 1.8
@@ -69,4 +68,3 @@ let gm_over_id_pmos = abs(gp_over_id)
 let resistor_mv = v(xdut.xbias.rs) * 1e3
 print gm_over_id_mb1 gm_over_id_pmos resistor_mv tail_sigma_pelgrom_pct
 .endc
-.end

@@ -74,16 +74,17 @@ The hand calculation at tt, with the operating point from `make study-sizing` (d
 
 The reference sits in every column, so the kit's mismatch moves each column's tail current, and the slowest column must still settle. The first bias had 1/2 um devices and a 4:1 pair with 59 mV across its resistor, which left a tail sigma of 14% at tt. We moved to 4/4 um NMOS units, an 8:1 pair (74 mV across the resistor), a 4/16 um PMOS mirror in strong inversion and a tail of 15 units, and re-centred the resistor.
 
-The deck `tail_mismatch.spice` (`make study-sizing`) draws 100 samples of the kit's mismatch at tt with fixed seeds (1 to 100) and compares the tail's sigma with a Pelgrom hand calculation. The hand calculation takes each device's threshold sigma from the kit's constants (3.356 mV·um for nfet_01v8, 5.856 mV·um for pfet_01v8, over the root of W·L·m) and weights it by the operating point. The pair's and the mirror's errors reach the current through R + 1/gm2 − 1/gm1, and the tail adds its own threshold error against MB1 at the same gm/ID.
+The decks `tail_mismatch_tt.spice` and `tail_mismatch_ss_cold.spice` (`make study-sizing`) draw 100 samples of the kit's mismatch with fixed seeds (1 to 100) and compare the tail's sigma with a Pelgrom hand calculation. The hand calculation takes each device's threshold sigma from the kit's constants (3.356 mV·um for nfet_01v8, 5.856 mV·um for pfet_01v8, over the root of W·L·m) and weights it by the operating point. The pair's and the mirror's errors reach the current through R + 1/gm2 − 1/gm1, and the tail adds its own threshold error against MB1 at the same gm/ID.
 
-| Bias | Tail sigma, Monte Carlo | Tail sigma, hand | Reference sigma, Monte Carlo |
-|---|---|---|---|
-| first, 1/2 um units, 4:1 | 14.2% | 17.5% | 11.3% |
-| now, 4/4 um units, 8:1 | 3.2% | 3.5% | 1.7% |
+| Bias | Corner | Tail sigma, Monte Carlo | Tail sigma, hand | Reference sigma, Monte Carlo |
+|---|---|---|---|---|
+| first, 1/2 um units, 4:1 | tt, 27 C | 14.2% | 17.5% | 11.3% |
+| now, 4/4 um units, 8:1 | tt, 27 C | 3.2% | 3.5% | 1.7% |
+| now, 4/4 um units, 8:1 | ss, −40 C, typical resistors | 3.9% | 4.3% | 2.1% |
 
-Both runs use the same deck, the first on the netlist before the change. The two estimates agree within a factor of 1.1 now and 1.23 before.
+The first line comes from the tt deck run on the netlist before the change. The two estimates agree within a factor of 1.11 now and 1.23 before.
 
-We sized settling for the tail at −3σ. With 13 of the 15 tail units, 13% less current and so about −3σ at ss and −40 C, where the tail sigma is somewhat larger than at tt, the `step` bench settles in 1.80 us on the schematic (`signoff sim signoff/colamp.toml step --corner ss --schematic --at temp=-40` on a copy with M0 at 13 units). The locked row `settle_mismatch` runs the `step` bench in 30 mismatch samples at ss and −40 C. The slowest sample settles in 1.73 us.
+We sized settling for the tail at −3σ. With 13 of the 15 tail units, 13% less current and so more than 3σ below the nominal at ss and −40 C, the `step` bench settles in 1.80 us on the schematic (`signoff sim signoff/colamp.toml step --corner ss --schematic --at temp=-40` on a copy with M0 at 13 units). The locked row `settle_mismatch` runs the `step` bench in 30 mismatch samples at ss and −40 C. The slowest sample settles in 1.73 us.
 
 The supply current moves with the tail in the other direction. At ff, 85 C (resistors low), 100 mismatch samples of the `op` bench draw 15.9 to 18.7 uA, with a sigma of 0.62 uA around the nominal 17.4 uA (`signoff sim signoff/colamp.toml op --corner ff --schematic --samples 100 --at temp=85`). With the first bias, 12 of 100 samples drew more than 20 uA there.
 
