@@ -1,4 +1,4 @@
-"""Netlisting the colamp benches and running decks in ngspice, for the bench tests."""
+"""The colamp bench decks, the test cases edited under them, and ngspice runs, for the bench tests."""
 
 import os
 import re
@@ -8,23 +8,19 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+BENCH_DECKS = ROOT / "build" / "bench"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 SPINIT = Path(PDK_ROOT) / "sky130A" / "libs.tech" / "combined" / "spinit"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def netlist_benches(folder, benches):
-    home = folder / "home"
-    (home / ".xschem").mkdir(parents=True)
-    environment = dict(os.environ, HOME=str(home), PDK_ROOT=PDK_ROOT)
+def bench_decks(benches):
+    """The bench decks that `make benches` writes, as text."""
     decks = {}
     for bench in benches:
-        subprocess.run(
-            ["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschemrc",
-             "--tcl", "set undo_type memory", "-o", str(folder), "-N", f"{bench}.spice",
-             f"blocks/colamp/bench/{bench}.sch"],
-            cwd=ROOT, env=environment, check=True, capture_output=True, timeout=300)
-        deck = (folder / f"{bench}.spice").read_text()
+        path = BENCH_DECKS / f"{bench}.spice"
+        assert path.is_file(), f"{path.relative_to(ROOT)} is missing: run make benches"
+        deck = path.read_text()
         assert ".control" in deck and "xdut " in deck, f"{bench}.sch netlisted without its bench"
 
         # xschem names a net netN where a pin meets no label, such as after a symbol is redrawn
@@ -44,6 +40,11 @@ def edit_case(case, params=None, changes=()):
         assert text.count(old) == 1, f"{case} has no single {old.strip()!r}"
         text = text.replace(old, new)
     return text
+
+
+def linear_deck(case, bench_deck, params=None, changes=()):
+    """A deck from tests/cases under the control block of a bench."""
+    return f"{edit_case(case, params, changes)}\n{control(bench_deck)}\n.end\n"
 
 
 def control(deck):
@@ -68,3 +69,8 @@ def figures(output):
         if match:
             values[match.group(1)] = float(match.group(2))
     return values
+
+
+def errors(output):
+    """The bench's own error lines, which void a run."""
+    return [line for line in output.splitlines() if line.startswith("error:")]

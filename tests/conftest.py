@@ -1,8 +1,8 @@
 import pytest
 
-from benchtools import netlist_benches
+from benchtools import bench_decks
 
 
 @pytest.fixture(scope="session")
-def netlists(tmp_path_factory):
-    return netlist_benches(tmp_path_factory.mktemp("netlists"), ("op", "step", "loop", "noise", "startup"))
+def netlists():
+    return bench_decks(("op", "step", "loop", "noise", "startup"))

@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from benchtools import CASES, ROOT, control, figures, run_ngspice
+from benchtools import ROOT, errors, figures, linear_deck, run_ngspice
 
 NOISE_SUM = ROOT / "blocks" / "colamp" / "bench" / "noise_sum.py"
 
@@ -33,14 +33,6 @@ noise_sum = load_noise_sum()
 
 # running the benches
 
-def linear_deck(case, bench_deck, vos_mv=0.0, changes=()):
-    text = (CASES / case).read_text()
-    for old, new in (("\n.param vos=0\n", f"\n.param vos={vos_mv}m\n"), *changes):
-        assert text.count(old) == 1, f"{case} has no single {old.strip()!r}"
-        text = text.replace(old, new)
-    return f"{text}\n{control(bench_deck)}\n.end\n"
-
-
 def simulate(deck, folder):
     return run_ngspice(deck, folder).stdout
 
@@ -49,10 +41,6 @@ def run_noise_sum(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, "-B", str(NOISE_SUM)], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=300)
-
-
-def errors(output):
-    return [line for line in output.splitlines() if line.startswith("error:")]
 
 
 def output_over_gain(path):
@@ -106,7 +94,7 @@ def test_bench_without_inductor_is_void(netlists, tmp_path, bench):
                                          ("noise_linear.spice", "noise")])
 @pytest.mark.parametrize("vos_mv, void", [(49, False), (51, True), (-51, True)])
 def test_operating_point_bound(netlists, tmp_path, case, bench, vos_mv, void):
-    output = simulate(linear_deck(case, netlists[bench], vos_mv), tmp_path)
+    output = simulate(linear_deck(case, netlists[bench], {"vos": f"{vos_mv}m"}), tmp_path)
     offset = figures(output)["op_amp_mv"]
     assert offset == pytest.approx(vos_mv, abs=0.1)
     assert bool(errors(output)) == void

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from benchtools import control, edit_case, run_ngspice
+from benchtools import errors, linear_deck, run_ngspice
 from benchtools import figures as output_figures
 
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
@@ -30,16 +30,8 @@ def observed(deck, lines):
     return deck.replace("\n.endc\n", f"\n{lines}\n.endc\n")
 
 
-def linear_deck(case, bench_deck, params=None, changes=()):
-    return f"{edit_case(case, params, changes)}\n{control(bench_deck)}\n.end\n"
-
-
 def figures(result):
     return output_figures(result.stdout)
-
-
-def bench_errors(result):
-    return [line for line in result.stdout.splitlines() if line.startswith("error:")]
 
 
 def any_errors(result):
@@ -108,7 +100,7 @@ def test_offset_bound(netlists, tmp_path, vos_mv, void):
     params = {"vos": f"{vos_mv}m"}
     result = run_ngspice(linear_deck("op_linear.spice", netlists["op"], params), tmp_path)
     assert figures(result)["offset_mv"] == pytest.approx(vos_mv, abs=1e-3)
-    assert bool(bench_errors(result)) == void
+    assert bool(errors(result.stdout)) == void
     if not void:
         assert not any_errors(result)
 

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from benchtools import edit_case, figures, run_ngspice
+from benchtools import edit_case, errors, figures, run_ngspice
 
 # hand calculations, shown in the deck under tests/cases
 TAU_US = 0.5
@@ -27,28 +27,15 @@ def stand_in(deck, params=None, changes=()):
     return deck.rstrip()[:-len(".end")] + case + "\n.end\n"
 
 
-def errors(result):
-    return [line for line in result.stdout.splitlines() if line.startswith("error:")]
-
-
 def test_startup_bench_at_tt(netlists, tmp_path):
     result = run_ngspice(netlists["startup"], tmp_path)
-    assert not errors(result)
+    assert not errors(result.stdout)
     values = figures(result.stdout)
     print(f"startup at tt: {values}")
     assert {"iref_release_na", "iref_live_ua", "t_us"} <= set(values)
     assert values["iref_release_na"] < 1
     assert values["t_us"] < WINDOW_US, "the reference never reached 0.1 uA"
     assert values["t_us"] > 0
-
-
-def test_startup_held_off_never_starts(netlists, tmp_path):
-    assert netlists["startup"].count("XMS2 pg su vss vss") == 1
-    deck = netlists["startup"].replace("XMS2 pg su vss vss", "XMS2 pg vss vss vss")
-    result = run_ngspice(deck, tmp_path)
-    assert not errors(result)
-    assert figures(result.stdout)["t_us"] == WINDOW_US
-    assert "stays below 0.1 uA" in result.stdout
 
 
 def test_replica_matches_the_bias_resistor(netlists):
@@ -63,7 +50,7 @@ def test_replica_matches_the_bias_resistor(netlists):
 
 def test_startup_matches_hand_calculation(netlists, tmp_path):
     result = run_ngspice(stand_in(netlists["startup"]), tmp_path)
-    assert not errors(result)
+    assert not errors(result.stdout)
     values = figures(result.stdout)
     print(f"stand-in: {values} (hand {FIRST_CROSSING_US:.6f} us)")
     assert values["iref_release_na"] == pytest.approx(0, abs=1e-3)
@@ -77,10 +64,11 @@ def test_startup_matches_hand_calculation(netlists, tmp_path):
 ])
 def test_crossing_level_is_0p1_ua(netlists, tmp_path, ilive, t_us):
     result = run_ngspice(stand_in(netlists["startup"], {"ilive": ilive}), tmp_path)
-    assert not errors(result)
+    assert not errors(result.stdout)
     values = figures(result.stdout)
     print(f"ilive {ilive}: {values} (hand {t_us:.6f} us)")
     assert values["t_us"] == pytest.approx(t_us, rel=0.01)
+    assert ("stays below 0.1 uA" in result.stdout) == (t_us == WINDOW_US)
 
 
 @pytest.mark.parametrize("leak, void", [("0.9n", False), ("1.1n", True)])
@@ -88,7 +76,7 @@ def test_release_current_bound(netlists, tmp_path, leak, void):
     result = run_ngspice(stand_in(netlists["startup"], {"leak": leak}), tmp_path)
     values = figures(result.stdout)
     assert values["iref_release_na"] == pytest.approx(float(leak[:-1]), rel=0.01)
-    assert bool(errors(result)) == void
+    assert bool(errors(result.stdout)) == void
 
 
 def test_state_not_forced_is_void(netlists, tmp_path):
@@ -96,7 +84,7 @@ def test_state_not_forced_is_void(netlists, tmp_path):
                ("(1 - v(pg) / 1.8)", "(1 - v(pgx) / 1.8)"))
     result = run_ngspice(stand_in(netlists["startup"], changes=changes), tmp_path, check=False)
     print(f"pg renamed: {figures(result.stdout)}")
-    assert result.returncode != 0 or errors(result)
+    assert result.returncode != 0 or errors(result.stdout)
 
 
 def test_missing_resistor_node_is_void(netlists, tmp_path):

@@ -11,7 +11,7 @@ The tool itself is not in the repository yet. Today the repository builds the co
 | `make run` | netlists the column amplifier, draws its layouts and runs `signoff run signoff/colamp.toml` |
 | `make test` | everything CI runs: the same build, the project's own tests (pytest), the open items in `signoff/pending`, and the whole sign-off run |
 
-`.ci/run` checks the tools and calls `make test`, which sets up a Python environment in `build/venv` from `tests/requirements.txt`. The tools come with the machine: xschem, Magic, Netgen, ngspice, KLayout, `signoff`, and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`).
+`.ci/run` installs make, patch and python3-venv from Debian where they are missing, checks the other tools and calls `make test`. The tests read the bench decks of that build in `build/bench`. `make test` also sets up a Python environment in `build/venv` from `tests/requirements.txt`. The tools come with the machine: xschem, Magic, Netgen, ngspice, KLayout, `signoff`, and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`).
 
 `signoff` is the project's sign-off, and the project needs it. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
