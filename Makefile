@@ -25,19 +25,21 @@ test: all pytest
 	@echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending
 	signoff run signoff/colamp.toml
 
-pytest: netlists benches $(VENV)/bin/python
+pytest: netlists benches $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # the startup fault runs its test with the venv's Python
-signoff: all $(VENV)/bin/python
+signoff: all $(VENV)/installed
 	signoff run signoff/colamp.toml
 
 netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
 benches: $(BENCHES:%=$(BUILD)/bench/%.spice)
 
-$(VENV)/bin/python: tests/requirements.txt
+# intoc and its test extras, installed in place so that tests see the working tree
+$(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check -r $<
+	$(VENV)/bin/pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
 
 $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@

@@ -45,8 +45,8 @@ First review
    * - R6
      - intoc stamps BSIM4's transcapacitances as two-terminal capacitors and finds 122.9 MHz where ngspice gives 93.0 MHz.
      - serious
-     - Full charge-based capacitance matrix with overlap and junction terms.
-     - Comes with intoc's analysis core, not built yet.
+     - Full charge-based capacitance matrix (dQi/dVj as ngspice reports it, drain and source exchanged in the reverse mode) with overlap and junction terms, and the kit's rsh·nrd and rsh·nrs in series with drain and source.
+     - ``tests/test_intoc_model.py``: the lesson stage without its capacitor solves 92.94 MHz against 92.95 MHz from ngspice AC (limit 2%), and the gate capacitance with the drain at AC ground is 2.358 fF both ways. The review's 2.14 fF is not reproduced by our runs. The planted fault ``intoc_wrong_sign`` (overlap and junction capacitances of the wrong sign) solves 164 MHz and is caught by sign-off's faults check.
    * - R7
      - Integrated output noise divided by the gain reads 23 uV where the input-referred integral is 68.5 uV, so a design three times noisier would pass.
      - serious
@@ -55,8 +55,8 @@ First review
    * - R8
      - intoc on colamp in the amplify phase has a singular G, and the dominant node comes out as ``x``.
      - serious
-     - A node with no DC path is an error that names it. Poles from a shifted eigenvalue solve.
-     - Comes with intoc's analysis core, not built yet.
+     - A node with no DC path at all is an error that names it. A floating node with capacitance is removed by charge conservation. Poles from the eigenvalues of (G + s0·C)⁻¹C with a real shift.
+     - ``tests/test_intoc_stages.py``: ``no_dc_path.spice`` and ``floating_no_capacitance.spice`` fail naming their node, and ``summing_node.spice`` (no switch conductance, 1 TH inductor) gives its hand pole to 1e-6. ``tests/test_intoc_analysis.py``: the shifted solve recovers the finite pole of a singular G.
    * - M1
      - The offset bench printed a sigma under a name the locked row does not read.
      - minor
@@ -104,7 +104,7 @@ Second review
      - With the 1 TH inductor in G, intoc sees ``x`` shorted to ``out``. The Miller multiplier becomes -1 and the time-constant sum describes the reset connection (about 23 ns) instead of the amplifier (about 155 ns).
      - serious
      - Use the inductor for the operating point only, remove floating nodes by charge conservation, and compute gains, time constants and b1 on the reduced network. Hold colamp's result against CL,eff/(β·Gm), 155 ns at tt in ``doc/colamp.md``.
-     - Not built yet. It belongs to intoc's analysis core and is held in the pending row ``intoc:outputs:stage_report``.
+     - ``tests/test_intoc_colamp.py`` on the noise bench at tt: ``x`` and the switch's internal drain node are reduced, the inductor is left open, the output node's time constant is 165 ns against 159 ns by hand (``doc/colamp.md``), and the solved bandwidth is 867.8 kHz against 867.4 kHz from ngspice AC. The bias nodes carry 70% of T on that run (see ``doc/intoc.md``).
    * - S2
      - A start-up row that times the rise to 90% of the current's own final value passes when the reference never starts, because the final value is then the leakage.
      - serious
@@ -178,4 +178,4 @@ One reviewer ran the benches at the corners, at crossings and under the kit's mi
      - Cf at the OTA end of the capacitor stack, and the extracted ``x``-to-``fb`` capacitance printed. Comes with the colamp layout.
    * - t5
      - The summing node is never exactly floating, so a structural test in intoc misses it.
-     - A numeric test in intoc's analysis core, not built yet (``intoc:outputs:stage_report``).
+     - A cluster of nodes tied by resistor-like conductances floats when its capacitance over its DC conductance exceeds 10 ms. ``tests/test_intoc_analysis.py`` holds the limit from both sides and the summing node floating together with a node behind 536 ohm.

@@ -1,0 +1,255 @@
+"""The intoc command line."""
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from . import analysis, check, netlist, network, ngspice, oppoint
+
+QUANTITY = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa]?)([a-z]*)")
+ERRORS = (netlist.NetlistError, oppoint.OperatingPointError, network.NetworkError,
+          analysis.AnalysisError, ngspice.NgspiceError, OSError)
+
+
+def analyse_stage(path, input_source, output, control=None, source_resistance=None, load=None,
+                  mid_band=1e3, folder=None):
+    """Analyse one stage of a netlist at its ngspice operating point, with the ngspice AC reference."""
+    deck_netlist = netlist.parse(path)
+    input_source, output = input_source.lower(), output.lower()
+    source = deck_netlist.element(input_source)
+    if source.kind not in "vi" or "." in source.name:
+        raise netlist.NetlistError(f"{input_source} is not a top-level voltage or current source of {path}")
+    nodes = deck_netlist.nodes()
+    if output not in nodes:
+        raise netlist.NetlistError(f"output node {output} is not in {path}")
+    if control is None:
+        control = source.nodes[0] if source.nodes[0] not in network.GROUND else None
+    elif control.lower() not in nodes:
+        raise netlist.NetlistError(f"control node {control} is not in {path}")
+
+    deck = deck_netlist.deck(
+        series_resistance=(input_source, source_resistance) if source_resistance else None,
+        load=(output, load) if load else None)
+
+    with tempfile.TemporaryDirectory(prefix="intoc-") as scratch:
+        folder = Path(folder) if folder else Path(scratch)
+        point = oppoint.operating_point(deck, folder / "op")
+        stage = network.build(point, input_source)
+        report = analysis.analyse(stage, output, control, mid_band)
+        sources = [device.name for device in point.devices if device.kind in "vi"]
+        reference_control = control if report.miller_gain is not None else None
+        report.reference = check.reference(deck, input_source, output, sources, mid_band,
+                                           folder / "ac", reference_control)
+    report.netlist = str(path)
+    report.input = input_source
+    report.source_resistance = source_resistance
+    report.load = load
+    return report
+
+
+def text(report):
+    """The report as the table a designer reads."""
+    reference = report.reference or {}
+    solved = reference.get("bandwidth")
+    lines = [f"intoc analyse {report.netlist}: input {report.input}, output {report.output}"
+             + (f", control {report.control}" if report.control else "")
+             + (f", source {_si(report.source_resistance)}ohm" if report.source_resistance else "")
+             + (f", load {_si(report.load)}F" if report.load else ""), ""]
+
+    width = max(len(entry["node"]) for entry in report.nodes) + 1
+    lines.append(f"{'node':<{width}} {'R':>10} {'C':>10} {'tau':>10} {'share':>7}")
+    for entry in sorted(report.nodes, key=lambda entry: -entry["time_constant"]):
+        if entry["resistance"] == 0:
+            continue
+        lines.append(f"{entry['node']:<{width}} {_si(entry['resistance']) + 'ohm':>10} "
+                     f"{_si(entry['capacitance']) + 'F':>10} {_si(entry['time_constant']) + 's':>10} "
+                     f"{entry['share']:>7.3f}")
+    lines.append(f"dominant node: {report.dominant_node}")
+    lines.append("")
+
+    if report.miller_gain is not None:
+        lines.append(f"Miller multiplier (gain from {report.control} to {report.output}): "
+                     f"{report.miller_gain:.4g}"
+                     + (f", ngspice {reference['control_gain']:.4g}" if "control_gain" in reference else ""))
+    else:
+        lines.append(f"Miller estimate: not defined, {report.miller_note}")
+    lines.append(f"gain from {report.input} to {report.output}: {-report.source_gain:.4g} at DC, "
+                 f"{report.mid_band_gain:.4g} in magnitude at {_si(report.mid_band)}Hz"
+                 + (f", ngspice {reference['mid_band_gain']:.4g}" if reference else ""))
+    lines.append("")
+
+    lines.append(f"{'estimate':<26} {'f':>10} {'ngspice AC':>11} {'ratio':>7}")
+    estimates = [("Miller estimate", report.miller_estimate),
+                 ("time-constant sum", report.time_constant_estimate),
+                 ("dominant pole", report.dominant_pole),
+                 ("solved bandwidth", report.bandwidth)]
+    for name, value in estimates:
+        if value is None:
+            lines.append(f"{name:<26} {'none':>10}")
+            continue
+        ratio = f"{value / solved:>7.3f}" if solved else ""
+        lines.append(f"{name:<26} {_si(value) + 'Hz':>10} {(_si(solved) + 'Hz') if solved else 'none':>11} {ratio}")
+    lines.append("")
+
+    lines.append(f"time-constant sum T {_si(report.time_constant_sum)}s, b1 {_si(report.b1)}s, "
+                 f"-sum 1/p {_si(report.pole_sum)}s")
+    lines.append("poles: " + ", ".join(f"{_si(pole.hertz)}Hz ({pole.kind})" for pole in report.poles))
+    if report.roots is not None:
+        lines.append("roots of det(G + sC): " + ", ".join(f"{_si(abs(root) / (2 * math.pi))}Hz"
+                                                         for root in report.roots))
+    if report.floating:
+        lines.append("floating nodes, reduced by charge conservation: " + ", ".join(report.floating))
+    if report.opened:
+        lines.append("DC-path inductors left open: " + ", ".join(report.opened))
+    return "\n".join(lines) + "\n"
+
+
+def as_dict(report):
+    def number(value):
+        if isinstance(value, complex):
+            return {"real": value.real, "imag": value.imag}
+        return None if value is None else float(value)
+
+    return {
+        "netlist": report.netlist, "input": report.input, "output": report.output,
+        "control": report.control, "source_resistance": report.source_resistance, "load": report.load,
+        "nodes": [{key: (number(value) if key != "node" else value) for key, value in entry.items()}
+                  for entry in report.nodes],
+        "dominant_node": report.dominant_node,
+        "terms": [{key: (number(value) if key not in ("element", "kind") else value)
+                   for key, value in term.items()} for term in report.terms],
+        "time_constant_sum": report.time_constant_sum, "b1": report.b1, "pole_sum": report.pole_sum,
+        "poles": [{"value": number(pole.value), "hertz": pole.hertz, "kind": pole.kind} for pole in report.poles],
+        "roots": None if report.roots is None else [number(root) for root in report.roots],
+        "miller_gain": number(report.miller_gain), "miller_note": report.miller_note,
+        "source_gain": report.source_gain,
+        "miller_capacitance": number(report.miller_capacitance),
+        "input_resistance": number(report.input_resistance),
+        "miller_estimate": number(report.miller_estimate),
+        "time_constant_estimate": report.time_constant_estimate,
+        "dominant_pole": report.dominant_pole,
+        "mid_band": report.mid_band, "mid_band_gain": report.mid_band_gain,
+        "bandwidth": number(report.bandwidth),
+        "floating": report.floating, "opened": report.opened,
+        "ngspice": report.reference,
+    }
+
+
+def plot(report, path):
+    """Bode plot with both estimates marked, and the pole map."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, (bode, pole_map) = pyplot.subplots(1, 2, figsize=(11, 4.2))
+    top = max(report.bandwidth or report.mid_band * 1e3, report.dominant_pole) * 100
+    frequencies = np.logspace(math.log10(report.mid_band), math.log10(top), 400)
+    magnitude = [20 * math.log10(abs(analysis.response(report.reduced, f)) / report.mid_band_gain)
+                 for f in frequencies]
+    bode.semilogx(frequencies, magnitude, color="black", label="intoc network")
+    marks = [("Miller estimate", report.miller_estimate, "tab:red"),
+             ("time-constant sum", report.time_constant_estimate, "tab:blue"),
+             ("ngspice AC -3 dB", (report.reference or {}).get("bandwidth"), "tab:green")]
+    for name, value, colour in marks:
+        if value:
+            bode.axvline(value, color=colour, linestyle="--", label=f"{name} {_si(value)}Hz")
+    bode.axhline(-3, color="grey", linewidth=0.5)
+    bode.set_xlabel("frequency (Hz)")
+    bode.set_ylabel("gain against mid-band (dB)")
+    bode.set_ylim(min(magnitude) - 3, max(magnitude) + 3)
+    bode.legend(fontsize=8)
+    bode.grid(True, which="both", linewidth=0.3)
+
+    for pole in report.poles:
+        pole_map.plot(pole.value.real / (2 * math.pi), pole.value.imag / (2 * math.pi), "x", color="black")
+    pole_map.set_xscale("symlog", linthresh=1.0)
+    pole_map.set_yscale("symlog", linthresh=1.0)
+    pole_map.axvline(0, color="grey", linewidth=0.5)
+    pole_map.set_xlabel("real part (Hz)")
+    pole_map.set_ylabel("imaginary part (Hz)")
+    pole_map.set_title("poles")
+    pole_map.grid(True, linewidth=0.3)
+
+    figure.suptitle(f"{Path(report.netlist).name}: {report.input} to {report.output}")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="intoc", description="Which node of a stage owns its bandwidth.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    analyse = commands.add_parser("analyse", help="node time constants, Miller estimate, poles and bandwidth")
+    analyse.add_argument("netlist")
+    analyse.add_argument("--input", required=True, help="the input voltage or current source")
+    analyse.add_argument("--output", required=True, help="the output node")
+    analyse.add_argument("--control", help="the control node (gate or base); default: the input source's node")
+    analyse.add_argument("--source-resistance", help="resistance put in series with the input source")
+    analyse.add_argument("--load", help="capacitance added from the output node to ground")
+    analyse.add_argument("--mid-band", default="1k", help="mid-band frequency of the -3 dB search (1k)")
+    analyse.add_argument("--json", action="store_true", help="print the figures as JSON")
+    analyse.add_argument("--plot", help="write a PNG Bode plot and pole map")
+    analyse.add_argument("--keep", help="keep the ngspice run folders here")
+    arguments = parser.parse_args(argv)
+
+    try:
+        report = analyse_stage(
+            arguments.netlist, arguments.input, arguments.output, arguments.control,
+            quantity(arguments.source_resistance, "--source-resistance", "ohm"),
+            quantity(arguments.load, "--load", "f"),
+            quantity(arguments.mid_band, "--mid-band", "hz"), arguments.keep)
+        if arguments.plot:
+            _write_atomic(arguments.plot, lambda path: plot(report, path))
+    except ERRORS as error:
+        print(f"intoc: error: {error}", file=sys.stderr)
+        return 2
+
+    if arguments.json:
+        print(json.dumps(as_dict(report), indent=1))
+    else:
+        sys.stdout.write(text(report))
+    return 0
+
+
+def quantity(text, option, unit):
+    """A positive number with a scale suffix and, optionally, its unit (10k, 2p, 1meg, 10kohm)."""
+    if text is None:
+        return None
+    match = QUANTITY.fullmatch(text.strip().lower())
+    if not match or match.group(3) not in ("", unit):
+        raise netlist.NetlistError(f"{option} {text} is not a number in {unit}")
+    value = netlist.si_value(match.group(1) + match.group(2))
+    if value <= 0:
+        raise netlist.NetlistError(f"{option} {text} must be above zero")
+    return value
+
+
+def _write_atomic(path, writer):
+    path = Path(path)
+    partial = path.with_name(f".{path.name}.partial{path.suffix}")
+    try:
+        writer(partial)
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
+
+
+def _si(value):
+    if value is None:
+        return "none"
+    if value == 0:
+        return "0"
+    prefixes = [(1e12, "T"), (1e9, "G"), (1e6, "M"), (1e3, "k"), (1, ""), (1e-3, "m"), (1e-6, "u"),
+                (1e-9, "n"), (1e-12, "p"), (1e-15, "f"), (1e-18, "a")]
+    for scale, prefix in prefixes:
+        if abs(value) >= scale * 0.9995:
+            return f"{value / scale:.4g}{prefix}"
+    return f"{value:.3g}"
+

@@ -1,0 +1,188 @@
+"""The operating point: every device as ngspice expanded it, with its small-signal values."""
+
+import re
+from dataclasses import dataclass, field
+
+from . import ngspice
+
+NODE_COUNT = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "g": 4, "e": 4, "m": 4, "d": 2}
+MOSFET_VALUES = ("gm", "gds", "gmbs", "gbd", "gbs", "vds", "vgs", "id",
+                 "cgg", "cgd", "cgs", "cdg", "cdd", "cds", "cbg", "cbd", "cbs",
+                 "capbd", "capbs", "cgso", "cgdo", "cgbo", "nrd", "nrs", "m")
+RESISTOR_VALUES = ("resistance", "m", "temp", "tc1", "tc2", "scale")
+MODEL_VALUES = ("tc1", "tc2", "tnom")
+NOMINAL_TEMPERATURE = 27.0
+LISTING = re.compile(r"^\s*\d+ : (.*)$")
+VALUE = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?[a-z]*$|^\{")
+
+
+class OperatingPointError(ValueError):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    nodes: list
+    model: str | None = None
+    values: dict = field(default_factory=dict)
+
+
+@dataclass
+class OperatingPoint:
+    devices: list
+    voltages: dict
+
+
+def expand(deck, folder):
+    """The devices of a deck after ngspice has expanded every subcircuit, kit cells included."""
+    output, problem = ngspice.attempt(deck + ngspice.control("listing e", "op"), folder)
+    devices = []
+    ended = False
+    for line in output.splitlines():
+        match = LISTING.match(line)
+        if not match:
+            continue
+        card = match.group(1).split()
+        if not card:
+            continue
+        name = card[0].lower()
+        if name.startswith("."):
+            ended = ended or name == ".end"
+            continue
+        if name.startswith("*"):
+            continue
+        kind = name[0]
+        if kind not in NODE_COUNT:
+            raise OperatingPointError(f"{name}: intoc stamps R, C, L, G, E, V, I, M and D devices, "
+                                      f"and ngspice expanded the deck to a '{kind}' device")
+        count = NODE_COUNT[kind]
+        if len(card) < 1 + count:
+            raise OperatingPointError(f"{name}: the expanded card is cut short: {' '.join(card)}")
+        nodes = [node.lower() for node in card[1:1 + count]]
+        model = card[1 + count].lower() if kind in "mrc" and len(card) > 1 + count else None
+        if model is not None and ("=" in model or VALUE.match(model)):
+            model = None
+        devices.append(Device(name, kind, nodes, model))
+    if not ended or not devices:
+        raise OperatingPointError(problem or "ngspice printed no complete expanded deck")
+    check_dc_paths(devices)
+    if problem:
+        raise ngspice.NgspiceError(problem)
+    return devices
+
+
+def operating_point(deck, folder):
+    """One `op` run that prints every small-signal value intoc stamps."""
+    devices = expand(deck, folder / "listing")
+
+    queries = []
+    for device in devices:
+        for name in _value_names(device):
+            queries.append(f"@{_path(device, name)}")
+    commands = ["op", "set numdgt = 12", "print all"]
+    commands += [f"print {query}" for query in queries]
+    for device in devices:
+        if device.kind == "m":
+            commands += [f"echo intoc_model {device.name}", f"showmod {device.name} : rsh"]
+    output = ngspice.run(deck + ngspice.control(*commands), folder / "op")
+    printed = ngspice.figures(output)
+    sheet = _sheet_resistances(output)
+
+    for device in devices:
+        for name in _value_names(device):
+            key = f"@{_path(device, name)}"
+            if key not in printed:
+                raise OperatingPointError(f"ngspice printed no {key}")
+            device.values[name] = printed[key]
+        if device.kind == "m":
+            if device.name not in sheet:
+                raise OperatingPointError(f"ngspice printed no sheet resistance for {device.name}")
+            device.values["rsh"] = sheet[device.name]
+
+    voltages = {key: value for key, value in printed.items()
+                if not key.startswith("@") and "#" not in key}
+    return OperatingPoint(devices, voltages)
+
+
+def check_dc_paths(devices):
+    """Every node must reach ground through resistors, inductors, sources or channels."""
+    parent = {}
+
+    def root(node):
+        node = "0" if node in ("0", "gnd") else node
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    def join(first, second):
+        parent[root(first)] = root(second)
+
+    for device in devices:
+        for node in device.nodes:
+            root(node)
+        if device.kind in "rlved":
+            join(*device.nodes[:2])
+        elif device.kind == "m":
+            drain, _, source, bulk = device.nodes
+            join(drain, source)
+            join(source, bulk)
+
+    floating = sorted(node for node in parent if root(node) != root("0"))
+    if floating:
+        raise OperatingPointError(f"no DC path to ground at node {', '.join(floating)}")
+
+
+def resistance(device):
+    """A resistor's value at its temperature, divided by its multiplier, as ngspice loads it."""
+    values = device.values
+    tc1 = values["tc1"] or values.get("model:tc1", 0.0)
+    tc2 = values["tc2"] or values.get("model:tc2", 0.0)
+    nominal = values.get("model:tnom", NOMINAL_TEMPERATURE)
+    rise = values["temp"] - nominal
+    factor = 1.0 + tc1 * rise + tc2 * rise * rise
+    return values["resistance"] * factor * values["scale"] / values["m"]
+
+
+def _sheet_resistances(output):
+    """The model's rsh after each `echo intoc_model NAME`, from showmod."""
+    sheet = {}
+    device = None
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == "intoc_model":
+            device = words[1]
+        elif device and len(words) == 2 and words[0] == "rsh":
+            sheet[device] = float(words[1])
+            device = None
+    return sheet
+
+
+def _value_names(device):
+    if device.kind == "m":
+        return MOSFET_VALUES
+    if device.kind == "r":
+        names = list(RESISTOR_VALUES)
+        if device.model:
+            names += [f"model:{name}" for name in MODEL_VALUES]
+        return names
+    if device.kind == "c":
+        if device.model:
+            raise OperatingPointError(f"{device.name}: a capacitor with a model is not supported")
+        return ("capacitance",)
+    if device.kind == "l":
+        return ("inductance",)
+    if device.kind in "ge":
+        return ("gain",)
+    if device.kind == "d":
+        return ("gd", "cd")
+    return ()
+
+
+def _path(device, name):
+    if name.startswith("model:"):
+        return f"{device.model}[{name[6:]}]"
+    return f"{device.name}[{name}]"

@@ -1,0 +1,1 @@
+r2 mid 0 1k

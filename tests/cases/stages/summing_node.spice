@@ -1,0 +1,12 @@
+* summing node of a capacitive-feedback amplifier in the amplify phase, switch open
+* intoc: --input vin --output out --control x
+.param gm=126u ro=44meg
+vin in 0 dc 0
+cin in x 800f
+cp x 0 60f
+cf x out 100f
+* DC path for the operating point only
+lbig x out 1T
+gota out 0 x 0 {gm}
+rout out 0 {ro}
+cl out 0 2p

@@ -1,0 +1,118 @@
+"""The analysis on small networks stamped by hand: floating nodes, poles, the dominant node, limits."""
+
+import math
+
+import numpy as np
+import pytest
+
+from intoc import analysis, network
+from intoc.oppoint import Device, OperatingPoint
+
+
+def stage(*devices):
+    return network.build(OperatingPoint(list(devices), {}), "vin")
+
+
+def resistor(name, first, second, ohms):
+    return Device(name, "r", [first, second], None,
+                  {"resistance": ohms, "m": 1.0, "temp": 27.0, "tc1": 0.0, "tc2": 0.0, "scale": 1.0})
+
+
+def capacitor(name, first, second, farads):
+    return Device(name, "c", [first, second], None, {"capacitance": farads})
+
+
+def source():
+    return Device("vin", "v", ["in", "0"])
+
+
+def leaky_node(leak):
+    """x hangs on 1 pF to out, and leaks to ground through `leak` siemens."""
+    return stage(source(), resistor("r1", "in", "out", 1e3), capacitor("c1", "out", "0", 1e-12),
+                 capacitor("c2", "x", "out", 1e-12), resistor("r2", "x", "0", 1 / leak))
+
+
+def test_floating_time_limit():
+    just_floating = leaky_node(1e-12 / analysis.FLOATING_TIME * 0.99)
+    just_held = leaky_node(1e-12 / analysis.FLOATING_TIME * 1.01)
+    assert analysis.reduce(just_floating, "out").floating == ["x"]
+    assert analysis.reduce(just_held, "out").floating == []
+
+
+def test_node_tied_by_a_series_resistor_floats_with_its_neighbour():
+    """A summing node and the internal drain node of the open switch on it float together."""
+    tied = stage(source(), resistor("r1", "in", "out", 1e3), capacitor("c1", "out", "0", 1e-12),
+                 capacitor("c2", "x", "out", 1e-12), resistor("rd", "x", "xd", 536.0),
+                 capacitor("c3", "xd", "0", 1e-15), resistor("rleak", "xd", "0", 1e12))
+    assert analysis.reduce(tied, "out").floating == ["x", "xd"]
+
+
+def test_dc_path_inductance_limit():
+    def with_inductor(henry):
+        return stage(source(), resistor("r1", "in", "out", 1e3), capacitor("c1", "out", "0", 1e-12),
+                     Device("l1", "l", ["out", "0"], None, {"inductance": henry}))
+    assert with_inductor(network.DC_PATH_INDUCTANCE).opened == ["l1"]
+    assert with_inductor(network.DC_PATH_INDUCTANCE * 0.99).opened == []
+    assert "l1" in with_inductor(network.DC_PATH_INDUCTANCE * 0.99).branches
+
+
+def two_sections(first_tau, second_tau):
+    """Two RC sections that do not load each other: node a, then a unity buffer, then out."""
+    return stage(source(), resistor("r1", "in", "a", 1e3), capacitor("c1", "a", "0", first_tau / 1e3),
+                 Device("e1", "e", ["b", "0", "a", "0"], None, {"gain": 1.0}),
+                 resistor("r2", "b", "out", 1e3), capacitor("c2", "out", "0", second_tau / 1e3))
+
+
+@pytest.mark.parametrize("first, second, dominant", [(2e-9, 1e-9, "a"), (1e-9, 2e-9, "out")])
+def test_dominant_node_and_slowest_pole_in_both_orders(first, second, dominant):
+    report = analysis.analyse(two_sections(first, second), "out")
+    assert report.dominant_node == dominant
+    assert report.dominant_pole == pytest.approx(1 / (2 * math.pi * 2e-9), rel=1e-9)
+    assert report.time_constant_sum == pytest.approx(3e-9, rel=1e-9)
+
+
+def test_shifted_solve_recovers_poles_of_a_singular_g():
+    """With x floating G is singular; the shift still gives the finite pole and the charge mode at 0."""
+    floating = stage(source(), resistor("r1", "in", "out", 1e3), capacitor("c1", "out", "0", 1e-12),
+                     capacitor("c2", "x", "out", 1e-12))
+    assert np.linalg.matrix_rank(floating.G) < len(floating.G)
+    values, _ = analysis.poles(floating.G, floating.C)
+    magnitudes = sorted(abs(value) for value in values)
+    assert magnitudes[0] < 1e-3
+    # x follows out exactly, so out sees 1 pF through 1 kohm
+    assert magnitudes[1] == pytest.approx(1 / (1e3 * 1e-12), rel=1e-9)
+
+
+@pytest.mark.parametrize("spread, repeated", [(5e-6, True), (2e-5, False)])
+def test_repeated_pole_limit(spread, repeated):
+    kinds = [pole.kind for pole in analysis.classify([-1e6, -1e6 * (1 + spread)])]
+    assert ("repeated" in kinds[0]) is repeated
+
+
+@pytest.mark.parametrize("imaginary, complex_pair", [(2e-9, True), (5e-10, False)])
+def test_complex_pair_limit(imaginary, complex_pair):
+    value = complex(-1e6, 1e6 * imaginary)
+    kinds = [pole.kind for pole in analysis.classify([value, value.conjugate()])]
+    assert kinds[0].startswith("complex pair") is complex_pair
+
+
+def test_right_half_plane_pole_is_reported():
+    assert "right half-plane" in analysis.classify([2e6])[0].kind
+
+
+def test_bisection_on_an_rc_to_one_ppm():
+    report = analysis.analyse(two_sections(1e-9, 1e-15), "out", mid_band=1.0)
+    exact = 1 / (2 * math.pi * 1e-9)
+    assert report.bandwidth == pytest.approx(exact, rel=2e-6)
+
+
+def test_output_node_that_is_not_in_the_network():
+    with pytest.raises(ValueError, match="nowhere"):
+        analysis.analyse(two_sections(1e-9, 1e-9), "nowhere")
+
+
+def test_input_into_a_floating_node_is_an_error():
+    floating = stage(Device("vin", "i", ["0", "x"]), resistor("r1", "out", "0", 1e3),
+                     capacitor("c1", "out", "0", 1e-12), capacitor("c2", "x", "out", 1e-12))
+    with pytest.raises(analysis.AnalysisError, match="floating node x"):
+        analysis.reduce(floating, "out")

@@ -1,0 +1,91 @@
+"""The invariants of the analysis on every stage case in tests/cases/stages."""
+
+import math
+
+import pytest
+
+from intoc import cli
+from stagetools import analysed, error_cases, stage_cases, STAGES, header, keywords
+
+INVARIANT = 1e-3
+AGAINST_NGSPICE = 1e-3
+# the polynomial route loses digits on poles 1e5 apart (internal drain and source nodes)
+ROOTS = 1e-3
+
+
+@pytest.mark.parametrize("case", stage_cases())
+def test_time_constant_sum_is_b1_and_reciprocal_pole_sum(case):
+    report = analysed(case)
+    assert report.time_constant_sum == pytest.approx(report.b1, rel=INVARIANT)
+    assert report.time_constant_sum == pytest.approx(report.pole_sum, rel=INVARIANT)
+
+
+@pytest.mark.parametrize("case", stage_cases())
+def test_miller_multiplier_is_gain_from_control_node(case):
+    report = analysed(case)
+    if report.miller_gain is None:
+        assert report.miller_note and report.miller_estimate is None
+        return
+    assert report.miller_gain == pytest.approx(report.reference["control_gain"], rel=INVARIANT)
+
+
+@pytest.mark.parametrize("case", stage_cases())
+def test_every_estimate_beside_ngspice(case):
+    report = analysed(case)
+    solved = report.reference["bandwidth"]
+    assert report.bandwidth == pytest.approx(solved, rel=AGAINST_NGSPICE)
+    assert report.mid_band_gain == pytest.approx(report.reference["mid_band_gain"], rel=AGAINST_NGSPICE)
+
+    table = cli.text(report)
+    estimates = table[table.index("estimate "):].splitlines()[1:5]
+    for line in estimates:
+        words = line.split()
+        if words[-1] != "none":
+            assert words[-2] == f"{cli._si(solved)}Hz", line
+
+
+@pytest.mark.parametrize("case", stage_cases())
+def test_determinant_roots_agree_with_eigenvalues(case):
+    report = analysed(case)
+    if report.roots is None:
+        assert len(report.poles) > 8
+        return
+    poles = sorted((pole.value for pole in report.poles), key=abs)
+    assert len(report.roots) == len(poles)
+    for root, pole in zip(report.roots, poles):
+        assert abs(root - pole) <= ROOTS * abs(pole)
+
+
+def test_miller_gain_differs_from_source_gain_from_1_kohm():
+    """On the essay's stage from 1 kohm the control node sees rpi/(rpi + Rs) of the source."""
+    report = analysed("essay_stage.spice")
+    assert report.miller_gain > 1.2 * report.source_gain
+    assert report.miller_gain == pytest.approx(report.source_gain * (2.585e3 + 1e3) / 2.585e3, rel=INVARIANT)
+
+
+def test_complex_pair_and_repeated_pole_are_reported():
+    complex_pair = analysed("complex_pair.spice").poles
+    assert [pole.kind for pole in complex_pair] == ["complex pair", "complex pair"]
+    assert complex_pair[0].hertz == pytest.approx(1 / (2 * math.pi * math.sqrt(1e-6 * 1e-9)), rel=1e-6)
+
+    repeated = analysed("repeated_pole.spice").poles
+    assert [pole.kind for pole in repeated] == ["real, repeated", "real, repeated"]
+    assert repeated[0].hertz == pytest.approx(1 / (2 * math.pi * 1e3 * 1e-9), rel=1e-6)
+
+
+def test_summing_node_pole_against_hand_calculation():
+    """Charge conservation at x: p = (1/ro + beta gm) / (CL + Cf (1 - beta))."""
+    report = analysed("summing_node.spice")
+    cin, cp, cf, cl, gm, ro = 800e-15, 60e-15, 100e-15, 2e-12, 126e-6, 44e6
+    beta = cf / (cin + cp + cf)
+    pole = (1 / ro + beta * gm) / (cl + cf * (1 - beta))
+    assert report.floating == ["x"] and report.opened == ["lbig"]
+    assert [abs(value.value) for value in report.poles] == [pytest.approx(pole, rel=1e-6)]
+    assert report.mid_band_gain == pytest.approx(cin / cf * beta * gm / (1 / ro + beta * gm), rel=1e-6)
+
+
+@pytest.mark.parametrize("case", error_cases())
+def test_case_that_must_fail_names_its_node(case):
+    arguments, message = header(STAGES / case)
+    with pytest.raises(cli.ERRORS, match=message):
+        cli.analyse_stage(STAGES / case, **keywords(arguments))

@@ -2,7 +2,13 @@
 
 intoc is a sizing tool for analog stages on SKY130. It tells the designer which node of a stage owns its bandwidth. The repository also holds the block that proves it, `colamp`, a capacitive-feedback column amplifier for a CMOS image sensor, driven by a 3T pixel source follower into a 2 pF column line.
 
-The tool itself is not in the repository yet. Today the repository builds the column amplifier's schematics, testbenches and the layout of its OTA, and signs them off with the machine's `signoff` command.
+The tool's analysis core is in `intoc/`: `intoc analyse` takes a netlist, its input source and output node, and prints every node's time constant, the Miller estimate, the time-constant sum, the poles, the dominant node and the bandwidth, each beside ngspice AC. The gm/ID tables, the sizing and the two reference stages are not built yet. The repository also builds the column amplifier's schematics, testbenches and the layout of its OTA, and signs them off with the machine's `signoff` command.
+
+```
+build/venv/bin/intoc analyse tests/cases/stages/lesson_drain.spice --input vin --output out --control g
+```
+
+doc/intoc.md is the tool's manual.
 
 ## Commands
 
@@ -11,7 +17,7 @@ The tool itself is not in the repository yet. Today the repository builds the co
 | `make run` | netlists the column amplifier, draws its layouts and runs `signoff run signoff/colamp.toml` |
 | `make test` | everything CI runs: the same build, the project's own tests (pytest), the open items in `signoff/pending`, and the whole sign-off run |
 
-`.ci/run` installs make, patch and python3-venv from Debian where they are missing, checks the other tools and calls `make test`. The tests read the bench decks of that build in `build/bench`. `make test` also sets up a Python environment in `build/venv` from `tests/requirements.txt`. The tools come with the machine: xschem, Magic, Netgen, ngspice, KLayout, `signoff`, and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`).
+`.ci/run` installs make, patch and python3-venv from Debian where they are missing, checks the other tools and calls `make test`. The tests read the bench decks of that build in `build/bench`. `make test` also sets up a Python environment in `build/venv` and installs intoc into it in place, with numpy, matplotlib and pytest from PyPI (`pyproject.toml`). The tools come with the machine: xschem, Magic, Netgen, ngspice, KLayout, `signoff`, and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`).
 
 `signoff` is the project's sign-off, and the project needs it. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
@@ -19,13 +25,14 @@ The tool itself is not in the repository yet. Today the repository builds the co
 
 | Path | Contents |
 |---|---|
+| `intoc/` | the Python package and its command line |
 | `blocks/colamp/` | xschem schematics and symbols of the column amplifier and its cells |
 | `blocks/colamp/bench/` | the testbenches that sign-off runs (`op`, `step`, `loop`, `noise`, `startup`) |
 | `blocks/colamp/layout/` | Magic Tcl layout scripts, one a cell |
 | `blocks/pixel3t/` | the 3T pixel and its column current source, bench parts only |
 | `studies/colamp_sizing/` | ngspice decks behind the design note's hand calculations and the tail's Monte Carlo, run by `make study-sizing` |
 | `signoff/` | `colamp.toml`, the locked specification `colamp.limits.toml`, and `pending`, the list of open items |
-| `tests/` | the project's own tests; `tests/cases/` holds inputs that the project writes, `tests/fixtures/` files from elsewhere |
-| `doc/` | the column amplifier's design note and the design review table |
+| `tests/` | the project's own tests; `tests/cases/` holds inputs that the project writes (`tests/cases/stages/` the stages intoc is tested on), `tests/fixtures/` files from elsewhere |
+| `doc/` | the column amplifier's design note, intoc's manual and the design review table |
 
 Everything under `build/` is generated.
