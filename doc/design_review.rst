@@ -46,7 +46,7 @@ First review
      - intoc stamps BSIM4's transcapacitances as two-terminal capacitors and finds 122.9 MHz where ngspice gives 93.0 MHz.
      - serious
      - Full charge-based capacitance matrix (dQi/dVj as ngspice reports it, drain and source exchanged in the reverse mode) with overlap and junction terms, and the kit's rsh·nrd and rsh·nrs in series with drain and source.
-     - ``tests/test_intoc_model.py``: the lesson stage without its capacitor solves 92.94 MHz against 92.95 MHz from ngspice AC (limit 2%), and the gate capacitance with the drain at AC ground is 2.358 fF both ways. The review's 2.14 fF is not reproduced by our runs. The planted fault ``intoc_wrong_sign`` (overlap and junction capacitances of the wrong sign) solves 164 MHz and is caught by sign-off's faults check.
+     - ``tests/test_intoc_model.py``: the lesson stage without its capacitor solves 92.94 MHz against 92.95 MHz from ngspice AC (limit 2%), and the gate capacitance with the drain at AC ground is 2.358 fF both ways. The review's 2.14 fF is not reproduced at 0.75 V; our runs give it only with the gate between 0.60 and 0.65 V. The planted fault ``intoc_wrong_sign`` (overlap and junction capacitances of the wrong sign) solves 164 MHz and is caught by sign-off's faults check.
    * - R7
      - Integrated output noise divided by the gain reads 23 uV where the input-referred integral is 68.5 uV, so a design three times noisier would pass.
      - serious

@@ -168,14 +168,23 @@ def plot(report, path):
     bode.grid(True, which="both", linewidth=0.3)
 
     for pole in report.poles:
-        pole_map.plot(pole.value.real / (2 * math.pi), pole.value.imag / (2 * math.pi), "x", color="black")
-    pole_map.set_xscale("symlog", linthresh=1.0)
+        colour = "tab:red" if pole.value.real > 0 else "black"
+        pole_map.plot(max(abs(pole.value.real), 1e-3) / (2 * math.pi), pole.value.imag / (2 * math.pi),
+                      "x", color=colour, markersize=8)
+    if report.bandwidth:
+        pole_map.axvline(report.bandwidth, color="tab:green", linestyle="--", linewidth=0.8,
+                         label=f"bandwidth {_si(report.bandwidth)}Hz")
+        pole_map.legend(fontsize=8)
+    pole_map.set_xscale("log")
     pole_map.set_yscale("symlog", linthresh=1.0)
-    pole_map.axvline(0, color="grey", linewidth=0.5)
-    pole_map.set_xlabel("real part (Hz)")
+    reals = [max(abs(pole.value.real), 1e-3) / (2 * math.pi) for pole in report.poles] or [1.0]
+    imaginary = max([abs(pole.value.imag) / (2 * math.pi) for pole in report.poles] + [1.0])
+    pole_map.set_xlim(min(reals) / 3, max(reals + [report.bandwidth or 0]) * 3)
+    pole_map.set_ylim(-imaginary * 10, imaginary * 10)
+    pole_map.set_xlabel("|real part| (Hz), right half-plane in red")
     pole_map.set_ylabel("imaginary part (Hz)")
     pole_map.set_title("poles")
-    pole_map.grid(True, linewidth=0.3)
+    pole_map.grid(True, which="both", linewidth=0.3)
 
     figure.suptitle(f"{Path(report.netlist).name}: {report.input} to {report.output}")
     figure.tight_layout()

@@ -116,3 +116,26 @@ def test_input_into_a_floating_node_is_an_error():
                      capacitor("c1", "out", "0", 1e-12), capacitor("c2", "x", "out", 1e-12))
     with pytest.raises(analysis.AnalysisError, match="floating node x"):
         analysis.reduce(floating, "out")
+
+
+@pytest.mark.parametrize("siemens, floating", [(analysis.STRONG * 1.01, ["x", "xd"]), (analysis.STRONG * 0.99, [])])
+def test_strong_conductance_limit(siemens, floating):
+    """Just above the limit x and xd float together; just below, x leaks through it and holds."""
+    tied = stage(source(), resistor("r1", "in", "out", 1e3), capacitor("c1", "out", "0", 1e-12),
+                 capacitor("c2", "x", "out", 1e-12), resistor("rd", "x", "xd", 1 / siemens),
+                 capacitor("c3", "xd", "0", 1e-15), resistor("rleak", "xd", "0", 1e12))
+    assert analysis.reduce(tied, "out").floating == floating
+
+
+@pytest.mark.parametrize("sections", [analysis.ROOTS_LIMIT, analysis.ROOTS_LIMIT + 1])
+def test_polynomial_cross_check_limit(sections):
+    devices = [source()]
+    node = "in"
+    for k in range(sections):
+        devices += [resistor(f"r{k}", node, f"n{k}", 1e3), capacitor(f"c{k}", f"n{k}", "0", (k + 1) * 1e-12),
+                    Device(f"e{k}", "e", [f"b{k}", "0", f"n{k}", "0"], None, {"gain": 1.0})]
+        node = f"b{k}"
+    devices.append(resistor("rout", node, "out", 1e3))
+    report = analysis.analyse(stage(*devices), "out")
+    assert len(report.poles) == sections
+    assert (report.roots is not None) is (sections <= analysis.ROOTS_LIMIT)

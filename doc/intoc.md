@@ -59,7 +59,7 @@ intoc parses the netlist itself (R, C, L, G, E, V, I, M and X cards, `.param`, `
 
 ngspice reports BSIM4's intrinsic capacitances as the charge derivatives dQi/dVj, so cgs, cgb and cdb come out negative in saturation and the matrix is not symmetric. intoc stamps that matrix as it is, with the source row and the bulk column completed from charge conservation, and adds cgso, cgdo and cgbo between the gate and the other terminals and capbd and capbs to the bulk. A device in the reverse mode (vds < 0 as ngspice reports it) has its drain and source exchanged in the intrinsic part. The kit's MOSFETs carry rsh·nrd and rsh·nrs in series with drain and source (about 34 Ω for a 2 um nfet). The gm and gds that ngspice reports belong to the channel inside them, so intoc stamps the two resistors and puts the channel between two internal nodes. Without them the lesson stage's gain came out 0.8% high. The body resistor network (rbodymod 1, 50 Ω) is taken as one bulk node.
 
-On the lesson's nfet (W/L 2/0.15, gate at 0.75 V, drain held at 1.122 V by a source), the gate capacitance from intoc's network is 2.358 fF at 1 MHz, the same as ngspice AC. The review quoted 2.14 fF for this case, which our runs do not reproduce. The stage of "Poles, zeros and the Miller effect" with the same bias gives, from `tests/cases/stages/lesson_*.spice` (`intoc analyse CASE --input vin --output out --control g`):
+On the lesson's nfet (W/L 2/0.15, gate at 0.75 V, drain held at 1.122 V by a source), the gate capacitance from intoc's network is 2.358 fF at 1 MHz, the same as ngspice AC. The review quoted 2.14 fF for this case. Our runs give that figure only with the gate between 0.60 and 0.65 V (2.10 and 2.20 fF, drain at 0.9 V), so it does not hold at 0.75 V. The stage of "Poles, zeros and the Miller effect" with the same bias gives, from `tests/cases/stages/lesson_*.spice` (`intoc analyse CASE --input vin --output out --control g`):
 
 | 20 fF capacitor | intoc, solved | ngspice AC | Miller estimate | time-constant sum | dominant node |
 |---|---|---|---|---|---|
@@ -89,7 +89,7 @@ Note that the bias nodes dominate T on that run. `vbn` (193 kΩ, 1.76 pF) and th
 |---|---|
 | `tests/test_intoc_stages.py` | on every case in `tests/cases/stages`: T = b1 = −Σ1/p to 0.1%, the Miller multiplier against ngspice's −v(out)/v(ctrl), every estimate printed beside ngspice AC and the solved bandwidth within 0.1% of it, the polynomial roots against the eigenvalues, the summing node against its hand pole, and each case that must fail |
 | `tests/test_intoc_model.py` | the lesson stage without its capacitor within 2% of ngspice AC, the gate capacitance, charge conservation and the reverse mode of the MOSFET stamp, the kit resistor at 85 °C against its own current |
-| `tests/test_intoc_analysis.py` | the floating-node and DC-path inductance limits just either side, the dominant node and slowest pole in both orders, the repeated-pole and complex-pair limits, the shifted solve on a singular G, the bisection on an RC |
+| `tests/test_intoc_analysis.py` | the floating time, resistor-like conductance, DC-path inductance and eight-pole cross-check limits just either side, the dominant node and slowest pole in both orders, the repeated-pole and complex-pair limits, the shifted solve on a singular G, the bisection on an RC |
 | `tests/test_intoc_colamp.py` | the column amplifier in the amplify phase as above |
 | `tests/test_intoc_errors.py`, `tests/test_intoc_reference.py` | every bad input through the command line, and the ngspice bisection against exact RC figures |
 
