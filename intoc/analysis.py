@@ -255,8 +255,8 @@ def analyse(network, output, control=None, mid_band=1e3):
     output = output.lower()
     control = control.lower() if control else None
     reduced = reduce(network, output)
-    report = Report(output, control, reduced.floating, list(network.opened), mid_band=mid_band)
-    report.reduced = reduced
+    report = Report(output, control, reduced.floating, list(network.opened), mid_band=mid_band,
+                    reduced=reduced)
 
     try:
         inverse = np.linalg.inv(reduced.G)

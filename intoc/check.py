@@ -1,8 +1,8 @@
 """The reference: ngspice AC on the same deck, its -3 dB point bisected inside one control block."""
 
 from . import ngspice
+from .analysis import HALF_POWER
 
-HALF_POWER = 0.7071067811865476
 
 
 def frequency_text(vector):

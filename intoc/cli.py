@@ -4,7 +4,6 @@ import argparse
 import json
 import math
 import os
-import re
 import sys
 import tempfile
 from pathlib import Path
@@ -13,7 +12,6 @@ import numpy as np
 
 from . import analysis, check, netlist, network, ngspice, oppoint
 
-QUANTITY = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa]?)([a-z]*)")
 ERRORS = (netlist.NetlistError, oppoint.OperatingPointError, network.NetworkError,
           analysis.AnalysisError, ngspice.NgspiceError, OSError)
 
@@ -30,7 +28,7 @@ def analyse_stage(path, input_source, output, control=None, source_resistance=No
     if output not in nodes:
         raise netlist.NetlistError(f"output node {output} is not in {path}")
     if control is None:
-        control = source.nodes[0] if source.nodes[0] not in network.GROUND else None
+        control = source.nodes[0] if source.nodes[0] not in netlist.GROUND else None
     elif control.lower() not in nodes:
         raise netlist.NetlistError(f"control node {control} is not in {path}")
 
@@ -231,10 +229,10 @@ def quantity(text, option, unit):
     """A positive number with a scale suffix and, optionally, its unit (10k, 2p, 1meg, 10kohm)."""
     if text is None:
         return None
-    match = QUANTITY.fullmatch(text.strip().lower())
+    match = netlist.NUMBER.fullmatch(text.strip().lower())
     if not match or match.group(3) not in ("", unit):
         raise netlist.NetlistError(f"{option} {text} is not a number in {unit}")
-    value = netlist.si_value(match.group(1) + match.group(2))
+    value = netlist.si_value(match.group(1) + (match.group(2) or ""))
     if value <= 0:
         raise netlist.NetlistError(f"{option} {text} must be above zero")
     return value

@@ -20,7 +20,7 @@ UNSUPPORTED_SOURCES = {"poly", "value", "table", "vol", "cur", "laplace", "freq"
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*")
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?([a-z]*)")
 KEY = re.compile(r"[a-z_][a-z0-9_.]*")
 CLOSERS = {"{": "}", "(": ")"}
 
@@ -45,7 +45,7 @@ def si_value(text: str) -> float:
     match = NUMBER.fullmatch(str(text).strip().lower())
     if not match:
         raise NetlistError(f"{text!r} is not a number")
-    number, scale = match.groups()
+    number, scale, _ = match.groups()
     return float(number) * SCALES.get(scale, 1.0)
 
 
@@ -278,13 +278,7 @@ class _Reader:
 # circuit structure
 
 @dataclass
-class _Local:
-    name: str
-    kind: str
-    nodes: list[str]
-    value: str | None
-    model: str | None
-    params: dict[str, str]
+class _Local(Element):
     card: _Card
 
 
@@ -435,7 +429,7 @@ def _element(card):
     tokens = _tokens(card)
     nodes, value, model, params = READERS[kind](card, tokens)
     _check_nodes(card, nodes)
-    return _Local(name, kind, nodes, value, model, params, card)
+    return _Local(name, kind, nodes, value, model, params, card.source, card)
 
 
 # the netlist
@@ -541,7 +535,7 @@ class Netlist:
             if name in self._by_name:
                 raise local.card.error(f"element {name} is defined twice (first at {self._by_name[name].source})")
             element = Element(name, local.kind, nodes, local.value, local.model,
-                              dict(local.params), local.card.source)
+                              dict(local.params), local.source)
             self._elements.append(element)
             self._by_name[name] = element
 

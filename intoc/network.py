@@ -4,9 +4,9 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from .netlist import GROUND
 from .oppoint import resistance
 
-GROUND = ("0", "gnd")
 
 # An inductor this large only gives the operating point a DC path (the benches use 1 TH
 # from the summing node to fb), so it is left open in the small-signal network.

@@ -4,6 +4,7 @@ import re
 from dataclasses import dataclass, field
 
 from . import ngspice
+from .netlist import GROUND
 
 NODE_COUNT = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "g": 4, "e": 4, "m": 4, "d": 2}
 MOSFET_VALUES = ("gm", "gds", "gmbs", "gbd", "gbs", "vds", "vgs", "id",
@@ -111,7 +112,7 @@ def check_dc_paths(devices):
     parent = {}
 
     def root(node):
-        node = "0" if node in ("0", "gnd") else node
+        node = "0" if node in GROUND else node
         parent.setdefault(node, node)
         while parent[node] != node:
             parent[node] = parent[parent[node]]

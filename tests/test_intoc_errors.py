@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from stagetools import ROOT, header
+
 STAGES = Path("tests/cases/stages")
 BAD = Path("tests/cases/bad")
 STAGE = STAGES / "repeated_pole.spice"
@@ -47,13 +48,6 @@ def refused(tmp_path, *arguments, env=None, timeout=300):
     return lines[0]
 
 
-def expectation(deck):
-    """Arguments and message from the deck's `* intoc-error: ARGUMENTS: MESSAGE` line."""
-    line = next(line for line in (ROOT / deck).read_text().splitlines() if line.startswith("* intoc-error:"))
-    arguments, _, message = line.removeprefix("* intoc-error:").strip().partition(": ")
-    return arguments.split(), message
-
-
 def strict_json(text):
     def refuse(constant):
         raise ValueError(f"{constant} is not JSON")
@@ -69,7 +63,7 @@ DECKS = [BAD / "one_node.spice", BAD / "unclosed_brace.spice", BAD / "unknown_el
 @pytest.mark.parametrize("deck", DECKS, ids=lambda deck: deck.stem)
 def test_bad_deck(tmp_path, deck):
     """Netlist errors carry file and line in the expected message."""
-    arguments, message = expectation(deck)
+    arguments, message = header(ROOT / deck)
     assert message in refused(tmp_path, deck, *arguments)
 
 

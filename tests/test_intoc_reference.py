@@ -1,15 +1,13 @@
 """The ngspice AC reference of intoc.check."""
 
 import math
-from pathlib import Path
 
 import pytest
 
 from intoc import check, ngspice
 from intoc.netlist import parse, si_value
 from intoc.ngspice import NgspiceError
-
-STAGES = Path(__file__).resolve().parent / "cases" / "stages"
+from stagetools import STAGES
 
 LOW_PASS = """* RC low-pass, 1 kohm and 1 nF
 vin in 0 dc 0
