@@ -15,7 +15,7 @@ SCHEMATICS := $(wildcard blocks/*/*.sch blocks/*/*.sym)
 VENV := $(BUILD)/venv
 PYTHON ?= $(VENV)/bin/python
 
-.PHONY: all run test pytest netlists benches layout signoff study-sizing clean
+.PHONY: all run test pytest netlists benches layout signoff study-sizing bench clean
 
 all: netlists benches layout
 
@@ -65,6 +65,10 @@ study-sizing: $(BUILD)/netlist/colamp.spice
 	  ngspice -b $$deck > $$(basename $$deck .spice).out 2>&1 || exit 1; \
 	  ! grep -i 'error' $$(basename $$deck .spice).out || exit 1; \
 	  grep -E '^[a-z_0-9]+ *= ' $$(basename $$deck .spice).out; done
+
+# intoc analyse against one ngspice AC sweep of the colamp noise bench; a benchmark, not a test
+bench: $(BUILD)/bench/noise.spice $(VENV)/installed
+	$(PYTHON) studies/intoc_speed/speed.py $(BUILD)/bench/noise.spice --input vpix --output out --control xdut.x
 
 include blocks/colamp/layout/layout.mk
 

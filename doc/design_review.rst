@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan went through one review before any design work, and a second and a third reading later added cases. Each row gives the failing case, its severity, the fix (or why there is none) and the test or run that covers it. A row whose test belongs to a part that is not built yet says so.
+The plan went through one review before any design work, and a second, a third and a fourth reading later added cases. Each row gives the failing case, its severity, the fix (or why there is none) and the test or run that covers it. A row whose test belongs to a part that is not built yet says so.
 
-The runs named here are ``signoff run signoff/colamp.toml`` (sign-off, on the schematic until colamp has a layout), ``make study-sizing`` and the project's tests under ``tests/``.
+The runs named here are ``signoff run signoff/colamp.toml`` (sign-off, on the schematic until colamp has a layout), ``make study-sizing``, ``make bench`` and the project's tests under ``tests/``.
 
 First review
 ------------
@@ -179,3 +179,43 @@ One reviewer ran the benches at the corners, at crossings and under the kit's mi
    * - t5
      - The summing node is never exactly floating, so a structural test in intoc misses it.
      - A cluster of nodes tied by resistor-like conductances floats when its capacitance over its DC conductance exceeds 10 ms. ``tests/test_intoc_analysis.py`` holds the limit from both sides and the summing node floating together with a node behind 536 ohm.
+
+Fourth reading
+--------------
+
+intoc named the bias node ``vbn`` as dominant on colamp and stopped on open-loop amplifiers biased through a 1 TF input capacitor. The change finds the dominant node from the poles, their weights and their participations, adds the delay estimate, and runs ngspice once an analysis. One reviewer worked small networks through it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Participation as \|u·v\| names the collector of the essay's stage from every source, and ties ``out`` with the internal drain nodes of devices behind 34 ohm.
+     - serious
+     - π_ik = u_ik·(C·v_k)_i / (u_kᵀ·C·v_k), the part of pole k's time constant at node i.
+     - ``tests/test_intoc_dominant.py``: the essay's stage names c (0.715) from 10 ohm and b (0.991) from 100 kohm, and ``two_drains.spice`` names ``out`` (0.934, each drain node 0.007). ``tests/test_intoc_stages.py`` holds τ_i = Σ_k τ_k·π_ik on every case. On colamp ``out`` takes 0.909 of the dominant pole (``tests/test_intoc_colamp.py``).
+   * - U2
+     - A repeated pole gives uᵀCv = 0 and an infinite weight. A complex pair weighed by 2·Re(τ) gives 13.3 ns where D is 30 ns.
+     - serious
+     - Complex weights and time constants, the two terms of a pair added, repeated poles weighed as one group from their invariant subspace.
+     - ``tests/test_intoc_dominant.py``: the repeated pole is one group of weight 1.000 and term 2.000 us. The RLC pair with a 20 ns pole gives D = 30 ns, the pair 2/3 and 70/3 ns, the real pole 1/3 and 20/3 ns, as by hand.
+   * - U3
+     - D taken at DC against weights at the mid-band frequency: a bypassed source resistor at 100 kHz gives −0.8 ms, and an AC-coupled gate divides by zero.
+     - serious
+     - D sums Re(w_k·τ_k) over the poles above the mid-band frequency, and prints none where D ≤ 0.
+     - ``bypassed_source.spice`` and ``ac_coupled_gate.spice`` both give 10.0 ns (15.92 MHz). ``tests/test_intoc_analysis.py`` holds the zero and the mid-band limits from both sides.
+   * - U4
+     - Source-held nodes exempted from the floating test: from 1 kohm the input floats again, an inverting stage behind 1 TF stops as singular, and a 0 V probe makes a real floating node an error.
+     - serious
+     - A capacitor of 1 F or more is a short. Nodes joined by source branches form one cluster, and a source holds a cluster only where it reaches ground. A source branch inside a floating cluster stays as a constraint.
+     - Stage cases ``ota_open_loop.spice`` (77.36 kHz, ngspice the same), ``inverting_ac.spice`` (2.054 MHz, the same) and ``probe_floating.spice`` (the hand pole to 1e-6). From 1 kohm (``ota_open_loop_1k.spice``) intoc solves 77.36 kHz, but ngspice AC loses the resistor against the 1 TF admittance and finds 76.35 kHz, so that comparison is a listed miss. With 1 F in place of 1 TF ngspice gives 77.36 kHz too (``doc/intoc.md``, "Known misses").
+   * - U5
+     - The CI budget counted 4 s a start while the change quoted 14 s.
+     - serious
+     - The 14 s belongs to the per-corner library, which no project deck uses. intoc starts ngspice once an analysis, in pipe mode.
+     - ``tests/test_ngspice_session.py`` counts one ngspice start for an analysis. ``make bench`` gave a median ratio of 1.11 against one AC sweep (five paired runs on a machine that other runs shared, so single ratios spread from 0.87 to 1.17), where the version with three starts gave 3.23 in the same pairing.

@@ -12,6 +12,13 @@ STRONG = 1e-9
 
 SHIFT = -2 * math.pi * 1.0
 ROOTS_LIMIT = 8
+REPEATED = 1e-5
+COMPLEX = 1e-9
+MATCH = 1e-6
+
+# a doublet: a pole whose zero nearly cancels it, yet which holds a visible part of T
+DOUBLET_WEIGHT = 1e-2
+DOUBLET_SHARE = 1e-2
 BISECTION_LIMIT = 200
 HIGHEST_FREQUENCY = 1e15
 TOLERANCE = 1e-6
@@ -32,7 +39,7 @@ class Reduced:
     b: np.ndarray
     c: np.ndarray
     floating: list
-    divider: np.ndarray
+    transfer: np.ndarray
     elements: list
     position: dict
 
@@ -48,11 +55,30 @@ class Pole:
 
 
 @dataclass
+class Mode:
+    """A real pole, a complex pair or a group of repeated poles, with its share of H and of D."""
+    poles: list
+    kind: str
+    weight: complex
+    term: float
+    time_constant: float
+    parts: np.ndarray = field(repr=False)
+
+    @property
+    def hertz(self):
+        return float(np.mean([abs(value) for value in self.poles])) / (2 * math.pi)
+
+    def participation(self, row):
+        return float((self.parts[row] / self.time_constant).real)
+
+
+@dataclass
 class Report:
     output: str
     control: str | None
     floating: list
     opened: list
+    shorted: list = field(default_factory=list)
     nodes: list = field(default_factory=list)
     terms: list = field(default_factory=list)
     time_constant_sum: float = 0.0
@@ -61,6 +87,12 @@ class Report:
     poles: list = field(default_factory=list)
     roots: list | None = None
     dominant_node: str = ""
+    largest_node: str = ""
+    modes: list = field(default_factory=list)
+    dominant_mode: Mode | None = None
+    doublets: list = field(default_factory=list)
+    delay: float = 0.0
+    delay_estimate: float | None = None
     miller_gain: float | None = None
     source_gain: float = 0.0
     miller_capacitance: float | None = None
@@ -81,33 +113,54 @@ class Report:
 
 
 def reduce(network, output):
-    """Remove every floating node; its voltage becomes the capacitive divider of its neighbours."""
+    """Remove every floating node; its voltage becomes the capacitive divider of its neighbours.
+
+    Source branches inside a floating cluster (a 0 V probe, a shorted 1 F capacitor) stay as
+    constraints: the cluster keeps one charge equation for each set of nodes they join.
+    """
     G, C, b = network.G, network.C, network.b
     names = network.nodes + network.branches
     node_count = len(network.nodes)
 
-    floating = floating_nodes(network)
+    nodes, branches = floating_nodes(network)
+    floating = nodes + branches
     kept = [i for i in range(len(names)) if i not in floating]
     if not floating:
-        divider = np.zeros((0, len(kept)))
+        transfer = np.zeros((0, len(kept)))
     else:
         if np.any(b[floating]):
             raise AnalysisError(f"the input drives floating node {names[floating[0]]}")
+        for row in branches:
+            if C[row].any():
+                raise AnalysisError(f"inductor {names[row]} lies inside floating nodes "
+                                    + ", ".join(names[i] for i in nodes))
+        incidence = G[np.ix_(nodes, branches)]
+        if branches:
+            outer, singular, _ = np.linalg.svd(incidence)
+            rank = int(np.sum(singular > 1e-9))
+            charge = outer[:, rank:].T
+        else:
+            charge = np.eye(len(nodes))
+        left = np.vstack([charge @ C[np.ix_(nodes, nodes)], G[np.ix_(branches, nodes)]])
+        right = np.vstack([charge @ C[np.ix_(nodes, kept)], G[np.ix_(branches, kept)]])
+        if left.shape[0] != left.shape[1]:
+            raise AnalysisError("source branches " + ", ".join(names[i] for i in branches)
+                                + " form a loop among floating nodes " + ", ".join(names[i] for i in nodes))
         try:
-            divider = np.linalg.solve(C[np.ix_(floating, floating)], C[np.ix_(floating, kept)])
+            transfer = -np.linalg.solve(left, right)
         except np.linalg.LinAlgError:
-            raise AnalysisError("floating nodes " + ", ".join(names[i] for i in floating)
+            raise AnalysisError("floating nodes " + ", ".join(names[i] for i in nodes)
                                 + " have a singular capacitance matrix") from None
 
     def reduced(matrix):
         result = matrix[np.ix_(kept, kept)]
         if floating:
-            result = result - matrix[np.ix_(kept, floating)] @ divider
+            result = result + matrix[np.ix_(kept, nodes)] @ transfer
         return result
 
     output_row = names.index(output)
-    if output_row in floating:
-        c = -divider[floating.index(output_row)]
+    if output_row in nodes:
+        c = transfer[nodes.index(output_row)]
     else:
         c = np.zeros(len(kept))
         c[kept.index(output_row)] = 1.0
@@ -122,21 +175,22 @@ def reduce(network, output):
         elements.append((element, reduced(full)))
 
     return Reduced([names[i] for i in kept], sum(i < node_count for i in kept),
-                   reduced(G), reduced(C), b[kept], c, [names[i] for i in floating], divider, elements,
+                   reduced(G), reduced(C), b[kept], c, [names[i] for i in nodes], transfer, elements,
                    {row: k for k, row in enumerate(kept)})
 
 
 def floating_nodes(network):
-    """Rows of the nodes whose voltage no DC path sets, found cluster by cluster.
+    """Rows of the nodes whose voltage no DC path sets, and of the source branches between them.
 
-    Nodes tied by a resistor-like conductance (both G_ij and G_ji at least STRONG) form one
-    cluster, such as a summing node and the internal drain node of the switch on it. A cluster
-    is floating when its capacitance over its DC conductance to everything else exceeds
-    FLOATING_TIME.
+    Nodes tied by a resistor-like conductance (both G_ij and G_ji at least STRONG) or by a source
+    branch form one cluster, such as a summing node and the internal drain node of the switch on
+    it. A source branch to ground holds its cluster. Any other cluster is floating when its
+    capacitance over its DC conductance to everything else exceeds FLOATING_TIME.
     """
     G, C = network.G, network.C
     count = len(network.nodes)
-    parent = list(range(count))
+    ground = count
+    parent = list(range(count + 1))
 
     def root(i):
         while parent[i] != i:
@@ -147,15 +201,24 @@ def floating_nodes(network):
     strong = np.minimum(np.abs(G[:count, :count]), np.abs(G[:count, :count]).T) >= STRONG
     for i, j in zip(*np.nonzero(np.triu(strong, 1))):
         parent[root(i)] = root(j)
+    joined = {}
+    for branch in range(count, len(G)):
+        touched = [int(i) for i in np.flatnonzero(G[:count, branch])]
+        joined[branch] = touched
+        ends = touched + [ground] * (2 - len(touched))
+        for other in ends[1:]:
+            parent[root(ends[0])] = root(other)
     clusters = {}
     for i in range(count):
         clusters.setdefault(root(i), []).append(i)
 
     floating = []
-    for members in clusters.values():
-        inside = np.zeros(G.shape[0], dtype=bool)
+    for key, members in clusters.items():
+        if key == root(ground):
+            continue
+        inside = np.zeros(count, dtype=bool)
         inside[members] = True
-        rows = G[members]
+        rows = G[members, :count]
         leak = abs(rows[:, inside].sum()) + np.abs(rows[:, ~inside]).sum()
         capacitance = C[np.ix_(members, members)].sum()
         if leak > 0 and capacitance <= leak * FLOATING_TIME:
@@ -164,11 +227,23 @@ def floating_nodes(network):
             names = ", ".join(network.nodes[i] for i in members)
             raise AnalysisError(f"node {names} has no DC path and no capacitance")
         floating.extend(members)
-    return sorted(floating)
+    floating.sort()
+    inner = sorted(branch for branch, touched in joined.items() if touched and set(touched) <= set(floating))
+    return floating, inner
 
 
-def poles(G, C, shift=SHIFT):
-    """Roots of det(G + sC) from the eigenvalues of (G + s0 C)^-1 C, with a real shift s0."""
+@dataclass
+class Spectrum:
+    """Eigenvalues and right and left eigenvectors of (G + s0 C)^-1 C, the finite ones only."""
+    shift: float
+    pencil: np.ndarray
+    matrix: np.ndarray
+    values: np.ndarray
+    right: np.ndarray
+    left: np.ndarray
+
+
+def spectrum(G, C, shift=SHIFT):
     for attempt in range(6):
         pencil = G + shift * C
         if np.linalg.cond(pencil) < 1e15:
@@ -176,11 +251,113 @@ def poles(G, C, shift=SHIFT):
         shift *= 3.7
     else:
         raise AnalysisError("G + s0 C is singular at every shift tried")
-    eigenvalues = np.linalg.eigvals(np.linalg.solve(pencil, C))
+    matrix = np.linalg.solve(pencil, C)
+    eigenvalues, right = np.linalg.eig(matrix)
+    left_values, left = np.linalg.eig(matrix.T)
     largest = np.abs(eigenvalues).max() if eigenvalues.size else 0.0
-    finite = eigenvalues[np.abs(eigenvalues) > 1e-13 * largest] if largest > 0 else eigenvalues[:0]
-    values = shift - 1.0 / finite
-    return sorted(values, key=abs), shift
+    finite = np.abs(eigenvalues) > 1e-13 * largest if largest > 0 else np.zeros(0, dtype=bool)
+    order = sorted(np.flatnonzero(finite), key=lambda k: abs(shift - 1.0 / eigenvalues[k]))
+    matched = []
+    for k in order:
+        j = int(np.argmin(np.abs(left_values - eigenvalues[k])))
+        matched.append(left[:, j])
+    return Spectrum(shift, pencil, matrix, eigenvalues[order], right[:, order],
+                    np.array(matched).T.reshape(len(matrix), len(order)))
+
+
+def poles(G, C, shift=SHIFT):
+    """Roots of det(G + sC) from the eigenvalues of (G + s0 C)^-1 C, with a real shift s0."""
+    found = spectrum(G, C, shift)
+    return [found.shift - 1.0 / value for value in found.values], found.shift
+
+
+def blocks(values):
+    """Index groups of the poles: one pole, or every pole repeated with it."""
+    groups = []
+    for k, value in enumerate(values):
+        for group in groups:
+            if any(abs(values[other] - value) <= REPEATED * abs(value) for other in group):
+                group.append(k)
+                break
+        else:
+            groups.append([k])
+    return groups
+
+
+def modes(reduced, found, inverse, mid_band, gain):
+    """Each pole's weight in H at the mid-band frequency, its term of D and its participation.
+
+    A pole's block is its right and left eigenvectors; a repeated group's block is the
+    invariant subspace of the group and its dual, from the null spaces of (M - mu I)^m,
+    because the eigenvectors of a repeated pole are nearly parallel.
+    """
+    s = 2j * math.pi * mid_band
+    shift, matrix = found.shift, found.matrix
+    size = len(matrix)
+    driven = np.linalg.solve(found.pencil, reduced.b)
+    pole_values = found.shift - 1.0 / found.values
+
+    decomposed = []
+    for group in blocks(pole_values):
+        if len(group) == 1:
+            k = group[0]
+            right = found.right[:, [k]]
+            left = found.left[:, [k]]
+            mismatch = abs(found.values[k]) * MATCH
+            if not np.isfinite(left).all() or abs(left[:, 0] @ right[:, 0]) == 0:
+                raise AnalysisError(f"no left eigenvector for the pole at {abs(pole_values[k]) / (2 * math.pi):g} Hz")
+            left = left / (left[:, 0] @ right[:, 0])
+            if np.linalg.norm(matrix.T @ left[:, 0] - found.values[k] * left[:, 0]) > mismatch * np.linalg.norm(left):
+                raise AnalysisError(f"the left eigenvector of the pole at {abs(pole_values[k]) / (2 * math.pi):g} Hz "
+                                    "does not match its eigenvalue")
+        else:
+            count = len(group)
+            centre = np.mean(found.values[group])
+            power = np.linalg.matrix_power(matrix - centre * np.eye(size), count)
+            outer, _, inner = np.linalg.svd(power)
+            right = inner[-count:].conj().T
+            left = outer[:, -count:].conj()
+            left = left @ np.linalg.inv(left.T @ right).T
+        block = left.T @ matrix @ right
+        decomposed.append((group, right, left, block))
+
+    # H's part, and the term of D as Re(-(1 + s tau) H_part'(s) / H(s)), which is Re(w tau) for one pole
+    result = []
+    for group, right, left, block in decomposed:
+        count = len(group)
+        identity = np.eye(count)
+        resolvent = np.linalg.inv(identity + (s - shift) * block)
+        through = left.T @ driven
+        part = complex(reduced.c @ right @ resolvent @ through)
+        slope = -complex(reduced.c @ right @ resolvent @ block @ resolvent @ through)
+        times = -1.0 / pole_values[group]
+        mean = complex(np.mean(times))
+        term = (-(1 + s * mean) * slope / gain).real
+        node_parts = np.einsum("ia,ai->i", reduced.C @ right, left.T @ inverse)
+        result.append((group, part / gain, term, complex(times.sum()), node_parts))
+
+    # a complex pole and its conjugate make one mode
+    merged = []
+    used = set()
+    for index, (group, weight, term, time, node_parts) in enumerate(result):
+        if index in used:
+            continue
+        used.add(index)
+        values = list(pole_values[group])
+        centre = np.mean(values)
+        if abs(centre.imag) > COMPLEX * abs(centre):
+            partner = min((other for other in range(len(result)) if other not in used),
+                          key=lambda other: abs(np.mean(pole_values[result[other][0]]) - centre.conjugate()),
+                          default=None)
+            if partner is not None:
+                used.add(partner)
+                group2, weight2, term2, time2, parts2 = result[partner]
+                values += list(pole_values[group2])
+                weight, term, time, node_parts = weight + weight2, term + term2, time + time2, node_parts + parts2
+        kinds = classify(values)
+        merged.append(Mode([complex(value) for value in values], kinds[0].kind, complex(weight), float(term),
+                           float(time.real), node_parts))
+    return merged
 
 
 def characteristic_roots(G, C, shift, degree):
@@ -208,12 +385,12 @@ def classify(values):
     result = []
     for value in values:
         kinds = []
-        if abs(value.imag) > 1e-9 * abs(value):
+        if abs(value.imag) > COMPLEX * abs(value):
             kinds.append("complex pair")
         else:
             value = complex(value.real, 0.0)
             kinds.append("real")
-        if sum(abs(other - value) <= 1e-5 * abs(value) for other in values) > 1:
+        if sum(abs(other - value) <= REPEATED * abs(value) for other in values) > 1:
             kinds.append("repeated")
         if value.real > 0:
             kinds.append("right half-plane")
@@ -252,11 +429,13 @@ def bandwidth(reduced, mid_band):
 
 
 def analyse(network, output, control=None, mid_band=1e3):
+    if not mid_band > 0:
+        raise AnalysisError(f"the mid-band frequency {mid_band:g} Hz must be above zero")
     output = output.lower()
     control = control.lower() if control else None
     reduced = reduce(network, output)
-    report = Report(output, control, reduced.floating, list(network.opened), mid_band=mid_band,
-                    reduced=reduced)
+    report = Report(output, control, reduced.floating, list(network.opened), list(network.shorted),
+                    mid_band=mid_band, reduced=reduced)
 
     try:
         inverse = np.linalg.inv(reduced.G)
@@ -297,17 +476,39 @@ def analyse(network, output, control=None, mid_band=1e3):
     report.b1 = float(np.trace(inverse @ reduced.C))
     for entry in report.nodes:
         entry["share"] = entry["time_constant"] / report.time_constant_sum
-    report.dominant_node = max(report.nodes, key=lambda entry: entry["time_constant"])["node"]
+    report.largest_node = max(report.nodes, key=lambda entry: entry["time_constant"])["node"]
 
     # poles
-    values, shift = poles(reduced.G, reduced.C)
+    found = spectrum(reduced.G, reduced.C)
+    values = [found.shift - 1.0 / value for value in found.values]
     report.poles = classify(values)
     report.pole_sum = float(-sum(1 / value for value in values).real)
     if 0 < len(values) <= ROOTS_LIMIT:
-        report.roots = characteristic_roots(reduced.G, reduced.C, shift, len(values))
-    slowest = min(values, key=abs) if values else None
-    report.dominant_pole = abs(slowest) / (2 * math.pi) if slowest is not None else 0.0
+        report.roots = characteristic_roots(reduced.G, reduced.C, found.shift, len(values))
     report.time_constant_estimate = 1 / (2 * math.pi * report.time_constant_sum)
+
+    # weights, delay, dominant pole and node
+    gain = response(reduced, mid_band)
+    if gain == 0:
+        raise AnalysisError(f"the gain at the mid-band frequency {mid_band:g} Hz is zero")
+    report.modes = modes(reduced, found, inverse, mid_band, gain)
+    above = [mode for mode in report.modes if mode.hertz > mid_band]
+    report.delay = sum(mode.term for mode in above)
+    report.delay_estimate = 1 / (2 * math.pi * report.delay) if report.delay > 0 else None
+    if above:
+        report.dominant_mode = max(above, key=lambda mode: mode.term)
+        report.dominant_pole = report.dominant_mode.hertz
+        for i, entry in enumerate(report.nodes):
+            entry["participation"] = report.dominant_mode.participation(i)
+        report.dominant_node = max(report.nodes, key=lambda entry: entry["participation"])["node"]
+    else:
+        for entry in report.nodes:
+            entry["participation"] = 0.0
+        report.dominant_node = report.largest_node
+    if report.dominant_node != report.largest_node:
+        report.doublets = [mode for mode in report.modes
+                           if abs(mode.weight) < DOUBLET_WEIGHT
+                           and mode.time_constant > DOUBLET_SHARE * report.time_constant_sum]
 
     # gains, Miller estimate
     report.source_gain = -float(reduced.c @ inverse @ reduced.b)

@@ -1,14 +1,18 @@
-"""The reference: ngspice AC on the same deck, its -3 dB point bisected inside one control block."""
+"""The reference: ngspice AC on the same deck, its -3 dB point found by narrowing a bracket."""
 
 from . import ngspice
 from .analysis import HALF_POWER
 
+# Each AC run repeats the operating point (40 ms on colamp), so a run sweeps a grid, not a point.
+DECADE_POINTS = 10
+SWEEP_DECADES = 3
+GRID_POINTS = 11
 
 
-def frequency_text(vector):
-    """Control lines that print a vector into $frequency with nine significant digits.
+def frequency_text(vector, variable="frequency"):
+    """Control lines that print a vector into $variable with nine significant digits.
 
-    ngspice writes $&vector with six digits only, which is too coarse for a bisection to 1 ppm,
+    ngspice writes $&vector with six digits only, which is too coarse for a bracket of 1 ppm,
     so the mantissa goes out as six digits and then three single digits.
     """
     return [
@@ -29,7 +33,7 @@ def frequency_text(vector):
         "let digit3 = lower - 10 * floor(lower / 10)",
         "let power = exponent - 8",
         "set mark = e",
-        'set frequency = "$&upper$&digit1$&digit2$&digit3$mark$&power"',
+        f'set {variable} = "$&upper$&digit1$&digit2$&digit3$mark$&power"',
     ]
 
 
@@ -47,38 +51,66 @@ def gain_at(output, control=None):
     return lines + ["destroy $acplot"]
 
 
-def commands(input_source, output, sources, mid_band, control=None, highest=1e15, tolerance=1e-6, limit=200):
+def sweep(kind, output):
+    """An AC sweep from $start to $stop; leaves the gains and frequencies in the state plot, and in
+    `found` the index of the first gain 3 dB below `reference`, or -1."""
+    return [f"ac {kind} $start $stop", "set acplot = $curplot", f"let gain = mag(v({output}))",
+            "let swept = real(frequency)", "setplot $state", "let gain = {$acplot}.gain",
+            "let swept = {$acplot}.swept", "destroy $acplot",
+            "let index = 0", "let found = -1",
+            "while index < length(gain)",
+            f"  if gain[index] < {HALF_POWER} * reference", "    let found = index", "    break", "  end",
+            "  let index = index + 1", "end"]
+
+
+def indented(lines):
+    return ["  " + line for line in lines]
+
+
+def commands(input_source, output, sources, mid_band, control=None, highest=1e15, tolerance=1e-6, limit=40):
     lines = [f"alter @{source}[acmag] = 0" for source in sources if source != input_source]
     lines += [f"alter @{input_source}[acmag] = 1", "set numdgt = 12", "setplot new", "set state = $curplot"]
 
     # mid-band reference
     lines += [f"let middle = {mid_band!r}", *frequency_text("middle"), *gain_at(output, control),
-              "let reference = gain", "let low = middle", "let high = middle * 10", "let crossed = 0"]
+              "let reference = gain", "let low = 1", "let high = 1", "let crossed = 0"]
     if control:
         lines += ["print control_gain"]
 
-    # bracket by decades
-    lines += [f"while high < {highest!r}", *["  " + line for line in frequency_text("high")],
-              *["  " + line for line in gain_at(output)],
-              f"  if gain < {HALF_POWER} * reference", "    let crossed = 1", "    break", "  end",
-              "  let low = high", "  let high = high * 10", "end"]
+    # bracket: sweeps of a few decades up from the mid-band frequency
+    lines += ["let first = middle",
+              f"while crossed < 1 and first < {highest!r}",
+              *indented(frequency_text("first", "start")),
+              f"  let last = first * {10 ** SWEEP_DECADES}",
+              *indented(frequency_text("last", "stop")),
+              *indented(sweep(f"dec {DECADE_POINTS}", output)),
+              "  if found > 0", "    let low = swept[found - 1]", "    let high = swept[found]",
+              "    let crossed = 1", "  else", "    let first = last", "  end", "end"]
 
-    # bisect on log f
-    lines += ["let steps = 0", f"while crossed > 0 and high / low > {1 + tolerance!r} and steps < {limit}",
-              "  let middle = sqrt(low * high)", *["  " + line for line in frequency_text("middle")],
-              *["  " + line for line in gain_at(output)],
-              f"  if gain >= {HALF_POWER} * reference", "    let low = middle", "  else",
-              "    let high = middle", "  end", "  let steps = steps + 1", "end",
-              "let f3db = sqrt(low * high)", "let converged = crossed * (high / low <= "
-              f"{1 + tolerance!r})", "print reference", "print f3db", "print converged"]
+    # narrow the bracket on a grid of points a run
+    lines += ["let steps = 0",
+              f"while crossed > 0 and high / low > {1 + tolerance!r} and steps < {limit}",
+              *indented(frequency_text("low", "start")), *indented(frequency_text("high", "stop")),
+              *indented(sweep(f"lin {GRID_POINTS}", output)),
+              "  if found > 0", "    let low = swept[found - 1]", "    let high = swept[found]",
+              "  else", "    let crossed = 0", "  end", "  let steps = steps + 1", "end",
+              "let f3db = sqrt(low * high)",
+              f"let converged = crossed * (high / low <= {1 + tolerance!r})",
+              "print reference", "print f3db", "print converged"]
     return lines
 
 
 def reference(deck, input_source, output, sources, mid_band, folder, control=None):
     """ngspice's gain at the mid-band frequency, its -3 dB frequency above it and, with a
     control node, the gain from that node to the output."""
+    with ngspice.Session(deck, folder) as session:
+        return measure(session, input_source, output, sources, mid_band, control)
+
+
+def measure(session, input_source, output, sources, mid_band, control=None):
+    """The AC reference in a session whose deck is loaded (and may already hold an `op`)."""
     lines = commands(input_source, output, sources, mid_band, control)
-    values = ngspice.figures(ngspice.run(deck + ngspice.control(*lines), folder))
+    values = ngspice.figures(session.run(*lines))
     for name in ("reference", "f3db", "converged") + (("control_gain",) if control else ()):
         if name not in values:
             raise ngspice.NgspiceError(f"the AC reference printed no {name}")

@@ -38,13 +38,14 @@ def analyse_stage(path, input_source, output, control=None, source_resistance=No
 
     with tempfile.TemporaryDirectory(prefix="intoc-") as scratch:
         folder = Path(folder) if folder else Path(scratch)
-        point = oppoint.operating_point(deck, folder / "op")
-        stage = network.build(point, input_source)
-        report = analysis.analyse(stage, output, control, mid_band)
-        sources = [device.name for device in point.devices if device.kind in "vi"]
-        reference_control = control if report.miller_gain is not None else None
-        report.reference = check.reference(deck, input_source, output, sources, mid_band,
-                                           folder / "ac", reference_control)
+        with ngspice.Session(deck, folder / "ngspice") as session:
+            point = oppoint.solve(session)
+            stage = network.build(point, input_source)
+            report = analysis.analyse(stage, output, control, mid_band)
+            sources = [device.name for device in point.devices if device.kind in "vi"]
+            reference_control = control if report.miller_gain is not None else None
+            report.reference = check.measure(session, input_source, output, sources, mid_band,
+                                             reference_control)
     report.netlist = str(path)
     report.input = input_source
     report.source_resistance = source_resistance
@@ -62,14 +63,24 @@ def text(report):
              + (f", load {_si(report.load)}F" if report.load else ""), ""]
 
     width = max(len(entry["node"]) for entry in report.nodes) + 1
-    lines.append(f"{'node':<{width}} {'R':>10} {'C':>10} {'tau':>10} {'share':>7}")
+    lines.append(f"{'node':<{width}} {'R':>10} {'C':>10} {'tau':>10} {'share':>7} {'partic.':>8}")
     for entry in sorted(report.nodes, key=lambda entry: -entry["time_constant"]):
         if entry["resistance"] == 0:
             continue
         lines.append(f"{entry['node']:<{width}} {_si(entry['resistance']) + 'ohm':>10} "
                      f"{_si(entry['capacitance']) + 'F':>10} {_si(entry['time_constant']) + 's':>10} "
-                     f"{entry['share']:>7.3f}")
-    lines.append(f"dominant node: {report.dominant_node}")
+                     f"{entry['share']:>7.3f} {entry['participation']:>8.3f}")
+    dominant = report.dominant_mode
+    largest = _entry(report, report.largest_node)
+    if dominant is not None:
+        lines.append(f"dominant node: {report.dominant_node}, participation "
+                     f"{_entry(report, report.dominant_node)['participation']:.3f} in the {_si(dominant.hertz)}Hz pole")
+    else:
+        lines.append(f"dominant node: {report.dominant_node}, no pole above {_si(report.mid_band)}Hz")
+    lines.append(f"largest time constant: {report.largest_node}, {largest['share']:.3f} of T")
+    if report.doublets:
+        lines.append("doublets: " + ", ".join(f"{_si(mode.hertz)}Hz (weight {abs(mode.weight):.2g})"
+                                               for mode in report.doublets))
     lines.append("")
 
     if report.miller_gain is not None:
@@ -86,7 +97,8 @@ def text(report):
     lines.append(f"{'estimate':<26} {'f':>10} {'ngspice AC':>11} {'ratio':>7}")
     estimates = [("Miller estimate", report.miller_estimate),
                  ("time-constant sum", report.time_constant_estimate),
-                 ("dominant pole", report.dominant_pole),
+                 ("delay", report.delay_estimate),
+                 ("dominant pole", report.dominant_pole if dominant is not None else None),
                  ("solved bandwidth", report.bandwidth)]
     for name, value in estimates:
         if value is None:
@@ -97,8 +109,12 @@ def text(report):
     lines.append("")
 
     lines.append(f"time-constant sum T {_si(report.time_constant_sum)}s, b1 {_si(report.b1)}s, "
-                 f"-sum 1/p {_si(report.pole_sum)}s")
-    lines.append("poles: " + ", ".join(f"{_si(pole.hertz)}Hz ({pole.kind})" for pole in report.poles))
+                 f"-sum 1/p {_si(report.pole_sum)}s, delay D {_si(report.delay)}s")
+    lines.append(f"{'pole':>10}  {'kind':<22} {'weight':>10} {'term of D':>10}")
+    for mode in report.modes:
+        marker = "" if mode.hertz > report.mid_band else "  below mid-band"
+        lines.append(f"{_si(mode.hertz) + 'Hz':>10}  {mode.kind:<22} {_complex(mode.weight):>10} "
+                     f"{_si(mode.term) + 's':>10}{marker}")
     if report.roots is not None:
         lines.append("roots of det(G + sC): " + ", ".join(f"{_si(abs(root) / (2 * math.pi))}Hz"
                                                          for root in report.roots))
@@ -106,7 +122,19 @@ def text(report):
         lines.append("floating nodes, reduced by charge conservation: " + ", ".join(report.floating))
     if report.opened:
         lines.append("DC-path inductors left open: " + ", ".join(report.opened))
+    if report.shorted:
+        lines.append("coupling capacitors shorted: " + ", ".join(report.shorted))
     return "\n".join(lines) + "\n"
+
+
+def _entry(report, node):
+    return next(entry for entry in report.nodes if entry["node"] == node)
+
+
+def _complex(value):
+    if abs(value.imag) <= 1e-3 * abs(value):
+        return f"{value.real:.3g}"
+    return f"{value.real:.3g}{value.imag:+.2g}j"
 
 
 def as_dict(report):
@@ -121,10 +149,17 @@ def as_dict(report):
         "nodes": [{key: (number(value) if key != "node" else value) for key, value in entry.items()}
                   for entry in report.nodes],
         "dominant_node": report.dominant_node,
+        "largest_node": report.largest_node,
         "terms": [{key: (number(value) if key not in ("element", "kind") else value)
                    for key, value in term.items()} for term in report.terms],
         "time_constant_sum": report.time_constant_sum, "b1": report.b1, "pole_sum": report.pole_sum,
         "poles": [{"value": number(pole.value), "hertz": pole.hertz, "kind": pole.kind} for pole in report.poles],
+        "modes": [{"poles": [number(value) for value in mode.poles], "hertz": mode.hertz, "kind": mode.kind,
+                   "weight": number(mode.weight), "term": mode.term, "time_constant": mode.time_constant}
+                  for mode in report.modes],
+        "dominant_mode": None if report.dominant_mode is None else report.modes.index(report.dominant_mode),
+        "doublets": [report.modes.index(mode) for mode in report.doublets],
+        "delay": report.delay, "delay_estimate": number(report.delay_estimate),
         "roots": None if report.roots is None else [number(root) for root in report.roots],
         "miller_gain": number(report.miller_gain), "miller_note": report.miller_note,
         "source_gain": report.source_gain,
@@ -135,7 +170,7 @@ def as_dict(report):
         "dominant_pole": report.dominant_pole,
         "mid_band": report.mid_band, "mid_band_gain": report.mid_band_gain,
         "bandwidth": number(report.bandwidth),
-        "floating": report.floating, "opened": report.opened,
+        "floating": report.floating, "opened": report.opened, "shorted": report.shorted,
         "ngspice": report.reference,
     }
 
@@ -154,6 +189,7 @@ def plot(report, path):
     bode.semilogx(frequencies, magnitude, color="black", label="intoc network")
     marks = [("Miller estimate", report.miller_estimate, "tab:red"),
              ("time-constant sum", report.time_constant_estimate, "tab:blue"),
+             ("delay", report.delay_estimate, "tab:purple"),
              ("ngspice AC -3 dB", (report.reference or {}).get("bandwidth"), "tab:green")]
     for name, value, colour in marks:
         if value:

@@ -12,6 +12,10 @@ from .oppoint import resistance
 # from the summing node to fb), so it is left open in the small-signal network.
 DC_PATH_INDUCTANCE = 1.0
 
+# Its counterpart: a capacitor this large only couples an AC input past a DC bias (1 TF in an
+# open-loop bench), so it is a short, a 0 V branch, in the small-signal network.
+SHORT_CAPACITANCE = 1.0
+
 
 class NetworkError(ValueError):
     pass
@@ -35,6 +39,7 @@ class Network:
     b: np.ndarray
     elements: list = field(default_factory=list)
     opened: list = field(default_factory=list)
+    shorted: list = field(default_factory=list)
 
     def index(self, node):
         node = node.lower()
@@ -68,7 +73,8 @@ def build(op, input_source):
                     terminals[device.name][position] = internal
     branches = []
     for device in devices:
-        if device.kind in "ve" or (device.kind == "l" and device.values["inductance"] < DC_PATH_INDUCTANCE):
+        if (device.kind in "ve" or (device.kind == "l" and device.values["inductance"] < DC_PATH_INDUCTANCE)
+                or (device.kind == "c" and device.values["capacitance"] >= SHORT_CAPACITANCE)):
             branches.append(device.name)
 
     size = len(nodes) + len(branches)
@@ -86,6 +92,10 @@ def build(op, input_source):
 
         if kind == "r":
             _add(G, rows, 1.0 / resistance(device) * np.array([[1.0, -1.0], [-1.0, 1.0]]))
+
+        elif kind == "c" and device.name in branches:
+            _incidence(G, rows, len(nodes) + branches.index(device.name))
+            network.shorted.append(device.name)
 
         elif kind == "c":
             block = device.values["capacitance"] * np.array([[1.0, -1.0], [-1.0, 1.0]])

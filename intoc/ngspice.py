@@ -1,9 +1,10 @@
-"""Batch ngspice runs: one thread a run, one folder a run."""
+"""ngspice runs: one thread a run, one folder a run, and one process a session."""
 
 import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -16,6 +17,8 @@ FAILURE = re.compile(
     r"|out of interval|\bnan\b|simulation\(s\) aborted",
     re.IGNORECASE)
 FIGURE = re.compile(r"^([^\s=]+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+CARD_ERROR = re.compile(r"\berror on line \d+", re.IGNORECASE)
 
 
 class NgspiceError(RuntimeError):
@@ -32,28 +35,44 @@ def run(deck, folder):
 
 def attempt(deck, folder):
     """Run a deck; return what ngspice printed and the first sign of failure, or None."""
-    executable = shutil.which("ngspice")
-    if executable is None:
-        raise NgspiceError("ngspice is not on PATH")
-
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if SPINIT.is_file():
-        shutil.copy(SPINIT, folder / ".spiceinit")
-    (folder / "deck.spice").write_text(deck)
-
-    result = subprocess.run([executable, "-b", "deck.spice"], cwd=folder,
+    folder = _prepare(deck, folder)
+    result = subprocess.run([_executable(), "-b", "deck.spice"], cwd=folder,
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / "ngspice.out").write_text(output)
 
-    for line in output.splitlines():
-        if FAILURE.search(line):
-            return output, f"ngspice in {folder}: {line.strip()}"
+    problem = failure(output, folder)
+    if problem:
+        return output, problem
     if result.returncode != 0:
         tail = " | ".join(output.strip().splitlines()[-3:])
         return output, f"ngspice exited with {result.returncode} in {folder}: {tail}"
     return output, None
+
+
+def failure(output, folder):
+    """The first line that voids a run, with ngspice's reason where it gives one below it."""
+    lines = [line for line in output.splitlines() if not PROMPT.match(line)]
+    for index, line in enumerate(lines):
+        if not FAILURE.search(line):
+            continue
+        message = f"ngspice in {folder}: {line.strip()}"
+        if CARD_ERROR.search(line):
+            card = None
+            for following in lines[index + 1:index + 6]:
+                if not following.strip():
+                    break
+                if following[0].isspace():
+                    if card is None:
+                        card = following.split()[0]
+                        continue
+                    break
+                message += f" {following.strip()}"
+                break
+            if card:
+                message += f" (at {card})"
+        return message
+    return None
 
 
 def figures(output):
@@ -69,3 +88,99 @@ def figures(output):
 def control(*commands):
     """A control block that runs the given commands on one thread."""
     return "\n".join([".control", "set num_threads=1", *commands, ".endc", ".end", ""])
+
+
+class Session:
+    """One ngspice process in pipe mode, which loads the deck once and takes commands a step at a time.
+
+    Each step ends with an echoed marker, and the step's output is what ngspice printed up to it,
+    less the prompts that echo each command.
+    A writer thread feeds the commands, so that a long step cannot block on a full pipe.
+    """
+
+    def __init__(self, deck, folder):
+        self.folder = _prepare(deck, folder)
+        self.transcript = []
+        self.steps = 0
+        self.process = subprocess.Popen([_executable(), "-p", "deck.spice"], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.prefix = ["set num_threads=1"]
+
+    def attempt(self, *commands):
+        """Run commands; return what ngspice printed and the first sign of failure, or None."""
+        self.steps += 1
+        marker = f"intoc_step_{self.steps}_done"
+        text = "\n".join([*self.prefix, *commands, f"echo {marker}", ""])
+        self.prefix = []
+
+        def write():
+            try:
+                self.process.stdin.write(text)
+                self.process.stdin.flush()
+            except (BrokenPipeError, ValueError):
+                pass
+
+        writer = threading.Thread(target=write, daemon=True)
+        writer.start()
+        lines = []
+        ended = False
+        for line in self.process.stdout:
+            if line.strip() == marker:
+                ended = True
+                break
+            lines.append(line)
+        writer.join()
+        self.transcript.append("".join(lines))
+        output = "".join(line for line in lines if not PROMPT.match(line))
+        problem = failure(output, self.folder)
+        if not ended:
+            self._save()
+            tail = " | ".join(output.strip().splitlines()[-3:])
+            problem = problem or f"ngspice stopped in {self.folder} before the step ended: {tail}"
+        return output, problem
+
+    def run(self, *commands):
+        """Run commands and return what ngspice printed; a sign of failure raises."""
+        output, problem = self.attempt(*commands)
+        if problem:
+            raise NgspiceError(problem)
+        return output
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, ValueError):
+                pass
+            rest = self.process.stdout.read()
+            self.transcript.append(rest)
+        self.process.wait()
+        self.process.stdout.close()
+        self._save()
+
+    def _save(self):
+        (self.folder / "ngspice.out").write_text("".join(self.transcript))
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
+def _executable():
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise NgspiceError("ngspice is not on PATH")
+    return executable
+
+
+def _prepare(deck, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if SPINIT.is_file():
+        shutil.copy(SPINIT, folder / ".spiceinit")
+    (folder / "deck.spice").write_text(deck)
+    return folder

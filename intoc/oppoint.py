@@ -13,6 +13,8 @@ MOSFET_VALUES = ("gm", "gds", "gmbs", "gbd", "gbs", "vds", "vgs", "id",
 RESISTOR_VALUES = ("resistance", "m", "temp", "tc1", "tc2", "scale")
 MODEL_VALUES = ("tc1", "tc2", "tnom")
 NOMINAL_TEMPERATURE = 27.0
+# several vectors a print, on lines well inside ngspice's input buffer
+PRINT_WIDTH = 500
 LISTING = re.compile(r"^\s*\d+ : (.*)$")
 VALUE = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?[a-z]*$|^\{")
 
@@ -36,9 +38,14 @@ class OperatingPoint:
     voltages: dict
 
 
-def expand(deck, folder):
-    """The devices of a deck after ngspice has expanded every subcircuit, kit cells included."""
-    output, problem = ngspice.attempt(deck + ngspice.control("listing e", "op"), folder)
+def listing(session):
+    """The devices of the session's deck after ngspice has expanded every subcircuit, kit cells included."""
+    return read_listing(*session.attempt("listing e"))
+
+
+def read_listing(output, problem):
+    """The expanded devices of a listing, each with its nodes and model; a failed run's problem
+    is raised after the DC-path check, which names the node."""
     devices = []
     ended = False
     for line in output.splitlines():
@@ -76,18 +83,31 @@ def expand(deck, folder):
 
 def operating_point(deck, folder):
     """One `op` run that prints every small-signal value intoc stamps."""
-    devices = expand(deck, folder / "listing")
+    with ngspice.Session(deck, folder) as session:
+        return solve(session)
+
+
+def solve(session):
+    """The session's operating point: the expanded devices, then one `op` and its prints."""
+    devices = listing(session)
 
     queries = []
     for device in devices:
         for name in _value_names(device):
             queries.append(f"@{_path(device, name)}")
     commands = ["op", "set numdgt = 12", "print all"]
-    commands += [f"print {query}" for query in queries]
+    line = []
+    for query in queries:
+        if line and len(" ".join(line + [query])) > PRINT_WIDTH:
+            commands.append("print " + " ".join(line))
+            line = []
+        line.append(query)
+    if line:
+        commands.append("print " + " ".join(line))
     for device in devices:
         if device.kind == "m":
             commands += [f"echo intoc_model {device.name}", f"showmod {device.name} : rsh"]
-    output = ngspice.run(deck + ngspice.control(*commands), folder / "op")
+    output = session.run(*commands)
     printed = ngspice.figures(output)
     sheet = _sheet_resistances(output)
 

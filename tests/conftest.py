@@ -1,3 +1,4 @@
+import intoc  # noqa: F401  (sets one BLAS thread before numpy loads)
 import pytest
 
 from benchtools import bench_decks

@@ -139,3 +139,100 @@ def test_polynomial_cross_check_limit(sections):
     report = analysis.analyse(stage(*devices), "out")
     assert len(report.poles) == sections
     assert (report.roots is not None) is (sections <= analysis.ROOTS_LIMIT)
+
+
+@pytest.mark.parametrize("farads, shorted", [(network.SHORT_CAPACITANCE, True),
+                                             (network.SHORT_CAPACITANCE * 0.99, False)])
+def test_short_capacitance_limit(farads, shorted):
+    coupled = stage(source(), capacitor("cbig", "in", "a", farads), resistor("r1", "a", "out", 1e3),
+                    capacitor("c1", "out", "0", 1e-12))
+    assert (coupled.shorted == ["cbig"]) is shorted
+    assert ("cbig" in coupled.branches) is shorted
+    assert any(element.name == "cbig" for element in coupled.elements) is not shorted
+
+
+def zero_stage(pole_time, zero_time):
+    """(g + s Cff) R / (1 + s R Cff): a pole at R Cff and a zero at Cff / g."""
+    return stage(source(), Device("g1", "g", ["0", "out", "in", "0"], None, {"gain": 1e-9 / zero_time}),
+                 capacitor("cff", "in", "out", 1e-9), resistor("r1", "out", "0", pole_time / 1e-9))
+
+
+@pytest.mark.parametrize("zero_time, estimate", [(0.99e-6, True), (1.01e-6, False)])
+def test_delay_limit_at_zero(zero_time, estimate):
+    """D = tp - tz is 10 ns either side of zero; a D of zero or less prints none."""
+    report = analysis.analyse(zero_stage(1e-6, zero_time), "out")
+    assert report.delay == pytest.approx(1e-6 - zero_time, rel=0.01)
+    assert (report.delay_estimate is not None) is estimate
+
+
+@pytest.mark.parametrize("ratio, counted", [(1.01, True), (0.99, False)])
+def test_poles_above_mid_band_limit(ratio, counted):
+    """A pole just above the mid-band frequency counts in D; just below, it does not."""
+    pole = 1 / (2 * math.pi * 1e-6)
+    report = analysis.analyse(two_sections(1e-6, 1e-15), "out", mid_band=pole / ratio)
+    assert (report.delay > 0.5e-6) is counted
+
+
+def biased(coupling, second_time=None):
+    """out (100 ns) with a 1 us bias node whose path to out is `coupling` of the main one, and
+    optionally a second, very weak bias node of time constant second_time."""
+    devices = [source(), Device("gmain", "g", ["out", "0", "in", "0"], None, {"gain": 1e-3}),
+               resistor("rout", "out", "0", 1e5), capacitor("cout", "out", "0", 1e-12),
+               Device("gbias", "g", ["0", "bias", "in", "0"], None, {"gain": 1e-6}),
+               resistor("rbias", "bias", "0", 1e6), capacitor("cbias", "bias", "0", 1e-12),
+               Device("gcouple", "g", ["out", "0", "bias", "0"], None, {"gain": coupling * 1e-3})]
+    if second_time:
+        devices += [Device("gbias2", "g", ["0", "second", "in", "0"], None, {"gain": 1e-6}),
+                    resistor("rbias2", "second", "0", 1e6), capacitor("cbias2", "second", "0", second_time / 1e6),
+                    Device("gcouple2", "g", ["out", "0", "second", "0"], None, {"gain": 1e-9})]
+    return analysis.analyse(stage(*devices), "out")
+
+
+@pytest.mark.parametrize("weight, listed", [(analysis.DOUBLET_WEIGHT * 0.99, True),
+                                            (analysis.DOUBLET_WEIGHT * 1.01, False)])
+def test_doublet_weight_limit(weight, listed):
+    """The bias pole weighs e / ((1 + e) 0.9), so e is set for a weight just either side."""
+    share = weight * 0.9
+    report = biased(share / (1 - share))
+    bias = min(report.modes, key=lambda mode: abs(mode.time_constant - 1e-6))
+    assert abs(bias.weight) == pytest.approx(weight, rel=1e-3)
+    assert report.largest_node == "bias" and report.dominant_node == "out"
+    assert (bias in report.doublets) is listed
+
+
+@pytest.mark.parametrize("share, listed", [(analysis.DOUBLET_SHARE * 1.01, True),
+                                           (analysis.DOUBLET_SHARE * 0.99, False)])
+def test_doublet_share_limit(share, listed):
+    """A second weak bias node holding a share of T just either side of the limit."""
+    others = 1e-6 + 1e-7
+    report = biased(1e-3, second_time=share * others / (1 - share))
+    second = min(report.modes, key=lambda mode: abs(mode.time_constant - share * others / (1 - share)))
+    assert second.time_constant / report.time_constant_sum == pytest.approx(share, rel=1e-6)
+    assert (second in report.doublets) is listed
+
+
+def test_source_branches_in_a_loop_among_floating_nodes_are_an_error():
+    looped = stage(source(), resistor("r1", "in", "out", 1e3), capacitor("c1", "out", "0", 1e-12),
+                   capacitor("c2", "x", "out", 1e-12), Device("vp1", "v", ["x", "xp"]),
+                   Device("vp2", "v", ["x", "xp"]), capacitor("c3", "xp", "0", 1e-12))
+    with pytest.raises(analysis.AnalysisError, match="loop among floating nodes x, xp"):
+        analysis.reduce(looped, "out")
+
+
+def test_inductor_inside_floating_nodes_is_an_error():
+    inside = stage(source(), resistor("r1", "in", "out", 1e3), capacitor("c1", "out", "0", 1e-12),
+                   capacitor("c2", "x", "out", 1e-12), Device("l1", "l", ["x", "xp"], None, {"inductance": 1e-6}),
+                   capacitor("c3", "xp", "0", 1e-12))
+    with pytest.raises(analysis.AnalysisError, match="inductor l1"):
+        analysis.reduce(inside, "out")
+
+
+def test_probe_joins_its_floating_neighbour():
+    """A 0 V probe between x and xp: both float together, and xp follows x."""
+    probed = stage(source(), resistor("r1", "in", "out", 1e3), capacitor("c1", "out", "0", 1e-12),
+                   capacitor("c2", "x", "out", 1e-12), Device("vp", "v", ["x", "xp"]),
+                   capacitor("c3", "xp", "0", 1e-12))
+    reduced = analysis.reduce(probed, "out")
+    assert reduced.floating == ["x", "xp"]
+    # x and xp carry 1 pF to out and 1 pF to ground, so they sit at half of out
+    assert np.allclose(reduced.transfer[:, reduced.rows.index("out")], [0.5, 0.5])

@@ -29,3 +29,19 @@ def test_bandwidth_against_ngspice(amplify):
     assert amplify.bandwidth == pytest.approx(amplify.reference["bandwidth"], rel=1e-3)
     assert amplify.time_constant_sum == pytest.approx(amplify.b1, rel=1e-3)
     assert amplify.time_constant_sum == pytest.approx(amplify.pole_sum, rel=1e-3)
+
+
+def test_bandwidth_belongs_to_out(amplify):
+    """The bias nodes hold the largest tau_i, but their poles are doublets and out owns the bandwidth."""
+    out = next(entry for entry in amplify.nodes if entry["node"] == "out")
+    assert amplify.dominant_node == "out" and out["participation"] > 0.85
+    assert amplify.largest_node == "xdut.vbn"
+    assert amplify.dominant_mode.weight.real == pytest.approx(1.28, abs=0.05)
+    slow = [mode for mode in amplify.doublets if mode.hertz < amplify.dominant_mode.hertz]
+    assert slow and all(abs(mode.weight) < 1e-3 for mode in slow)
+
+
+def test_delay_estimate_nearer_than_the_time_constant_sum(amplify):
+    solved = amplify.reference["bandwidth"]
+    assert abs(amplify.delay_estimate / solved - 1) < 0.2
+    assert amplify.time_constant_estimate / solved < 0.25

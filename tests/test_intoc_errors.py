@@ -57,12 +57,12 @@ def strict_json(text):
 # bad decks
 
 DECKS = [BAD / "one_node.spice", BAD / "unclosed_brace.spice", BAD / "unknown_element.spice",
-         STAGES / "floating_no_capacitance.spice", STAGES / "no_dc_path.spice"]
+         BAD / "narrow_nfet.spice", STAGES / "floating_no_capacitance.spice", STAGES / "no_dc_path.spice"]
 
 
 @pytest.mark.parametrize("deck", DECKS, ids=lambda deck: deck.stem)
 def test_bad_deck(tmp_path, deck):
-    """Netlist errors carry file and line in the expected message."""
+    """Netlist errors carry file and line, and ngspice's errors its reason, in the expected message."""
     arguments, message = header(ROOT / deck)
     assert message in refused(tmp_path, deck, *arguments)
 

@@ -92,21 +92,22 @@ def test_capacitor_with_a_model_is_refused():
         oppoint._value_names(device)
 
 
-def test_expanded_deck_that_ngspice_cut_short_is_an_error(monkeypatch, tmp_path):
+def test_expanded_deck_that_ngspice_cut_short_is_an_error():
     listing = "  12 : * title\n  13 : r1 a 0 1k\n  14 : m1 d g s\n  15 : .end\n"
-    monkeypatch.setattr(ngspice, "attempt", lambda deck, folder: (listing, None))
     with pytest.raises(oppoint.OperatingPointError, match="m1"):
-        oppoint.expand("", tmp_path)
+        oppoint.read_listing(listing, None)
 
 
-def test_expanded_deck_without_end_is_an_error(monkeypatch, tmp_path):
-    monkeypatch.setattr(ngspice, "attempt", lambda deck, folder: ("  13 : r1 a 0 1k\n", None))
+def test_expanded_deck_without_end_is_an_error():
     with pytest.raises(oppoint.OperatingPointError, match="no complete expanded deck"):
-        oppoint.expand("", tmp_path)
+        oppoint.read_listing("  13 : r1 a 0 1k\n", None)
 
 
-def test_device_intoc_does_not_stamp_is_an_error(monkeypatch, tmp_path):
-    listing = "  13 : q1 c b e npn\n  14 : .end\n"
-    monkeypatch.setattr(ngspice, "attempt", lambda deck, folder: (listing, None))
+def test_device_intoc_does_not_stamp_is_an_error():
     with pytest.raises(oppoint.OperatingPointError, match="q1"):
-        oppoint.expand("", tmp_path)
+        oppoint.read_listing("  13 : q1 c b e npn\n  14 : .end\n", None)
+
+
+def test_failed_run_is_raised_after_the_listing_is_read():
+    with pytest.raises(ngspice.NgspiceError, match="singular matrix"):
+        oppoint.read_listing("  13 : r1 a 0 1k\n  14 : .end\n", "ngspice in here: singular matrix")

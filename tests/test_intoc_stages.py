@@ -2,6 +2,7 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from intoc import cli
@@ -29,7 +30,7 @@ def test_miller_multiplier_is_gain_from_control_node(case):
     assert report.miller_gain == pytest.approx(report.reference["control_gain"], rel=INVARIANT)
 
 
-@pytest.mark.parametrize("case", stage_cases())
+@pytest.mark.parametrize("case", stage_cases("every_estimate_beside_ngspice"))
 def test_every_estimate_beside_ngspice(case):
     report = analysed(case)
     solved = report.reference["bandwidth"]
@@ -37,14 +38,16 @@ def test_every_estimate_beside_ngspice(case):
     assert report.mid_band_gain == pytest.approx(report.reference["mid_band_gain"], rel=AGAINST_NGSPICE)
 
     table = cli.text(report)
-    estimates = table[table.index("estimate "):].splitlines()[1:5]
+    estimates = table[table.index("estimate "):].splitlines()[1:6]
+    assert [line[:26].strip() for line in estimates] == [
+        "Miller estimate", "time-constant sum", "delay", "dominant pole", "solved bandwidth"]
     for line in estimates:
         words = line.split()
         if words[-1] != "none":
             assert words[-2] == f"{cli._si(solved)}Hz", line
 
 
-@pytest.mark.parametrize("case", stage_cases())
+@pytest.mark.parametrize("case", stage_cases("determinant_roots"))
 def test_determinant_roots_agree_with_eigenvalues(case):
     report = analysed(case)
     if report.roots is None:
@@ -54,6 +57,48 @@ def test_determinant_roots_agree_with_eigenvalues(case):
     assert len(report.roots) == len(poles)
     for root, pole in zip(report.roots, poles):
         assert abs(root - pole) <= ROOTS * abs(pole)
+
+
+@pytest.mark.parametrize("case", stage_cases())
+def test_node_time_constants_are_their_parts_of_the_poles(case):
+    """tau_i = sum over poles of tau_k pi_ik, on every row of the reduced network."""
+    report = analysed(case)
+    reduced = report.reduced
+    tau = np.einsum("ij,ji->i", reduced.C, np.linalg.inv(reduced.G))
+    parts = sum(mode.parts for mode in report.modes).real
+    assert np.allclose(parts, tau, rtol=INVARIANT, atol=INVARIANT * abs(report.time_constant_sum))
+
+
+# a pole or a zero at or below the mid-band frequency, where D is not the first moment
+BELOW_MID_BAND = {"bypassed_source.spice": "pole at 175 Hz, zero at 16 Hz, mid-band 100 kHz",
+                  "ac_coupled_gate.spice": "zero at DC, pole at 159 Hz, mid-band 100 kHz"}
+
+
+@pytest.mark.parametrize("case", [case for case in stage_cases() if case not in BELOW_MID_BAND])
+def test_delay_is_the_first_moment(case):
+    """D = c'G^-1 C G^-1 b / c'G^-1 b where nothing lies near or below the mid-band frequency."""
+    report = analysed(case)
+    reduced = report.reduced
+    direct = np.linalg.solve(reduced.G, reduced.b)
+    moment = (reduced.c @ np.linalg.solve(reduced.G, reduced.C @ direct)) / (reduced.c @ direct)
+    assert report.delay == pytest.approx(moment, rel=INVARIANT)
+
+
+@pytest.mark.parametrize("case", sorted(BELOW_MID_BAND))
+def test_cases_left_out_of_the_first_moment_have_a_pole_below_mid_band(case):
+    report = analysed(case)
+    assert any(mode.hertz < report.mid_band for mode in report.modes)
+
+
+def test_one_farad_coupling_from_1_kohm_against_ngspice(tmp_path):
+    """The open-loop OTA with 1 F in place of 1 TF, which intoc also shorts and ngspice AC can solve."""
+    deck = tmp_path / "ota_1f.spice"
+    text = (STAGES / "ota_open_loop.spice").read_text()
+    assert "cbig src inm 1T\n" in text
+    deck.write_text(text.replace("cbig src inm 1T\n", "cbig src inm 1\n"))
+    report = cli.analyse_stage(deck, "vs", "out", source_resistance=1e3)
+    assert report.shorted == ["cbig"]
+    assert report.bandwidth == pytest.approx(report.reference["bandwidth"], rel=AGAINST_NGSPICE)
 
 
 def test_miller_gain_differs_from_source_gain_from_1_kohm():
@@ -73,13 +118,16 @@ def test_complex_pair_and_repeated_pole_are_reported():
     assert repeated[0].hertz == pytest.approx(1 / (2 * math.pi * 1e3 * 1e-9), rel=1e-6)
 
 
-def test_summing_node_pole_against_hand_calculation():
-    """Charge conservation at x: p = (1/ro + beta gm) / (CL + Cf (1 - beta))."""
-    report = analysed("summing_node.spice")
+@pytest.mark.parametrize("case, floating", [("summing_node.spice", ["x"]),
+                                             ("probe_floating.spice", ["x", "xf"])])
+def test_summing_node_pole_against_hand_calculation(case, floating):
+    """Charge conservation at x: p = (1/ro + beta gm) / (CL + Cf (1 - beta)); a 0 V probe
+    between x and Cf joins its node to x and changes nothing."""
+    report = analysed(case)
     cin, cp, cf, cl, gm, ro = 800e-15, 60e-15, 100e-15, 2e-12, 126e-6, 44e6
     beta = cf / (cin + cp + cf)
     pole = (1 / ro + beta * gm) / (cl + cf * (1 - beta))
-    assert report.floating == ["x"] and report.opened == ["lbig"]
+    assert report.floating == floating and report.opened == ["lbig"]
     assert [abs(value.value) for value in report.poles] == [pytest.approx(pole, rel=1e-6)]
     assert report.mid_band_gain == pytest.approx(cin / cf * beta * gm / (1 / ro + beta * gm), rel=1e-6)
 

@@ -1,6 +1,6 @@
 # intoc
 
-intoc reads one stage of a SPICE netlist, takes its operating point from ngspice, and tells us which node owns the bandwidth. For every node it gives the resistance to ground, the capacitance that node sees and their product, the node's time constant. It adds the Miller estimate at the control node, the open-circuit time-constant sum, the poles of the network and the solved −3 dB bandwidth, and it prints each estimate beside the −3 dB frequency that ngspice AC finds on the same deck.
+intoc reads one stage of a SPICE netlist, takes its operating point from ngspice, and tells us which node owns the bandwidth. For every node it gives the resistance to ground, the capacitance that node sees and their product, the node's time constant. It adds the Miller estimate at the control node, the open-circuit time-constant sum, the poles of the network with the share of the response that each carries, the delay estimate and the solved −3 dB bandwidth, and it prints each estimate beside the −3 dB frequency that ngspice AC finds on the same deck. The node the bandwidth belongs to is the one that takes the largest part in the pole that carries the most delay.
 
 ```
 intoc analyse NETLIST --input SOURCE --output NODE [--control NODE]
@@ -17,10 +17,10 @@ intoc analyse NETLIST --input SOURCE --output NODE [--control NODE]
 | `--load` | a capacitor added from the output node to ground, in both |
 | `--mid-band` | the frequency whose gain the −3 dB point is taken against (1 kHz) |
 | `--json` | the same figures as JSON on stdout, for scripts |
-| `--plot` | a PNG with the Bode plot (both estimates and the ngspice point marked) and the pole map |
+| `--plot` | a PNG with the Bode plot (the Miller, time-constant and delay estimates and the ngspice point marked) and the pole map |
 | `--keep` | keep the ngspice run folders |
 
-A bad netlist, an unknown element, a node without a DC path, a missing ngspice or a node that is not in the deck stops the command with one line `intoc: error: ...` and exit status 2, and nothing is written.
+A bad netlist, an unknown element, a node without a DC path, a missing ngspice or a node that is not in the deck stops the command with one line `intoc: error: ...` and exit status 2, and nothing is written. An ngspice error gives ngspice's reason with the card it names (an nfet of W = 0.25 um says `could not find a valid modelname`).
 
 ## What it computes
 
@@ -30,19 +30,35 @@ The stage is linearised at its operating point into the modified nodal pair G an
 |---|---|
 | node resistance R_i | [G⁻¹]_ii, with every capacitor open and the input source zeroed |
 | node capacitance C_i | the capacitance at node i, each bridging capacitance weighted by (1 − v_j/v_i) at the low-frequency gains with node i driven |
-| node time constant | τ_i = R_i·C_i; the dominant node has the largest |
+| node time constant | τ_i = R_i·C_i |
 | Miller multiplier A | −v_out/v_ctrl at low frequency, the gain from the control node, never the gain from the source |
 | Miller estimate | 1/(2π·R_ctrl·C_M), C_M = C_ctrl,ground + C_bridge·(1 + A) |
 | time-constant sum T | Σ C_k·R_k0, one solve of G for each capacitive element |
 | b1 | tr(G⁻¹C), the first coefficient of det(G + sC)/det(G) |
 | poles | p = s0 − 1/μ from the eigenvalues μ of (G + s0·C)⁻¹C, with a real shift s0 of −2π·1 Hz |
+| pole weight | w_k = H_k(jω_m)/H(jω_m), the part of the mid-band gain that pole k carries (H_k its partial fraction) |
+| delay D | Σ Re(w_k·τ_k) over the poles above the mid-band frequency, τ_k = −1/p_k; the delay estimate is 1/(2πD), none where D ≤ 0 |
+| dominant pole | the pole, complex pair or repeated group with the largest term of D |
+| participation | π_ik = u_ik·(C·v_k)_i / (u_kᵀ·C·v_k), v_k and u_k the right and left eigenvectors of pole k |
+| dominant node | the node with the largest participation in the dominant pole |
 | bandwidth | the upper −3 dB frequency of \|H(j2πf)\| against \|H\| at the mid-band frequency, bisected on log f to 1 ppm |
 
 The node time constants add up to T exactly, so each node's share of T is printed with it. T equals b1 and −Σ1/p, which the tests hold to 0.1% on every case. That is a trace identity, so it checks the arithmetic and not the device model. The device model is checked against ngspice AC (see below).
 
-For up to eight poles the polynomial det(G + sC) is also formed (from traces of powers of the shifted matrix, without eigenvalues) and rooted with `numpy.roots`. Poles a few hundred thousand times apart, such as a MOSFET's internal drain node next to a MHz pole, agree only to about 1e-4 that way, and the listed poles are the eigenvalue ones.
+For up to eight poles the polynomial det(G + sC) is also formed (from traces of powers of the shifted matrix, without eigenvalues) and rooted with `numpy.roots`. Poles a few hundred thousand times apart, such as a MOSFET's internal drain node next to a MHz pole, agree only to about 1e-4 that way, and six poles spread over five decades do not agree at all (see "Known misses"). The listed poles are the eigenvalue ones.
 
 A complex pair, a repeated pole (two within 1e-5 of each other) and a right-half-plane pole are named as such in the pole list.
+
+## Which node
+
+T is the figure of "The node the bandwidth belongs to" (section "The estimate that includes both nodes"), and it is reliable only while the poles are real, far apart and free of nearby zeros. A bias node breaks that. Its pole can hold most of T while a zero on the way to the output nearly cancels it, so the largest τ_i names the bias node. intoc therefore weighs every pole by its share of the response at the mid-band frequency. A pole whose zero nearly cancels it (a doublet) weighs almost nothing.
+
+The delay D sums each pole's time constant times its weight, which counts every zero. Where no pole or zero lies near or below the mid-band frequency, D is the first moment of the impulse response, cᵀG⁻¹CG⁻¹b/cᵀG⁻¹b. A complex pair adds its two complex terms, and poles within 1e-5 of each other weigh as one group, whose part of H comes from the invariant subspace of the group (their eigenvectors are nearly parallel, so a residue each would divide by almost zero). Poles at or below the mid-band frequency are left out of D, so a bypassed source resistor or a coupling capacitor does not drive it negative.
+
+The participation π_ik is the part of pole k's time constant that sits at node i, so τ_i = Σ_k τ_k·π_ik, and a node without capacitance takes no part. The node table gives each node's participation in the dominant pole. The report names the dominant node and, on a line of its own, the node with the largest τ_i. Where the two differ, it lists the doublets: poles that weigh less than 0.01 yet hold more than 1% of T.
+
+On the essay's stage (`essay_stage.spice`, r_π = 2.585 kΩ) the collector takes 0.715 of the dominant pole from 10 Ω and the base 0.991 from 100 kΩ, which is the essay's reading of the two regimes. The pole table of the lesson stage with 20 fF from gate to drain (`lesson_drain.spice`) shows the usual picture: the 8.945 MHz pole weighs 1.01 and carries 18.04 ns of D, the 954.5 MHz pole −0.014 and −2.3 ps, and g takes 0.906 of the dominant pole.
+
 
 ## Devices at the operating point
 
@@ -51,7 +67,7 @@ intoc parses the netlist itself (R, C, L, G, E, V, I, M and X cards, `.param`, `
 | Device | Stamp |
 |---|---|
 | R | 1/R at the device temperature: ngspice's `resistance` times (1 + tc1·ΔT + tc2·ΔT²) from the instance or its model and tnom, over m |
-| C | ngspice's `capacitance`, which includes m |
+| C | ngspice's `capacitance`, which includes m; a capacitor of 1 F or more is a short (see below) |
 | L | a branch with −L in C; an inductor of 1 H or more is left open (see below) |
 | G, E | the linear VCCS and VCVS |
 | D | gd and cd at the operating point (the pixel's photodiode) |
@@ -71,26 +87,53 @@ The Miller multiplier is 6.785 in all three. The lesson's own figures (8.51, 51.
 
 ## Floating nodes
 
-A switched-capacitor summing node with its switch open has no DC path: only gmin on the switch's junctions (1e-12 S) and the channel's 1e-20 to 1e-14 S hold it. The operating point needs a path, and the benches give it one with a 1 TH inductor from `xdut.x` to `fb`. intoc leaves every inductor of 1 H or more open in the small-signal network, because stamped as a short it would tie `x` to `out`.
+A switched-capacitor summing node with its switch open has no DC path: only gmin on the switch's junctions (1e-12 S) and the channel's 1e-20 to 1e-14 S hold it. The operating point needs a path, and the benches give it one with a 1 TH inductor from `xdut.x` to `fb`. intoc leaves every inductor of 1 H or more open in the small-signal network, because stamped as a short it would tie `x` to `out`. The counterpart is a capacitor of 1 F or more, which intoc stamps as a short (a 0 V branch). A bench that biases an open-loop amplifier with 1 TH from the output to the inverting input and couples its AC input through 1 TF gets the open-loop response that way.
 
-Nodes tied together by a resistor-like conductance (both G_ij and G_ji at least 1 nS) form one cluster, such as `x` and the internal drain node of the switch on it. A cluster whose capacitance over its DC conductance to everything else exceeds 10 ms is floating. Its voltage is then the capacitive divider of its neighbours (charge conservation), and intoc removes it from G and C before anything else is computed. A floating node without capacitance is an error that names it, and so is a node that no resistor, inductor, source, junction or channel connects to ground at all.
+Nodes tied together by a resistor-like conductance (both G_ij and G_ji at least 1 nS) or by a source branch (a V or E source, an inductor below 1 H, a shorted capacitor) form one cluster, such as `x` and the internal drain node of the switch on it. A source branch to ground holds its cluster, so a source counts as a DC path only where it reaches ground or a node that has one. Any other cluster whose capacitance over its DC conductance to everything else exceeds 10 ms is floating. Its voltage is then the capacitive divider of its neighbours (charge conservation), and intoc removes it from G and C before anything else is computed. A source branch inside a floating cluster, such as a 0 V current probe in series with Cf, stays as a constraint, and the charge is conserved over the nodes it joins. A floating node without capacitance is an error that names it, and so is a node that no resistor, inductor, source, junction or channel connects to ground at all.
 
 On the column amplifier in the amplify phase (the noise bench at tt, `intoc analyse build/bench/noise.spice --input vpix --output out --control xdut.x`), `x` and the switch's drain node are reduced, and the solved bandwidth is 867.8 kHz against 867.4 kHz from ngspice AC. The output node's time constant is 165 ns, against CL,eff/(β·Gm) = 159 ns from the design note. The Miller estimate is not defined there, since the control node floats.
 
-Note that the bias nodes dominate T on that run. `vbn` (193 kΩ, 1.76 pF) and the PMOS mirror gate of the reference (460 kΩ, 0.73 pF) carry 35% of T each, and the output node 17%. Their poles (285 and 899 kHz) are nearly cancelled by zeros on the way to `out`, so the time-constant sum reads 166 kHz where the stage has 868 kHz. The node table shows this directly, and the dominant node it names is `xdut.vbn`.
+The bias nodes hold most of T on that run. `vbn` (193 kΩ, 1.76 pF) and the PMOS mirror gate of the reference (460 kΩ, 0.73 pF) carry 35% of T each, and the output node 17%, so the time-constant sum reads 166 kHz. Their poles weigh almost nothing, and the bandwidth belongs to `out`:
+
+| Figure | intoc | ngspice AC |
+|---|---|---|
+| dominant node, participation | `out`, 0.909 (`in` 0.115) | |
+| dominant pole, weight, term of D | 898.6 kHz, 1.28, 227.6 ns | |
+| largest τ_i | `xdut.vbn`, 0.354 of T | |
+| doublets (weight) | 285.3 kHz (4.5e-5), 1.421 MHz (2.5e-4), 7.544 MHz, 8.188 MHz, 14.31 MHz | |
+| delay estimate 1/(2πD) | 731.2 kHz | 867.4 kHz |
+| time-constant sum 1/(2πT) | 166.2 kHz | 867.4 kHz |
+| solved bandwidth | 867.8 kHz | 867.4 kHz |
+
+The delay estimate lands 16% low and the dominant pole alone 3.6% high. The 4.674 MHz pole weighs −0.29, so the dominant pole carries more than its own time constant into D.
 
 ## The reference
 
-`intoc/check.py` runs ngspice AC on the same deck with the input source's AC magnitude set to 1 and every other source's to 0. Inside one control block it reads the gain at the mid-band frequency, steps up by decades until the gain is 3 dB down, and bisects on log f to 1 ppm with one single-frequency AC run a step. ngspice prints a vector into a command with six digits only, so the frequency is written out as a six-digit mantissa and three single digits. With a control node the same run gives −v(out)/v(ctrl) at the mid-band frequency, which the tests hold against the Miller multiplier.
+`intoc/check.py` runs ngspice AC on the same deck with the input source's AC magnitude set to 1 and every other source's to 0. Inside one control block it reads the gain at the mid-band frequency, sweeps three decades at a time at 10 points a decade until the gain is 3 dB down, and then narrows the bracket ten-fold a run on a grid of 11 points until its ends are 1 ppm apart. Each AC run repeats the operating point (about 40 ms on the column amplifier), so a grid a run needs eight runs on that deck where a bisection by single points took 26. ngspice prints a vector into a command with six digits only, so each frequency is written out as a six-digit mantissa and three single digits. With a control node the same run gives −v(out)/v(ctrl) at the mid-band frequency, which the tests hold against the Miller multiplier.
+
+intoc starts ngspice once for an analysis, in pipe mode, and drives it a step at a time: the expanded listing, then one `op` with every small-signal value printed, then the reference. The kit's library loads in about 4 s, which is most of an analysis. `make bench` times `intoc analyse` on the colamp noise bench against one ngspice AC sweep of the same deck (50 points a decade over the range the reference covers, 1 kHz to 1 MHz), in five paired runs, and prints the median ratio. It is a benchmark and gates nothing. One run gave a median of 1.11, on a machine that other runs shared. The version with three ngspice starts an analysis gave 3.23 in the same pairing.
 
 ## Tests
 
 | File | What it holds |
 |---|---|
-| `tests/test_intoc_stages.py` | on every case in `tests/cases/stages`: T = b1 = −Σ1/p to 0.1%, the Miller multiplier against ngspice's −v(out)/v(ctrl), every estimate printed beside ngspice AC and the solved bandwidth within 0.1% of it, the polynomial roots against the eigenvalues, the summing node against its hand pole, and each case that must fail |
+| `tests/test_intoc_stages.py` | on every case in `tests/cases/stages`: T = b1 = −Σ1/p to 0.1%, τ_i = Σ_k τ_k·π_ik on every row, D against the first moment where nothing lies near or below the mid-band frequency, the Miller multiplier against ngspice's −v(out)/v(ctrl), every estimate printed beside ngspice AC and the solved bandwidth within 0.1% of it, the polynomial roots against the eigenvalues, the summing node against its hand pole (with and without a 0 V probe), and each case that must fail |
+| `tests/test_intoc_dominant.py` | the dominant node in both orders (a weak and a strong path from a slow bias node), the essay's stage from 10 Ω and 100 kΩ, two drain resistors on `out`, and D against hand values: one pole and one zero, the repeated pole (group weight 1, term 2 µs), a complex pair with a real pole, a bypassed source resistor and an AC-coupled gate at 100 kHz (10.0 ns) |
 | `tests/test_intoc_model.py` | the lesson stage without its capacitor within 2% of ngspice AC, the gate capacitance, charge conservation and the reverse mode of the MOSFET stamp, the kit resistor at 85 °C against its own current |
-| `tests/test_intoc_analysis.py` | the floating time, resistor-like conductance, DC-path inductance and eight-pole cross-check limits just either side, the dominant node and slowest pole in both orders, the repeated-pole and complex-pair limits, the shifted solve on a singular G, the bisection on an RC |
+| `tests/test_intoc_analysis.py` | the floating time, resistor-like conductance, DC-path inductance, short capacitance, doublet weight and share, mid-band, zero-delay and eight-pole cross-check limits just either side, the dominant node and slowest pole in both orders, the repeated-pole and complex-pair limits, a 0 V probe inside a floating cluster, the shifted solve on a singular G, the bisection on an RC |
 | `tests/test_intoc_colamp.py` | the column amplifier in the amplify phase as above |
-| `tests/test_intoc_errors.py`, `tests/test_intoc_reference.py` | every bad input through the command line, and the ngspice bisection against exact RC figures |
+| `tests/test_ngspice_session.py` | one ngspice start for an analysis, a step longer than a pipe holds, a process that stops mid-step, ngspice's reason quoted with its error line |
+| `tests/test_intoc_errors.py`, `tests/test_intoc_reference.py` | every bad input through the command line, and the ngspice reference against exact RC figures |
+
+Open-loop stages biased through 1 TH and 1 TF (`ota_open_loop.spice`, `inverting_ac.spice`) are stage cases like the others, so the invariants and the comparison with ngspice AC cover them.
 
 The planted fault `intoc_wrong_sign` (`tests/faults/intoc_wrong_sign.patch`) flips the sign of the overlap and junction capacitances between their terminals. Sign-off's faults check runs the lesson test on the patched copy, which then solves 164 MHz against ngspice's 92.9 MHz and fails.
+
+## Known misses
+
+Two stage cases fail a test and stay in as expected failures (`MISSES` in `tests/stagetools.py`).
+
+| Case | Test | What happens |
+|---|---|---|
+| `ota_open_loop_1k.spice` | solved bandwidth within 0.1% of ngspice AC | intoc solves 77.36 kHz. ngspice AC with 1 TF behind 1 kΩ loses the resistor against the capacitor's admittance (4.9e17 S at 77 kHz) and finds 76.35 kHz, and its own decade sweep of the same deck 1.30 kHz. With 1 F in place of 1 TF, which intoc also shorts, ngspice gives 77.36 kHz (`test_one_farad_coupling_from_1_kohm_against_ngspice`). |
+| `two_drains.spice` | polynomial roots against the eigenvalues | the polynomial formed from traces of powers loses the THz roots of six poles spread from 116 MHz to 18 THz (3.9 THz against 17.5 THz). The listed poles are the eigenvalue ones, and T = −Σ1/p holds on them. |
