@@ -130,7 +130,7 @@ Checked and not a fault
    * - The reset-phase margin is the thinnest, near 60 deg.
      - The ``loop`` bench gives 70.0 to 73.2 deg on the schematic. The lvt recycling mirror's pole sits higher than the plan assumed.
    * - Charge injection is stored and removed by the double sampling.
-     - Not simulated separately yet.
+     - Not simulated by a bench yet. A reset-edge transient run for the size faults below (not in the repository) gives a pedestal of −4.56 mV at ``out`` at tt, and −2.95 to −6.50 mV from ss, −40 C to ff, 85 C.
 
 Third reading
 -------------
@@ -219,3 +219,37 @@ intoc named the bias node ``vbn`` as dominant on colamp and stopped on open-loop
      - serious
      - The 14 s belongs to the per-corner library, which no project deck uses. intoc starts ngspice once an analysis, in pipe mode.
      - ``tests/test_ngspice_session.py`` counts one ngspice start for an analysis. ``make bench`` gave a median ratio of 1.11 against one AC sweep (five paired runs on a machine that other runs shared, so single ratios spread from 0.87 to 1.17), where the version with three starts gave 3.23 in the same pairing.
+
+One-device size faults
+----------------------
+
+Random draws of one-device size faults (W/4, L×4 or W×4 on one device of the colamp schematics, judged on the schematic spec items) are a score at reviews and never gate CI. Two draws left the seven survivors below. Each was rerun in its own copy with ``make netlists benches`` and ``signoff run signoff/colamp.toml --only spec``, against a clean copy, and every run ended as the clean one does, with only the layout items and ``pitch`` open. The switch rows also used a transient of the reset edges at tt and at ff, 85 C, and rows 1, 2 and 6 ``signoff sim`` of the ``op`` bench with 30 mismatch samples. Those decks and runs are not in the repository. In ``colamp_switch`` the switch is the PMOS ``MS``, and ``MN`` and ``MP`` form the inverter that drives it from ``rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 48
+
+   * - Fault
+     - What moved (clean, then faulty)
+     - Verdict
+   * - M1a L×4 (0.5 to 2 um)
+     - ``op.offset_mv`` −0.24 to −6.05 mV at tt and −0.33 to −7.12 mV at ff, 85 C. ``idd`` 17.37 to 19.30 uA at ff, 85 C, and 5 of 30 mismatch samples there above 20 uA (none clean). Offset sigma at tt 3.20 to 3.36 mV.
+     - Miss. The planned ``offset`` bench should catch it, but only with a bound on the mean offset at the corners. The locked ``offset_sigma`` row judges the spread, which hardly moves, and ``idd`` is run without mismatch. Listed until that bench and its bound exist.
+   * - M2a L×4 (0.5 to 2 um)
+     - ``op.offset_mv`` −0.24 to +5.37 mV at tt and −0.33 to +6.15 mV at ff, 85 C. ``idd`` 19.29 uA at ff, 85 C, 4 of 30 mismatch samples above 20 uA. Worst noise 170.4 to 181.2 uV.
+     - Miss, as M1a. Listed until the ``offset`` bench and a bound on its mean exist.
+   * - MN L×4 (0.15 to 0.6 um)
+     - No spec figure moved by more than 0.05%. The switch turns on 5.38 to 5.74 ns after the ``rst`` edge starts at tt. The reset-phase return to 1 mV of ``vref`` moves by under 1 ns (242 ns at tt).
+     - Harmless. MN only discharges the gate of the small switch, still within a nanosecond, while the reset phase lasts microseconds.
+   * - MP L×4 (0.15 to 0.6 um)
+     - ``idd`` at ff, 85 C 17.369 to 17.342 uA. The switch turns off 5.57 to 6.97 ns after the edge starts. The pedestal at ``out`` moves by 0.08 mV at most (−6.50 to −6.58 mV at ff, 85 C).
+     - Harmless. The slower edge is still far faster than the reset loop, so the switch's charge splits as before.
+   * - MN W×4 (0.42 to 1.68 um)
+     - No spec figure moved by more than 0.05%. Switch-on delay 5.38 to 4.72 ns, switch-off delay 5.57 to 6.11 ns, pedestal within 0.05 mV.
+     - Harmless, as the two rows above.
+   * - M9 W×4 (4 to 16 um)
+     - ``settle`` 1.607 to 1.716 us at ss, −40 C, and the slowest ``settle_mismatch`` sample 1.734 to 1.851 us. OTA Gm 118.0 to 113.2 uS at tt. ``pm_reset`` 70.31 to 71.59 deg.
+     - Harmless against every row, at a cost of 0.12 us of settling margin. The wider cascode lifts only M7's drain, so the load mirror passes 3 to 4% less current. ``settle`` and ``settle_mismatch`` would catch a larger fault of this kind.
+   * - MS2 W×4 (0.42 to 1.68 um)
+     - ``startup.t_us`` 99.9 to 79.2 ns at ss, −40 C. Reference, tail and supply currents unchanged to four digits. I(MS2) 8.2 to 9.1 pA at ff, 85 C once the reference runs.
+     - Harmless. MS2 conducts only in the dead state, so it can only start the reference sooner.
