@@ -35,7 +35,7 @@ def run(deck, folder):
 
 def attempt(deck, folder):
     """Run a deck; return what ngspice printed and the first sign of failure, or None."""
-    folder = _prepare(deck, folder)
+    folder = prepare(deck, folder)
     result = subprocess.run([_executable(), "-b", "deck.spice"], cwd=folder,
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
@@ -99,7 +99,7 @@ class Session:
     """
 
     def __init__(self, deck, folder):
-        self.folder = _prepare(deck, folder)
+        self.folder = prepare(deck, folder)
         self.transcript = []
         self.steps = 0
         self.process = subprocess.Popen([_executable(), "-p", "deck.spice"], cwd=self.folder,
@@ -177,7 +177,8 @@ def _executable():
     return executable
 
 
-def _prepare(deck, folder):
+def prepare(deck, folder):
+    """A run folder with the deck and the kit's spinit."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if SPINIT.is_file():

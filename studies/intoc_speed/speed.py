@@ -58,7 +58,7 @@ def main():
     with tempfile.TemporaryDirectory(prefix="intoc-speed-") as scratch:
         folder = Path(scratch)
         deck = sweep_deck(arguments.netlist, arguments.input.lower(), low, high)
-        ngspice._prepare(deck, folder)
+        ngspice.prepare(deck, folder)
         for run in range(arguments.runs):
             analysis, _ = timed(analyse)
             sweep, _ = timed(["ngspice", "-b", "deck.spice"], cwd=folder)
