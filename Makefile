@@ -15,11 +15,13 @@ SCHEMATICS := $(wildcard blocks/*/*.sch blocks/*/*.sym)
 VENV := $(BUILD)/venv
 PYTHON ?= $(VENV)/bin/python
 
-.PHONY: all run test pytest netlists benches layout signoff study-sizing bench clean
+.PHONY: all run test pytest netlists benches layout signoff study-sizing study-paper bench clean
 
 all: netlists benches layout
 
-run: all signoff
+# the embedded default: the stage of "The node the bandwidth belongs to" against the essay's figures
+run: $(VENV)/installed
+	$(PYTHON) -m intoc paper
 
 test: all pytest
 	@echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending
@@ -65,6 +67,10 @@ study-sizing: $(BUILD)/netlist/colamp.spice
 	  ngspice -b $$deck > $$(basename $$deck .spice).out 2>&1 || exit 1; \
 	  ! grep -i 'error' $$(basename $$deck .spice).out || exit 1; \
 	  grep -E '^[a-z_0-9]+ *= ' $$(basename $$deck .spice).out; done
+
+# the essay's Figs. 2 and 3 from intoc's sweep, written to studies/paper/fig2_fig3.png (committed)
+study-paper: $(VENV)/installed
+	$(PYTHON) studies/paper/figures.py
 
 # intoc analyse against one ngspice AC sweep of the colamp noise bench; a benchmark, not a test
 bench: $(BUILD)/bench/noise.spice $(VENV)/installed

@@ -66,7 +66,7 @@ First review
      - At 10 ohm the source-referred gain is within 1% of 182, so the source-gain fault is not caught there.
      - minor
      - Run the Miller-multiplier test at 1 kohm with a finite r_pi.
-     - Comes with the essay's stage, not built yet.
+     - ``tests/test_paper_stage.py``: from 1 kohm with r_pi of 3.88 kohm, pinned by the essay's 144.7, the gain from base to collector is 182.05 and from the source 144.74. The test asserts that 144.74 is outside 1% of 182, and sign-off's faults check catches ``intoc_source_gain`` with it.
    * - M3
      - Delta out over delta in is -8 and fails the row's minimum.
      - minor

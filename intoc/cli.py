@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import analysis, check, netlist, network, ngspice, oppoint
+from . import analysis, check, netlist, network, ngspice, oppoint, paper
 
 ERRORS = (netlist.NetlistError, oppoint.OperatingPointError, network.NetworkError,
           analysis.AnalysisError, ngspice.NgspiceError, OSError)
@@ -240,7 +240,13 @@ def main(argv=None):
     analyse.add_argument("--json", action="store_true", help="print the figures as JSON")
     analyse.add_argument("--plot", help="write a PNG Bode plot and pole map")
     analyse.add_argument("--keep", help="keep the ngspice run folders here")
+    essay = commands.add_parser("paper", help='the stage of "The node the bandwidth belongs to" against its figures')
+    essay.add_argument("--deck", default=str(paper.STAGE), help="the stage (default: the embedded essay stage)")
+    essay.add_argument("--json", action="store_true", help="print the figures as JSON")
+    essay.add_argument("--keep", help="keep the ngspice run folders here")
     arguments = parser.parse_args(argv)
+    if arguments.command == "paper":
+        return paper_command(arguments)
 
     try:
         report = analyse_stage(
@@ -259,6 +265,20 @@ def main(argv=None):
     else:
         sys.stdout.write(text(report))
     return 0
+
+
+def paper_command(arguments):
+    """0 when every figure is within the tolerance of the essay's, 1 on a miss, 2 on an error."""
+    try:
+        result = paper.run(arguments.deck, arguments.keep)
+    except ERRORS as error:
+        print(f"intoc: error: {error}", file=sys.stderr)
+        return 2
+    if arguments.json:
+        print(json.dumps(paper.as_dict(result), indent=1))
+    else:
+        sys.stdout.write(paper.text(result))
+    return 1 if result.misses else 0
 
 
 def quantity(text, option, unit):

@@ -1,4 +1,4 @@
-* common-emitter stage as VCCS elements, 1 mA, 5 kohm load, Cpi 20 pF, Cmu 2 pF
+* common-emitter stage as VCCS elements, 1 mA, 5 kohm load, Cpi 20 pF, Cmu 2 pF, beta 100
 * intoc: --input vs --output c --control b --source-resistance 1k
 .param gm={1m/25.85m} rpi=2.585k ro=100k
 vcc vcc 0 5

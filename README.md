@@ -2,7 +2,7 @@
 
 intoc is a sizing tool for analog stages on SKY130. It tells the designer which node of a stage owns its bandwidth. The repository also holds the block that proves it, `colamp`, a capacitive-feedback column amplifier for a CMOS image sensor, driven by a 3T pixel source follower into a 2 pF column line.
 
-The tool's analysis core is in `intoc/`: `intoc analyse` takes a netlist, its input source and output node, and prints every node's time constant, the Miller estimate, the time-constant sum, the poles with their weights, the delay estimate, the dominant node and the bandwidth, each beside ngspice AC. It starts ngspice once for an analysis. The gm/ID tables, the sizing and the two reference stages are not built yet. The repository also builds the column amplifier's schematics, testbenches and the layout of its OTA, and signs them off with the machine's `signoff` command.
+The tool's analysis core is in `intoc/`: `intoc analyse` takes a netlist, its input source and output node, and prints every node's time constant, the Miller estimate, the time-constant sum, the poles with their weights, the delay estimate, the dominant node and the bandwidth, each beside ngspice AC. It starts ngspice once for an analysis. `intoc paper` rebuilds the common-emitter stage of the essay "The node the bandwidth belongs to" and prints its figures beside the essay's. The gm/ID tables, the sizing and the lesson stage are not built yet. The repository also builds the column amplifier's schematics, testbenches and the layout of its OTA, and signs them off with the machine's `signoff` command.
 
 ```
 build/venv/bin/intoc analyse tests/cases/stages/lesson_drain.spice --input vin --output out --control g
@@ -14,8 +14,10 @@ doc/intoc.md is the tool's manual.
 
 | Command | What it does |
 |---|---|
-| `make run` | netlists the column amplifier, draws its layouts and runs `signoff run signoff/colamp.toml` |
+| `make run` | runs `intoc paper` on its embedded default, the essay's stage (`intoc/paper_stage.spice`), and prints each figure beside the essay's; exit status 1 if one misses by more than 1% |
 | `make test` | everything CI runs: the same build, the project's own tests (pytest), the open items in `signoff/pending`, and the whole sign-off run |
+| `make signoff` | netlists the column amplifier, draws its layouts and runs `signoff run signoff/colamp.toml` |
+| `make study-paper` | remakes `studies/paper/fig2_fig3.png`, the essay's Figs. 2 and 3 from intoc's sweep, and prints Fig. 5 as a table |
 | `make bench` | times `intoc analyse` against one ngspice AC sweep of the colamp noise bench and prints the median ratio of five paired runs (a benchmark, not a test) |
 
 `.ci/run` installs make, patch and python3-venv from Debian where they are missing, checks the other tools and calls `make test`. The tests read the bench decks of that build in `build/bench`. `make test` also sets up a Python environment in `build/venv` and installs intoc into it in place, with numpy, matplotlib and pytest from PyPI (`pyproject.toml`). The tools come with the machine: xschem, Magic, Netgen, ngspice, KLayout, `signoff`, and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`).
@@ -32,6 +34,7 @@ doc/intoc.md is the tool's manual.
 | `blocks/colamp/layout/` | Magic Tcl layout scripts, one a cell |
 | `blocks/pixel3t/` | the 3T pixel and its column current source, bench parts only |
 | `studies/colamp_sizing/` | ngspice decks behind the design note's hand calculations and the tail's Monte Carlo, run by `make study-sizing` |
+| `studies/paper/` | the essay stage's parameter set and figures, the script behind `make study-paper` and the parameter search |
 | `studies/intoc_speed/` | the script behind `make bench` |
 | `signoff/` | `colamp.toml`, the locked specification `colamp.limits.toml`, and `pending`, the list of open items |
 | `tests/` | the project's own tests; `tests/cases/` holds inputs that the project writes (`tests/cases/stages/` the stages intoc is tested on), `tests/fixtures/` files from elsewhere |

@@ -57,8 +57,18 @@ The delay D sums each pole's time constant times its weight, which counts every 
 
 The participation π_ik is the part of pole k's time constant that sits at node i, so τ_i = Σ_k τ_k·π_ik, and a node without capacitance takes no part. The node table gives each node's participation in the dominant pole. The report names the dominant node and, on a line of its own, the node with the largest τ_i. Where the two differ, it lists the doublets: poles that weigh less than 0.01 yet hold more than 1% of T.
 
-On the essay's stage (`essay_stage.spice`, r_π = 2.585 kΩ) the collector takes 0.715 of the dominant pole from 10 Ω and the base 0.991 from 100 kΩ, which is the essay's reading of the two regimes. The pole table of the lesson stage with 20 fF from gate to drain (`lesson_drain.spice`) shows the usual picture: the 8.945 MHz pole weighs 1.01 and carries 18.04 ns of D, the 954.5 MHz pole −0.014 and −2.3 ps, and g takes 0.906 of the dominant pole.
+On the essay's stage with r_π = 2.585 kΩ (`essay_stage.spice`, β = 100; `intoc paper` uses 3.88 kΩ) the collector takes 0.715 of the dominant pole from 10 Ω and the base 0.991 from 100 kΩ, which is the essay's reading of the two regimes. The pole table of the lesson stage with 20 fF from gate to drain (`lesson_drain.spice`) shows the usual picture: the 8.945 MHz pole weighs 1.01 and carries 18.04 ns of D, the 954.5 MHz pole −0.014 and −2.3 ps, and g takes 0.906 of the dominant pole.
 
+
+## The essay's stage
+
+```
+intoc paper [--deck NETLIST] [--json] [--keep DIR]
+```
+
+`intoc paper` analyses the common-emitter stage of "The node the bandwidth belongs to" (`intoc/paper_stage.spice`, or `--deck`) from each source resistance and load that the essay's figures name, one `intoc analyse` each, and prints every figure beside the essay's with its error: the gain of 182 from base to collector and the 144.7 from the source, the Miller estimate and the bandwidth from 1 kΩ, the Miller optimism from 10 and 100 Ω, the pole ratio from 10 Ω and 100 kΩ, the bandwidth from 10 Ω without and with 20 pF at the collector, and the time-constant estimate with the 20 pF. It also prints the dominant node from 10 Ω, from 100 kΩ and with the 20 pF. A figure more than 1% from the essay's, or another dominant node, is marked MISS and the exit status is 1. An error (a missing deck, no node `c`, a stage without exactly two real poles) gives exit status 2. The pole ratio is the upper over the lower of the network's two poles.
+
+The parameter set, how it was found and the figures of a run are in `studies/paper/README.md`.
 
 ## Devices at the operating point
 
@@ -121,13 +131,14 @@ intoc starts ngspice once for an analysis, in pipe mode, and drives it a step at
 | `tests/test_intoc_dominant.py` | the dominant node in both orders (a weak and a strong path from a slow bias node), the essay's stage from 10 Ω and 100 kΩ, two drain resistors on `out`, and D against hand values: one pole and one zero, the repeated pole (group weight 1, term 2 µs), a complex pair with a real pole, a bypassed source resistor and an AC-coupled gate at 100 kHz (10.0 ns) |
 | `tests/test_intoc_model.py` | the lesson stage without its capacitor within 2% of ngspice AC, the gate capacitance, charge conservation and the reverse mode of the MOSFET stamp, the kit resistor at 85 °C against its own current |
 | `tests/test_intoc_analysis.py` | the floating time, resistor-like conductance, DC-path inductance, short capacitance, doublet weight and share, mid-band, zero-delay and eight-pole cross-check limits just either side, the dominant node and slowest pole in both orders, the repeated-pole and complex-pair limits, a 0 V probe inside a floating cluster, the shifted solve on a singular G, the bisection on an RC |
+| `tests/test_paper_stage.py` | each figure of `intoc paper` within 1% of the essay's and against a hand calculation or ngspice AC, the Miller estimate against the essay's second netlist, the 1% limit just either side, the pole ratio in either order, and a miss, a missing deck, a deck without its collector and a third pole through the command line |
 | `tests/test_intoc_colamp.py` | the column amplifier in the amplify phase as above |
 | `tests/test_ngspice_session.py` | one ngspice start for an analysis, a step longer than a pipe holds, a process that stops mid-step, ngspice's reason quoted with its error line |
 | `tests/test_intoc_errors.py`, `tests/test_intoc_reference.py` | every bad input through the command line, and the ngspice reference against exact RC figures |
 
 Open-loop stages biased through 1 TH and 1 TF (`ota_open_loop.spice`, `inverting_ac.spice`) are stage cases like the others, so the invariants and the comparison with ngspice AC cover them.
 
-The planted fault `intoc_wrong_sign` (`tests/faults/intoc_wrong_sign.patch`) flips the sign of the overlap and junction capacitances between their terminals. Sign-off's faults check runs the lesson test on the patched copy, which then solves 164 MHz against ngspice's 92.9 MHz and fails.
+The planted fault `intoc_wrong_sign` (`tests/faults/intoc_wrong_sign.patch`) flips the sign of the overlap and junction capacitances between their terminals. Sign-off's faults check runs the lesson test on the patched copy, which then solves 164 MHz against ngspice's 92.9 MHz and fails. Two more run `tests/test_paper_stage.py` on the essay's stage: `intoc_source_gain` takes the gain from the source as the Miller multiplier (144.7 from 1 kΩ against 182), and `intoc_no_output_node` leaves the capacitors from the output node to ground out of the time-constant sum (12 MHz against 1.49 MHz with 20 pF at the collector).
 
 ## Known misses
 
