@@ -170,7 +170,9 @@ def text(result):
     from .cli import _si
 
     def column(number, unit=""):
-        return "-" if number is None else _si(number) + unit
+        if number is None:
+            return "-"
+        return _si(number) + unit if unit else f"{number:.5g}"
 
     params = " ".join(f"{name}={value}" for name, value in result.params)
     lines = ['intoc paper: the common-emitter stage of "The node the bandwidth belongs to"',
@@ -180,7 +182,7 @@ def text(result):
         figure = row.figure
         unit = UNITS.get(figure.quantity, "")
         lines.append(f"{QUANTITIES[figure.quantity]:<30} {_si(figure.source) + 'ohm':>8} "
-                     f"{column(figure.load, 'F'):>6} {_si(figure.essay) + unit:>9} {_si(row.value) + unit:>9} "
+                     f"{column(figure.load, 'F'):>6} {column(figure.essay, unit):>9} {column(row.value, unit):>9} "
                      f"{column(row.ngspice, unit):>9} {100 * row.error:>+7.2f}%"
                      + ("" if row.within else "  MISS"))
     for row in result.nodes:
