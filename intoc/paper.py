@@ -83,6 +83,7 @@ class Result:
     params: list
     rows: list = field(default_factory=list)
     nodes: list = field(default_factory=list)
+    reports: dict = field(default_factory=dict)     # (source, load): intoc's report
 
     @property
     def misses(self):
@@ -141,7 +142,7 @@ def run(deck=STAGE, folder=None):
     """Every figure of FIGURES and NODES, one intoc analysis for each source and load."""
     deck = Path(deck)
     result = Result(deck, netlist.parse(deck).params)
-    reports = {}
+    reports = result.reports
 
     def report_at(source, load):
         if (source, load) not in reports:

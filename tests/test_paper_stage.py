@@ -31,14 +31,8 @@ def result():
 
 
 @pytest.fixture(scope="module")
-def reports():
-    cache = {}
-
-    def at(source, load=None):
-        if (source, load) not in cache:
-            cache[source, load] = paper.analyse(source=source, load=load)
-        return cache[source, load]
-    return at
+def reports(result):
+    return lambda source, load=None: result.reports[source, load]
 
 
 def row(result, name):
