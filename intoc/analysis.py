@@ -15,6 +15,7 @@ ROOTS_LIMIT = 8
 REPEATED = 1e-5
 COMPLEX = 1e-9
 MATCH = 1e-6
+ROUNDING = 10           # eigenpair residual floor, in units of eps times the matrix norm
 
 # a doublet: a pole whose zero nearly cancels it, yet which holds a visible part of T
 DOUBLET_WEIGHT = 1e-2
@@ -106,6 +107,9 @@ class Report:
     bandwidth: float | None = None
     reference: dict | None = None
     netlist: str = ""
+    voltages: dict = field(default_factory=dict)
+    currents: dict = field(default_factory=dict)
+    devices: list = field(default_factory=list, repr=False)
     input: str = ""
     source_resistance: float | None = None
     load: float | None = None
@@ -284,6 +288,16 @@ def blocks(values):
     return groups
 
 
+def left_matches(matrix, value, left):
+    """Whether left is a left eigenvector of value, to MATCH of the value or to the rounding of the matrix.
+
+    The floor matters for poles in the THz, whose eigenvalues sit near the rounding error of the largest.
+    """
+    floor = ROUNDING * np.finfo(float).eps * np.linalg.norm(matrix)
+    residual = np.linalg.norm(matrix.T @ left - value * left)
+    return bool(residual <= (MATCH * abs(value) + floor) * np.linalg.norm(left))
+
+
 def modes(reduced, found, inverse, mid_band, gain):
     """Each pole's weight in H at the mid-band frequency, its term of D and its participation.
 
@@ -303,11 +317,10 @@ def modes(reduced, found, inverse, mid_band, gain):
             k = group[0]
             right = found.right[:, [k]]
             left = found.left[:, [k]]
-            mismatch = abs(found.values[k]) * MATCH
             if not np.isfinite(left).all() or abs(left[:, 0] @ right[:, 0]) == 0:
                 raise AnalysisError(f"no left eigenvector for the pole at {abs(pole_values[k]) / (2 * math.pi):g} Hz")
             left = left / (left[:, 0] @ right[:, 0])
-            if np.linalg.norm(matrix.T @ left[:, 0] - found.values[k] * left[:, 0]) > mismatch * np.linalg.norm(left):
+            if not left_matches(matrix, found.values[k], left[:, 0]):
                 raise AnalysisError(f"the left eigenvector of the pole at {abs(pole_values[k]) / (2 * math.pi):g} Hz "
                                     "does not match its eigenvalue")
         else:

@@ -236,3 +236,40 @@ def test_probe_joins_its_floating_neighbour():
     assert reduced.floating == ["x", "xp"]
     # x and xp carry 1 pF to out and 1 pF to ground, so they sit at half of out
     assert np.allclose(reduced.transfer[:, reduced.rows.index("out")], [0.5, 0.5])
+
+
+def _pair(small):
+    """An upper triangular matrix with eigenvalues 1e-6 and small, and the left eigenvector of each."""
+    matrix = np.array([[1e-6, 3e-7], [0.0, small]])
+    return matrix, np.array([0.0, 1.0]), np.array([1.0, 3e-7 / (1e-6 - small)])
+
+
+@pytest.mark.parametrize("scale, matches", [(0.95, True), (1.05, False)])
+def test_left_eigenvector_of_a_thz_pole_within_the_rounding_floor(scale, matches):
+    """A tiny eigenvalue's residual is judged against eps times the matrix norm as well as its own size."""
+    small = 1e-15
+    matrix, left, _ = _pair(small)
+    bound = analysis.MATCH * small + analysis.ROUNDING * np.finfo(float).eps * np.linalg.norm(matrix)
+    assert bound > 2 * analysis.MATCH * small
+
+    # move along x, whose residual is (M^T - small I) x
+    step = np.array([1.0, 0.0])
+    residual = np.linalg.norm(matrix.T @ step - small * step)
+    perturbed = left + step * scale * bound / residual
+    assert analysis.left_matches(matrix, small, perturbed) is matches
+
+
+def test_left_eigenvector_of_another_pole_does_not_match():
+    matrix, left_small, left_large = _pair(1e-15)
+    assert analysis.left_matches(matrix, 1e-15, left_small)
+    assert analysis.left_matches(matrix, 1e-6, left_large)
+    assert not analysis.left_matches(matrix, 1e-15, left_large)
+    assert not analysis.left_matches(matrix, 1e-6, left_small)
+
+
+@pytest.mark.parametrize("relative, matches", [(0.9e-6, True), (1.1e-6, False)])
+def test_left_eigenvector_of_an_ordinary_pole_to_match(relative, matches):
+    """Away from the floor the residual is held to MATCH of the eigenvalue."""
+    matrix = np.diag([2.0, 1.0])
+    left = np.array([0.0, 1.0])
+    assert analysis.left_matches(matrix, 1.0 + relative, left) is matches
