@@ -9,13 +9,13 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc
 
 CELLS := colamp colamp_ota colamp_ota_x3 colamp_bias colamp_caps colamp_switch
-BENCHES := op step loop noise startup
+BENCHES := op step loop noise startup predict
 SCHEMATICS := $(wildcard blocks/*/*.sch blocks/*/*.sym)
 
 VENV := $(BUILD)/venv
 PYTHON ?= $(VENV)/bin/python
 
-.PHONY: all run test pytest netlists benches layout signoff study-sizing study-paper bench clean
+.PHONY: all run test pytest netlists benches layout signoff study-sizing study-paper bench lesson size clean
 
 all: netlists benches layout
 
@@ -36,6 +36,16 @@ signoff: all $(VENV)/installed
 
 netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
 benches: $(BENCHES:%=$(BUILD)/bench/%.spice)
+
+# gm/ID tables of the nfet and pfet at tt, ss and ff, one ngspice process each; the tests read them
+JOBS ?= $(shell nproc)
+GMID_TABLES := $(foreach corner,tt ss ff,$(foreach device,nfet pfet,$(BUILD)/gmid/$(device)_$(corner).npz))
+.PHONY: gmid
+gmid: $(GMID_TABLES)
+pytest: gmid
+
+$(GMID_TABLES) &: intoc/gmid.py | $(VENV)/installed
+	$(PYTHON) -m intoc gmid --folder $(BUILD)/gmid --jobs $(JOBS)
 
 # intoc and its test extras, installed in place so that tests see the working tree
 $(VENV)/installed: pyproject.toml
@@ -71,6 +81,14 @@ study-sizing: $(BUILD)/netlist/colamp.spice
 # the essay's Figs. 2 and 3 from intoc's sweep, written to studies/paper/fig2_fig3.png (committed)
 study-paper: $(VENV)/installed
 	$(PYTHON) studies/paper/figures.py
+
+# the stage of "Poles, zeros and the Miller effect" beside the lesson's three bandwidths
+lesson: $(VENV)/installed
+	$(PYTHON) -m intoc lesson
+
+# intoc's sizing of the column amplifier beside the drawn design
+size: all gmid $(VENV)/installed
+	$(PYTHON) -m intoc size colamp --jobs $(JOBS)
 
 # intoc analyse against one ngspice AC sweep of the colamp noise bench; a benchmark, not a test
 bench: $(BUILD)/bench/noise.spice $(VENV)/installed

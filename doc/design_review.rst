@@ -26,7 +26,7 @@ First review
      - A pfet_01v8 input pair reaches a gm/ID of only 14 to 18, and settling misses at ss.
      - serious
      - NMOS input devices (nfet_01v8, 10/0.5 um, gm/ID 23.5 at tt from ``make study-sizing``).
-     - The test that the gm/ID table's value at the chosen size matches the budget comes with the gm/ID tables, which are not built yet.
+     - ``tests/test_sizing.py``: ``intoc size colamp`` sizes the input devices for a gm/ID of 28.1 at ss, -40 C from the nfet table, and ngspice's operating point of the sized netlist gives 28.7 there (limit 5%). ``tests/test_gmid.py`` holds the table's ID and gm within 0.5% of ngspice.
    * - R3
      - In a plain folded cascode the cascodes share a fixed current, so most of the step is slewed and settling misses, which also hides the half-tail fault.
      - serious
@@ -41,12 +41,12 @@ First review
      - In the amplify phase the summing node has no DC path, so an ``.op`` puts the OTA on a rail and every small-signal figure is taken on a railed OTA.
      - serious
      - A 1 TH inductor from ``xdut.x`` to ``fb`` in ``op``, ``loop`` and ``noise``. Each prints ``out - vref`` and voids its run beyond 50 mV.
-     - ``tests/test_benches.py``: the ``loop`` and ``noise`` decks without the inductor are void (about -1350 mV), 49 mV passes and 51 mV voids. In sign-off the figure stays within 0.4 mV. The ``predict`` bench comes with the bandwidth prediction, not built yet.
+     - ``tests/test_benches.py``: the ``loop`` and ``noise`` decks without the inductor are void (about -1350 mV), 49 mV passes and 51 mV voids. In sign-off the figure stays within 0.4 mV. The ``predict`` bench carries the same inductor and the same 50 mV limit; ``tests/test_predict.py`` runs it without the inductor (-1350 mV, refused) and holds the limit at 49.9 and 50.1 mV.
    * - R6
      - intoc stamps BSIM4's transcapacitances as two-terminal capacitors and finds 122.9 MHz where ngspice gives 93.0 MHz.
      - serious
      - Full charge-based capacitance matrix (dQi/dVj as ngspice reports it, drain and source exchanged in the reverse mode) with overlap and junction terms, and the kit's rsh·nrd and rsh·nrs in series with drain and source.
-     - ``tests/test_intoc_model.py``: the lesson stage without its capacitor solves 92.94 MHz against 92.95 MHz from ngspice AC (limit 2%), and the gate capacitance with the drain at AC ground is 2.358 fF both ways. The review's 2.14 fF is not reproduced at 0.75 V; our runs give it only with the gate between 0.60 and 0.65 V. The planted fault ``intoc_wrong_sign`` (overlap and junction capacitances of the wrong sign) solves 164 MHz and is caught by sign-off's faults check.
+     - ``tests/test_intoc_model.py``: the lesson stage without its capacitor solves 92.94 MHz against 92.95 MHz from ngspice AC (limit 2%), and the gate capacitance with the drain at AC ground is 2.358 fF both ways. The review's 2.14 fF is not reproduced at 0.75 V; our runs give it only with the gate between 0.60 and 0.65 V. The planted fault ``intoc_wrong_sign`` (overlap and junction capacitances of the wrong sign) solves 164 MHz and is caught by sign-off's faults check. At the lesson's own bias (``tests/test_lesson.py``, ``intoc lesson``) the three cases lie within 0.0002% of ngspice AC and within 0.08% of the lesson's 98.9, 51.2 and 8.51 MHz, and the gate capacitance is 2.401 fF both ways.
    * - R7
      - Integrated output noise divided by the gain reads 23 uV where the input-referred integral is 68.5 uV, so a design three times noisier would pass.
      - serious
@@ -76,12 +76,12 @@ First review
      - A prediction 15% low would print -15 and pass a lone maximum by being negative.
      - minor
      - Print the absolute error, and the signed one under another name.
-     - Comes with the ``predict`` bench, not built yet.
+     - The ``predict`` bench prints ``bw_error_pct`` as the absolute difference and ``bw_signed_error_pct`` with its sign. ``tests/test_predict.py`` holds both for a prediction 10% high and 10% low. In sign-off on the schematic the error is 0.041 to 0.051% over the nine corner and temperature points.
    * - M5
      - One ngspice start for each grid point makes the gm/ID build take about 5 minutes.
      - minor
      - One ngspice process for each device and corner.
-     - Comes with the gm/ID tables, not built yet.
+     - ``intoc gmid`` runs six processes. ``taskset -c 0,1 build/venv/bin/python -m intoc gmid --jobs 2`` built the six tables in 49.5 s, and the command prints its own time in the CI log.
    * - M6
      - Two 7 um MIM units side by side exceed the column width.
      - minor

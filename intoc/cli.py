@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import analysis, check, netlist, network, ngspice, oppoint, paper
+from . import analysis, check, gmid, lesson, netlist, network, ngspice, oppoint, paper, sizing
 
 ERRORS = (netlist.NetlistError, oppoint.OperatingPointError, network.NetworkError,
           analysis.AnalysisError, ngspice.NgspiceError, OSError)
@@ -47,6 +47,9 @@ def analyse_stage(path, input_source, output, control=None, source_resistance=No
             report.reference = check.measure(session, input_source, output, sources, mid_band,
                                              reference_control)
     report.netlist = str(path)
+    report.voltages = point.voltages
+    report.currents = point.currents
+    report.devices = point.devices
     report.input = input_source
     report.source_resistance = source_resistance
     report.load = load
@@ -244,9 +247,19 @@ def main(argv=None):
     essay.add_argument("--deck", default=str(paper.STAGE), help="the stage (default: the embedded essay stage)")
     essay.add_argument("--json", action="store_true", help="print the figures as JSON")
     essay.add_argument("--keep", help="keep the ngspice run folders here")
+    gmid.add_arguments(commands.add_parser("gmid", help="build the gm/ID tables, or look a point up in them"))
+    lesson.add_arguments(commands.add_parser(
+        "lesson", help='the stage of "Poles, zeros and the Miller effect" beside its figures'))
+    sizing.add_arguments(commands.add_parser("size", help="a sizing from the gm/ID tables, re-analysed"))
     arguments = parser.parse_args(argv)
     if arguments.command == "paper":
         return paper_command(arguments)
+    if arguments.command == "gmid":
+        return gmid.command(arguments)
+    if arguments.command == "lesson":
+        return lesson.command(arguments)
+    if arguments.command == "size":
+        return sizing.command(arguments)
 
     try:
         report = analyse_stage(

@@ -36,6 +36,7 @@ class Device:
 class OperatingPoint:
     devices: list
     voltages: dict
+    currents: dict = field(default_factory=dict)
 
 
 def listing(session):
@@ -124,7 +125,8 @@ def solve(session):
 
     voltages = {key: value for key, value in printed.items()
                 if not key.startswith("@") and "#" not in key}
-    return OperatingPoint(devices, voltages)
+    currents = {key[:-len("#branch")]: value for key, value in printed.items() if key.endswith("#branch")}
+    return OperatingPoint(devices, voltages, currents)
 
 
 def check_dc_paths(devices):

@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""intoc's bandwidth of colamp in the amplify phase against ngspice AC on the same netlist."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from intoc import cli, sizing
+
+BENCH = Path("build/bench/predict.spice")
+INPUT, OUTPUT, CONTROL, REFERENCE = "vpix", "out", "xdut.x", "vref"
+MID_BAND_HZ = 1e3
+OFFSET_LIMIT_MV = 50
+
+
+class PredictError(Exception):
+    pass
+
+
+def deck_text(bench_path, header_path, cells_path):
+    try:
+        bench = Path(bench_path).read_text()
+        cells = Path(cells_path).read_text()
+        Path(header_path).read_text()
+    except OSError as error:
+        raise PredictError(f"cannot read {error.filename}: {error.strerror}")
+    return sizing.replace_cells(bench, header_path, cells_path, cells)
+
+
+def figures(predicted, measured, offset_mv):
+    """The printed figures; the error is absolute, its sign goes out under its own name."""
+    if offset_mv is None or not math.isfinite(offset_mv):
+        raise PredictError("no operating point of out against vref")
+    if abs(offset_mv) > OFFSET_LIMIT_MV:
+        raise PredictError(f"out - vref is {offset_mv:.2f} mV at the operating point, beyond {OFFSET_LIMIT_MV} mV")
+    if not predicted or not measured or predicted <= 0 or measured <= 0:
+        raise PredictError(f"no bandwidth to compare: intoc {predicted}, ngspice AC {measured}")
+    signed = 100 * (predicted / measured - 1)
+    return {"op_amp_mv": offset_mv, "bw_intoc_hz": predicted, "bw_ngspice_hz": measured,
+            "bw_error_pct": abs(signed), "bw_signed_error_pct": signed}
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"error: {missing.args[0]} is not set; signoff runs this bench", file=sys.stderr)
+        return 2
+    bench = sys.argv[1] if len(sys.argv) > 1 else BENCH
+    try:
+        deck = folder / "predict.spice"
+        deck.write_text(deck_text(bench, header, cells))
+        report = cli.analyse_stage(deck, INPUT, OUTPUT, control=CONTROL, mid_band=MID_BAND_HZ,
+                                   folder=folder / "intoc")
+        voltages = report.voltages
+        offset_mv = None
+        if OUTPUT in voltages and REFERENCE in voltages:
+            offset_mv = 1e3 * (voltages[OUTPUT] - voltages[REFERENCE])
+        values = figures(report.bandwidth, (report.reference or {}).get("bandwidth"), offset_mv)
+    except (PredictError, sizing.SizingError, *cli.ERRORS) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    print(f"dominant node: {report.dominant_node}")
+    for name, value in (("delay_estimate_hz", report.delay_estimate),
+                        ("time_constant_estimate_hz", report.time_constant_estimate),
+                        ("dominant_pole_hz", report.dominant_pole)):
+        if value:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -130,8 +130,11 @@ Noise is three times the plan's 50 uV. In the recycling OTA the noise current of
 | `startup` | `t_us`, `iref_release_na` | forced dead state, time for the reference to pass 0.1 uA (see Start-up) |
 | `loop` | `pm_amp_deg`, `pm_reset_deg`, unity-gain frequencies, `op_amp_mv` | Tian probe between `out` and `fb`, two AC runs a phase |
 | `noise` | `in_uv`, `pixel_uv`, `total_uv`, `op_amp_mv` | `.noise` in the amplify phase, then `noise_sum.py` |
+| `predict` | `bw_error_pct`, `bw_signed_error_pct`, `bw_intoc_hz`, `bw_ngspice_hz`, `op_amp_mv` | a command bench: `predict.py` runs intoc on the corner's netlist in the amplify phase, from the pixel's supply to `out` |
 
-The `loop` and `noise` benches hold the operating point of the amplify phase with a 1 TH inductor from `xdut.x` to `fb`. The open switch has no useful DC conductance, so without it the OTA sits on a rail. Each prints `out − vref` at its operating point and voids its run with an `error:` line beyond 50 mV. The tests show both benches failing that check when the inductor is removed.
+The `loop`, `noise` and `predict` benches hold the operating point of the amplify phase with a 1 TH inductor from `xdut.x` to `fb`. The open switch has no useful DC conductance, so without it the OTA sits on a rail. Each prints `out − vref` at its operating point and voids its run beyond 50 mV. The tests show all three failing that check when the inductor is removed.
+
+The `predict` bench is the netlist of `noise.sch` without its analyses (`predict.sch`). Sign-off runs `predict.py` once a corner and temperature. The script puts the corner's header and the cells that sign-off hands it in place of the deck's own models and colamp copies, and runs `intoc analyse` on the result (input `vpix`, output `out`, control `xdut.x`, mid-band 1 kHz). intoc's solved bandwidth and ngspice's AC bisection come from the same session and the same operating point. The row's figure `bw_error_pct` is the absolute difference in %, and `bw_signed_error_pct` keeps its sign. On the schematic the error is 0.041 to 0.051% over the nine points, and the bandwidth runs from 727 kHz (ss, −40 C) to 1.012 MHz (ff, 85 C), with `out` the dominant node at every point (`signoff sim signoff/colamp.toml predict --schematic`).
 
 The noise figure is the root sum of squares of each colamp device's input-referred integral from 1 kHz to 10 MHz, referred to the column line. ngspice's own per-device integrals refer to the `.noise` input source, which is the pixel's supply, and the pixel's gain to the column line falls inside the band. So `noise_sum.py` divides each device's output spectrum by the gain from `in` to `out` at every frequency point and integrates the result. On a linear deck whose answer is 68.5 uV by hand, it gives 68.25 uV, while the output noise divided by the gain gives 25.8 uV (`tests/test_benches.py`).
 

@@ -55,7 +55,7 @@ T is the figure of "The node the bandwidth belongs to" (section "The estimate th
 
 The delay D sums each pole's time constant times its weight, which counts every zero. Where no pole or zero lies near or below the mid-band frequency, D is the first moment of the impulse response, cᵀG⁻¹CG⁻¹b/cᵀG⁻¹b. A complex pair adds its two complex terms, and poles within 1e-5 of each other weigh as one group, whose part of H comes from the invariant subspace of the group (their eigenvectors are nearly parallel, so a residue each would divide by almost zero). Poles at or below the mid-band frequency are left out of D, so a bypassed source resistor or a coupling capacitor does not drive it negative.
 
-The participation π_ik is the part of pole k's time constant that sits at node i, so τ_i = Σ_k τ_k·π_ik, and a node without capacitance takes no part. The node table gives each node's participation in the dominant pole. The report names the dominant node and, on a line of its own, the node with the largest τ_i. Where the two differ, it lists the doublets: poles that weigh less than 0.01 yet hold more than 1% of T.
+The participation π_ik is the part of pole k's time constant that sits at node i, so τ_i = Σ_k τ_k·π_ik, and a node without capacitance takes no part. The node table gives each node's participation in the dominant pole. The report names the dominant node and, on a line of its own, the node with the largest τ_i. Where the two differ, it lists the doublets: poles that weigh less than 0.01 yet hold more than 1% of T. Each pole's left eigenvector comes from a separate eigensolution and is paired with its pole by eigenvalue, and a pair whose residual exceeds 1e-6 of the eigenvalue, or ten roundings of the matrix (eps times its norm) for the THz poles of the kit's series resistors, is refused as a mismatch. Without that floor the `predict` bench stopped at ff, −40 and 85 C on a pole at 139 THz whose residual sat at the rounding of the matrix.
 
 On the essay's stage with r_π = 2.585 kΩ (`essay_stage.spice`, β = 100; `intoc paper` uses 3.88 kΩ) the collector takes 0.715 of the dominant pole from 10 Ω and the base 0.991 from 100 kΩ, which is the essay's reading of the two regimes. The pole table of the lesson stage with 20 fF from gate to drain (`lesson_drain.spice`) shows the usual picture: the 8.945 MHz pole weighs 1.01 and carries 18.04 ns of D, the 954.5 MHz pole −0.014 and −2.3 ps, and g takes 0.906 of the dominant pole.
 
@@ -69,6 +69,109 @@ intoc paper [--deck NETLIST] [--json] [--keep DIR]
 `intoc paper` analyses the common-emitter stage of "The node the bandwidth belongs to" (`intoc/paper_stage.spice`, or `--deck`) from each source resistance and load that the essay's figures name, one `intoc analyse` each, and prints every figure beside the essay's with its error: the gain of 182 from base to collector and the 144.7 from the source, the Miller estimate and the bandwidth from 1 kΩ, the Miller optimism from 10 and 100 Ω, the pole ratio from 10 Ω and 100 kΩ, the bandwidth from 10 Ω without and with 20 pF at the collector, and the time-constant estimate with the 20 pF. It also prints the dominant node from 10 Ω, from 100 kΩ and with the 20 pF. A figure more than 1% from the essay's, or another dominant node, is marked MISS and the exit status is 1. An error (a missing deck, no node `c`, a stage without exactly two real poles) gives exit status 2. The pole ratio is the upper over the lower of the network's two poles.
 
 The parameter set, how it was found and the figures of a run are in `studies/paper/README.md`.
+
+## The lesson's stage
+
+```
+intoc lesson [--json] [--keep DIR]
+```
+
+`intoc lesson` rebuilds the common-source stage of "Poles, zeros and the Miller effect" (sections "Why a capacitor across a gain looks larger" and "The dominant pole sets the unity-gain frequency") and prints its bandwidths beside the lesson's. The stage is one embedded deck, `intoc/lesson_stage.spice`: an nfet of W/L 2/0.15 µm, RD 36 kΩ to 1.8 V, a 100 kΩ source and 50 fF at the output, with the 20 fF capacitor `cf` from gate to drain. The command makes the other two cases from it by moving `cf` to ground and by removing it, with the kit found under `$PDK_ROOT`.
+
+The lesson sets VIN so that v(out) is 0.9 V, and we do the same in one ngspice run. It sweeps `vin` from 0 to 1.8 V in 1 mV steps and measures where v(out) crosses 0.9 V, then sweeps 2 mV either side of that point in 10 µV steps, measures again and runs `op` there. A bias that leaves v(out) more than 1 mV from 0.9 V is an error. The three cases are then analysed at that bias, one `intoc analyse` each (input `vin`, output `out`, control `g`).
+
+The command prints VIN, v(out), gm, ro and the gain from g to out beside the lesson's (0.7815 V, 322.8 µS, 62.64 kΩ and 7.315 from its ngspice 42 run). For each case it prints the −3 dB frequency from ngspice AC and intoc's solved one beside the lesson's 98.9, 51.2 and 8.51 MHz with the difference in %, and then the Miller estimate, the time-constant estimate and the dominant node. The comparison gates nothing, so the exit status is 0 whatever the differences are. An error (no kit under `PDK_ROOT`, an ngspice failure, a sweep that never reaches 0.9 V, a deck without exactly one `cf` card) prints `intoc: error: ...` and gives exit status 2. `--json` prints the same figures, and `--keep` keeps the decks and their run folders.
+
+On ngspice 45 the bias comes out at 0.7815163 V, the lesson's own value to the digit that its section "Try it" prints, and every bandwidth lies within 0.08% of the lesson's three-digit figure. At that bias the gate capacitance (gate driven, drain held at 0.9 V) is 2.401 fF from intoc's network and from ngspice AC, which is the lesson's Cgs + Cgd (1.91 + 0.49 fF). With the capacitor across the gain, intoc's Miller estimate of 9.433 MHz lies 2.1% above the lesson's 1/(2π·100 kΩ·172.3 fF). intoc multiplies only the capacitance between g and out, and the transistor's own gate-drain capacitance sits on its internal drain node, behind the 34 Ω drain resistor. The table of a run and where it differs from the lesson are in `studies/lesson/README.md`.
+
+## gm/ID tables
+
+```
+intoc gmid [--kit sky130A] [--device nfet pfet] [--corner tt ss ff] [--folder DIR] [--jobs N]
+intoc gmid --lookup DEVICE CORNER --length L (--gm-id G | --vgs V) [--vds 0.6] [--temp 27] [--folder DIR]
+```
+
+`intoc gmid` sweeps the kit's `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` in ngspice and writes one table a device and corner, `nfet_tt.npz` to `pfet_ff.npz`, into `build/gmid` (or `$INTOC_GMID`, or `--folder`). The grid is L of 0.15, 0.18, 0.25, 0.5, 1, 2 and 4 µm at W = 10 µm, VGS from 0 to 1.8 V in 10 mV steps, VDS of 0.1, 0.3, 0.6, 0.9 and 1.2 V, VSB = 0, and −40, 27 and 85 °C. Every device has nf = 1 and drain and source regions 0.29 µm long, as the kit's xschem symbols draw them (ad = as = 2.9 µm², pd = ps = 20.58 µm). The pfet's source and body sit at 1.8 V, and its table holds magnitudes, so VGS, VDS, ID and VT are all positive.
+
+With `--lookup` the command prints every column at one point instead, found by gm/ID or by VGS:
+
+```
+$ intoc gmid --lookup nfet tt --length 0.5 --gm-id 15
+sky130_fd_pr__nfet_01v8 at tt, gm/ID 15 /V, L = 0.5 um, VDS = 0.6 V, 27 C (gm/ID 0.937 to 26.81 /V)
+
+vgs               0.7115 V          gate-source voltage
+id_w          3.0759e-06 A/um       drain current over the drawn width
+...
+```
+
+A kit without `libs.tech/combined/sky130.lib.spice` under `$PDK_ROOT`, a device other than `nfet` and `pfet`, or a corner that the library does not define is an error that lists what is there (the kits, the kit's MOSFET models, the library's sections). Errors print `intoc: error: ...` and give exit status 2.
+
+### How a table is built
+
+The kit's library takes about 4 s to load, so one ngspice process covers one device at one corner. Its deck holds one instance a length, each with its own drain source, and its control block loops over temperature with `option temp` and over VDS with `alter` on the drain sources. At each temperature and VDS one `dc` sweep of the gate covers all seven lengths, and a `.noise` run of each length follows at every 20 mV of VGS. ngspice 45 re-evaluates the models at each `option temp`, and a point at 85 °C or −40 °C agrees with a deck that sets `.temp` to eight digits. `taskset -c 0,1 build/venv/bin/python -m intoc gmid --jobs 2` built the six tables in 49.5 s, each process taking 15 to 18 s, and the command prints its own elapsed time. An error line from ngspice, a vector that is missing from a raw file, a short noise file or a NaN anywhere stops the build, and a table is only ever written whole. `make gmid` builds the tables when one is missing or older than `intoc/gmid.py`, and `make test` builds them before the tests.
+
+BSIM4 in ngspice 45 computes its capacitances during a `dc` sweep as well, and the values saved there equal those of an `op` at the same bias to every printed digit. They are the intrinsic charge derivatives, though, without the overlap and junction terms, and ngspice's gm, gds and gmbs belong to the channel between the kit's series resistors (rsh·nrd and rsh·nrs, 6.33 Ω for the nfet and 21.35 Ω for the pfet at W = 10 µm). We therefore stamp every point as intoc's network does ("Devices at the operating point"), with the two inner nodes, and reduce it to the four terminals. The table's conductances are the DC term of that admittance and its capacitances the term in s, which is what ngspice AC measures at the terminals. The junctions' conductance is left out, as their leakage is left out of ID. It holds ngspice's gmin of 1 pS and would otherwise set gm/gds below about VGS = 0.2 V.
+
+The drain noise is the current into an AC short. A CCVS of 1 Ω turns the current of each drain source into the output of the noise analysis, so `onoise` is √S_id directly and no other device's noise reaches it. The density is the model's total at that frequency, with thermal and flicker noise of the channel and the thermal noise of the series and body resistors.
+
+| Column | Unit | Contents |
+|---|---|---|
+| `vgs` | V | gate-source voltage (VSG for the pfet) |
+| `id_w` | A/µm | ngspice's channel current `id` over the drawn width, without the drain junction's leakage (about 1 pA at W = 10 µm) |
+| `gm_id` | 1/V | gm at the terminals over ID |
+| `gm_gds` | | gm over gds, both at the terminals |
+| `gmbs_gm` | | gmbs over gm |
+| `cgg_w` | F/µm | C_gg at the terminals: intrinsic cgg plus cgso, cgdo and cgbo, over W |
+| `cgd_w` | F/µm | −C_gd at the terminals, the gate charge that one volt at the drain takes away: cgdo less the intrinsic cgd, over W |
+| `cdd_w` | F/µm | C_dd at the terminals: intrinsic cdd plus cgdo and the drain junction's capbd, over W |
+| `ft` | Hz | gm/(2π·C_gg) |
+| `vth` | V | ngspice's `vth` at the point (\|VT\| for the pfet) |
+| `sid_1k_w` | A²/Hz/µm | drain current noise density at 1 kHz over W |
+| `sid_1meg_w` | A²/Hz/µm | the same at 1 MHz |
+
+The series resistors matter most for short devices at high VGS. Comparing the raw values of the nfet run at tt and the pfet run at ff with their tables, gm at the terminals lies up to 23% below ngspice's channel gm, and C_gg and C_dd differ from the plain sums in the table above by up to 4% and 18%, while the median point moves by less than 0.1%. The short pfet's C_gd nearly vanishes in saturation, because the model's intrinsic dQg/dVd cancels most of its overlap, and at ff and L = 0.15 µm it goes below zero (down to −0.29 fF at W = 10 µm). `cgd_w` can therefore be negative there.
+
+### Lookup
+
+```python
+from intoc import gmid
+table = gmid.load("nfet", "tt")
+table.lookup("id_w", 15, 0.5)                   # at gm/ID = 15 /V, L = 0.5 µm, VDS = 0.6 V, 27 °C
+table.at_vgs("cgg_w", 0.8, 0.35, vds=0.9, temp=85)
+table.range(0.5)                                # least and greatest gm/ID there
+```
+
+Along VGS a row is held as a function of u = ln(ID/W·L). VGS(u) is a cubic Hermite with the exact slope 1/(gm/ID), ln(ID/W) is u − ln L, and every other column is a cubic Hermite in u with slopes from finite differences, in the logarithm for the columns that are positive (all but `vgs`, `vth`, `gmbs_gm` and `cgd_w`). Between the 10 mV steps this holds ID and gm to within 0.001% of an `op` of the same device. Between grid lengths the rows are blended at equal u, linear in ln L, and between grid VDS linear in VDS, also at equal u. A blend holds only the u that all of its rows hold, so off the grid the VGS range stops short of its ends (the nfet at 0.7 µm and VDS = 0.45 V holds VGS from 0.011 to 1.572 V at tt and 27 °C). The noise columns are held on their 20 mV points in the same way, and every VDS of the grid has them. The temperature must be one of the grid's, and a length, VDS, VGS or gm/ID outside what the table holds there raises `GmidError` with the range, so nothing is extrapolated.
+
+`at_vgs` solves VGS(u) for u. `lookup` finds u where gm/ID equals its argument on the strong-inversion side of the gm/ID peak, and `range` gives the least (at the top of VGS) and greatest (the peak) gm/ID on that side. The pfet's gm/ID has a bump of up to 2.1 /V in moderate inversion (the largest at ff, 0.15 µm, −40 °C and 1.2 V), so some values are met three times above the peak. `lookup` then takes the crossing at the highest VGS.
+
+The kit bins both devices at exactly the grid's lengths, and within a bin the threshold moves in a way that no blend of the two ends follows (at VGS = 0.5 V the nfet of 0.35 µm carries more current than either end of its bin). At equal VGS the blend therefore misses ID by several percent, and by 15% for the nfet of 0.35 µm below. At equal gm/ID, which is how a sizing uses the tables, ID/W holds to 0.6% at the three lengths below. The figures come from `tests/test_gmid.py` (tt, 27 °C, VDS = 0.6 V unless given):
+
+| Device and length | ID at equal VGS | ID/W at gm/ID = 10 and 15 /V | VGS at equal gm/ID |
+|---|---|---|---|
+| nfet, 0.7 µm | −1.8% (VGS 0.7234 V) | −0.09%, −0.25% | +1.3 mV |
+| nfet, 0.35 µm | −14.8% (VGS 0.7234 V) | +0.32%, +0.51% | +10.7 mV |
+| pfet, 0.7 µm | +8.6% (VSG 0.9123 V, VSD 0.45 V) | −0.44%, −0.51% | −5.2 mV |
+
+### Checks against ngspice
+
+`tests/test_gmid.py` holds the tables against ngspice runs of their own. At grid lengths and between VGS steps (nfet 0.5 µm and pfet 1 µm at tt and 27 °C, nfet 2 µm and pfet 0.25 µm at ss and 85 °C from a deck with `.temp`), ID from `op` and gm, cgg, cgd and fT from AC at 1 MHz agree within 0.001%, gds within 0.03% and cdd within 0.19%. The nfet of 0.5 µm at VGS = 0.7234 V and VDS = 0.6 V gives 36.60 µA and 520.0 µS both ways. The noise is checked by a second route, `onoise` across a noiseless load resistor divided by |Z|² at the drain from AC, and agrees within 0.02% at 1 kHz and 1 MHz (the nfet of 0.5 µm at VGS = 0.81 V holds 1.363e-20 and 4.422e-23 A²/Hz/µm).
+
+The nfet's current at VGS = 1.5 V falls from −40 to 85 °C at every length and VDS of the grid, and VT falls for both devices. The pfet's |VT| is near 1 V (0.99 V at 0.5 µm and 27 °C), so at VSG = 1.5 V its current still rises with temperature everywhere on the grid. It falls only near VSG = 1.8 V with VSD of 0.1 and 0.3 V. ff gives more current than tt, and tt more than ss.
+
+## Sizing
+
+```
+intoc size cs --source-resistance R --load C --gain A --bandwidth F [--noise V] [--corner tt] [--temp 27]
+intoc size colamp [--cells NETLIST] [--bench DECK] [--length 0.5] [--ratio K] [--settle 2u] [--noise 250u]
+                  [--supply 20u] [--margin 0.15] [--jobs N]
+```
+
+`intoc size cs` sizes an NMOS common-source stage with a resistor load, the lesson's stage, from the nfet table at the corner and temperature given. The output sits at 0.9 V, so the resistor drops 0.9 V and the gain is (gm/ID)·0.9 V/(1 + (gm/ID)·0.9 V/(gm/gds)). For each length of the table and each gm/ID that reaches the gain, the time-constant sum Rs·(Cgs + Cgd·(1 + A)) + (A/gm)·(CL + Cdd + Cgd·(1 + 1/A)) is a·W + b/W + c, and the least W that brings it to the bandwidth asked for is solved directly. The stage with the least current is kept. The input-referred density at 1 MHz (the device, the resistor and the source) must meet `--noise` where it is given. The sized stage is then biased with v(out) at 0.9 V by a DC sweep of its gate, as the lesson's is, because in weak inversion a few mV of VGS move the current by tens of percent and the table's VGS belongs to a 10 um device, and intoc analyses it. For the lesson's targets (`intoc size cs --source-resistance 100k --load 50f --gain 7.3 --bandwidth 8.5meg`) it suggests a 0.714/0.15 um device at 1.41 uA and gm/ID 18.3 (18.14 at the operating point), with 638.6 kΩ. The gain is 9.404 from the table and 9.402 from intoc, the bandwidth 8.502 MHz against the 8.5 MHz asked for, and the density at 1 MHz 127.9 nV/√Hz against 129.0 nV/√Hz from ngspice's `.noise`.
+
+`intoc size colamp` sizes the column amplifier's input quad and tail around its drawn bias. The model, the suggestion and its comparison with the drawn design are in `studies/sizing/README.md`. In short, it runs intoc on the drawn netlist at nine corner and temperature points to learn the reference's current, the Cf unit and the mirror ratios there, picks the least tail and the fastest-settling input width that meet settling with the tail 3σ low, noise and supply at every point, writes the sized netlist and runs intoc on it at the same nine points. It prints the suggestion beside the drawn design, then a row a point with the tables' gm/ID beside ngspice's, the model's settling, noise and supply, the settling from the sized netlist's own tail and bandwidth, and the dominant node.
+
+`tests/test_sizing.py` holds both kinds: the model's figures on a flat device by hand, the settling, supply and noise targets just either side of the chosen tail, the slow point deciding in either order, the table's gm/ID at the chosen size against ngspice's operating point (5% at ss, −40 C, finding R2 of the review), the model's supply and tail against the sized operating point, the drawn design's settling against the `step` bench and its noise against the `noise` bench at tt, the common-source stage's gain, bandwidth, gm/ID and density against intoc and ngspice, a target out of reach, garbled netlists and missing tables.
 
 ## Devices at the operating point
 
@@ -93,7 +196,7 @@ On the lesson's nfet (W/L 2/0.15, gate at 0.75 V, drain held at 1.122 V by a sou
 | gate to ground | 50.26 MHz | 50.26 MHz | 71.2 MHz | 41.1 MHz | g (66%) |
 | gate to drain | 8.944 MHz | 8.944 MHz | 10.07 MHz | 8.86 MHz | g (90%) |
 
-The Miller multiplier is 6.785 in all three. The lesson's own figures (8.51, 51.2 and 98.9 MHz) are at its bias of 0.7815 V on ngspice 42, so they are not compared here.
+The Miller multiplier is 6.785 in all three. The lesson's own figures (8.51, 51.2 and 98.9 MHz) belong to its bias of 0.7815 V, and `intoc lesson` compares the stage with them at that bias (see "The lesson's stage").
 
 ## Floating nodes
 
@@ -132,7 +235,11 @@ intoc starts ngspice once for an analysis, in pipe mode, and drives it a step at
 | `tests/test_intoc_model.py` | the lesson stage without its capacitor within 2% of ngspice AC, the gate capacitance, charge conservation and the reverse mode of the MOSFET stamp, the kit resistor at 85 °C against its own current |
 | `tests/test_intoc_analysis.py` | the floating time, resistor-like conductance, DC-path inductance, short capacitance, doublet weight and share, mid-band, zero-delay and eight-pole cross-check limits just either side, the dominant node and slowest pole in both orders, the repeated-pole and complex-pair limits, a 0 V probe inside a floating cluster, the shifted solve on a singular G, the bisection on an RC |
 | `tests/test_paper_stage.py` | each figure of `intoc paper` within 1% of the essay's and against a hand calculation or ngspice AC, the Miller estimate against the essay's second netlist, the 1% limit just either side, the pole ratio in either order, and a miss, a missing deck, a deck without its collector and a third pole through the command line |
+| `tests/test_lesson.py` | the lesson's stage at the bias that `intoc lesson` finds: the solved bandwidth within 2% of ngspice AC in all three cases, the dominant nodes, the time-constant estimate against the lesson's 8.45 MHz and the Miller estimate by hand, v(out) within 1 mV of 0.9 V from a second `op`, VIN within 20 mV of the lesson's, the gain from g to out against gm·(RD∥ro) and the degenerated stage, the gate capacitance against ngspice AC and the lesson's Cgs + Cgd, the lesson's 50-point grid against its own digits, the 1 mV bias limit just either side, a cut or garbled bias output, and a missing kit, a narrow nfet, a low supply and a deck without `cf` through the command line |
+| `tests/test_gmid.py` | the tables that `make gmid` builds: ID and gm within 0.5% of `op` and AC at grid lengths between VGS steps (tt at 27 °C, ss at 85 °C from a deck with `.temp`), gds and the capacitances within 1%, the lengths between the grid's at equal VGS and, against a 1 mV sweep, at equal gm/ID (1%), both noise densities against a noiseless load within 2%, the temperature and corner sense, lookup against at_vgs, gm/ID, length, VDS, VGS and temperature just inside and outside the grid, the highest crossing on the pfet's gm/ID bump, the peak first or later, a missing, garbled, truncated, NaN, incomplete or other device's table and a cut raw or noise file, and `nokit`, an unknown device and corner, `--jobs 0` and a lookup through the command line |
+| `tests/test_sizing.py` | `intoc size` as above |
 | `tests/test_intoc_colamp.py` | the column amplifier in the amplify phase as above |
+| `tests/test_predict.py` | the `predict` bench of sign-off: its deck with the corner's header and the cells in place of its own copies, the absolute and signed error for a prediction 10% high and low, the 50 mV operating-point limit just either side, a bench without its inductor, and one run at tt whose bandwidths lie within 0.5% of a plain AC sweep of the same deck |
 | `tests/test_ngspice_session.py` | one ngspice start for an analysis, a step longer than a pipe holds, a process that stops mid-step, ngspice's reason quoted with its error line |
 | `tests/test_intoc_errors.py`, `tests/test_intoc_reference.py` | every bad input through the command line, and the ngspice reference against exact RC figures |
 
@@ -142,9 +249,10 @@ The planted fault `intoc_wrong_sign` (`tests/faults/intoc_wrong_sign.patch`) fli
 
 ## Known misses
 
-Two stage cases fail a test and stay in as expected failures (`MISSES` in `tests/stagetools.py`).
+Two stage cases fail a test and stay in as expected failures (`MISSES` in `tests/stagetools.py`), and so does one test of the lesson's stage.
 
 | Case | Test | What happens |
 |---|---|---|
 | `ota_open_loop_1k.spice` | solved bandwidth within 0.1% of ngspice AC | intoc solves 77.36 kHz. ngspice AC with 1 TF behind 1 kΩ loses the resistor against the capacitor's admittance (4.9e17 S at 77 kHz) and finds 76.35 kHz, and its own decade sweep of the same deck 1.30 kHz. With 1 F in place of 1 TF, which intoc also shorts, ngspice gives 77.36 kHz (`test_one_farad_coupling_from_1_kohm_against_ngspice`). |
 | `two_drains.spice` | polynomial roots against the eigenvalues | the polynomial formed from traces of powers loses the THz roots of six poles spread from 116 MHz to 18 THz (3.9 THz against 17.5 THz). The listed poles are the eigenvalue ones, and T = −Σ1/p holds on them. |
+| lesson stage, 20 fF from gate to drain | Miller estimate within 1% of the lesson's 9.237 MHz (`tests/test_lesson.py`) | intoc gives 9.433 MHz. Its multiplier bridges only the capacitance from g to out, and the kit's own gate-drain capacitance (0.49 fF) hangs on the internal drain node behind the 34 Ω drain resistor, so it is never multiplied. |
