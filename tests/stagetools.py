@@ -1,16 +1,19 @@
 """The stage cases under tests/cases/stages and one intoc analysis of each, shared by the tests."""
 
+import math
 import shlex
 from functools import lru_cache
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from intoc import cli
+from intoc import cli, network, ngspice, oppoint
 from intoc.netlist import si_value
 
 ROOT = Path(__file__).resolve().parents[1]
 STAGES = ROOT / "tests" / "cases" / "stages"
+KIT = ngspice.PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 OPTIONS = {"--input": "input_source", "--output": "output", "--control": "control",
            "--source-resistance": "source_resistance", "--load": "load", "--mid-band": "mid_band"}
 NUMBERS = {"source_resistance", "load", "mid_band"}
@@ -64,3 +67,20 @@ def analysed(name):
     """intoc's report on a stage case, with its ngspice AC reference; one run a session."""
     arguments, _ = header(STAGES / name)
     return cli.analyse_stage(STAGES / name, **keywords(arguments))
+
+
+def gate_capacitance(gate_voltage, drain_voltage, folder):
+    """Gate driven, drain held by a source: the gate capacitance from intoc's network and from ngspice AC."""
+    deck = (f"* gate capacitance\n.lib {KIT} tt\nvg g 0 dc {gate_voltage!r} ac 1\nvd d 0 {drain_voltage!r}\n"
+            "xm1 d g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15\n")
+    frequency = 1e6
+    output = ngspice.run(deck + ngspice.control(
+        f"ac lin 3 {frequency} {3 * frequency}", "let cin = -imag(i(vg)) / (2 * pi * frequency)",
+        f"meas ac gate_capacitance find cin at={frequency}"), folder / "ac")
+    measured = ngspice.figures(output)["gate_capacitance"]
+
+    stage = network.build(oppoint.operating_point(deck, folder / "op"), "vg")
+    omega = 2 * math.pi * frequency
+    solution = np.linalg.solve(stage.G + 1j * omega * stage.C, stage.b)
+    stamped = -solution[len(stage.nodes) + stage.branches.index("vg")].imag / omega
+    return stamped, measured

@@ -1,12 +1,10 @@
 """intoc's device model at the operating point, held against ngspice."""
 
-import math
-
 import numpy as np
 import pytest
 
-from intoc import analysis, netlist, network, ngspice, oppoint
-from stagetools import ROOT, analysed
+from intoc import network, ngspice, oppoint
+from stagetools import ROOT, analysed, gate_capacitance
 
 LESSON_LIMIT = 0.02
 KIT = ngspice.PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -22,19 +20,7 @@ def test_lesson_stage_without_cf_against_ngspice():
 
 def test_gate_capacitance_against_ngspice(tmp_path):
     """Gate driven, drain held at its operating point: the capacitance at the gate, both ways."""
-    deck = (f"* gate capacitance\n.lib {KIT} tt\nvg g 0 dc 0.75 ac 1\nvd d 0 1.122\n"
-            "xm1 d g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15\n")
-    frequency = 1e6
-    output = ngspice.run(deck + ngspice.control(
-        f"ac lin 3 {frequency} {3 * frequency}", "let cin = -imag(i(vg)) / (2 * pi * frequency)",
-        f"meas ac gate_capacitance find cin at={frequency}"), tmp_path / "ac")
-    measured = ngspice.figures(output)["gate_capacitance"]
-
-    stage = network.build(oppoint.operating_point(deck, tmp_path / "op"), "vg")
-    omega = 2 * math.pi * frequency
-    solution = np.linalg.solve(stage.G + 1j * omega * stage.C, stage.b)
-    stamped = -solution[len(stage.nodes) + stage.branches.index("vg")].imag / omega
-
+    stamped, measured = gate_capacitance(0.75, 1.122, tmp_path)
     assert stamped == pytest.approx(measured, rel=2e-3)
     assert 2.0e-15 < stamped < 2.7e-15
 

@@ -6,11 +6,10 @@ import os
 import subprocess
 import sys
 
-import numpy as np
 import pytest
 
-from intoc import analysis, cli, lesson, netlist, network, ngspice, oppoint
-from stagetools import ROOT
+from intoc import analysis, cli, lesson, netlist, ngspice, oppoint
+from stagetools import ROOT, gate_capacitance
 
 AGAINST_NGSPICE = 0.02
 KIT = ngspice.PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -163,23 +162,6 @@ def test_gain_against_hand_calculation(result, point):
 
 
 # gate capacitance
-
-def gate_capacitance(gate_voltage, drain_voltage, folder):
-    """Gate driven, drain held by a source: the gate capacitance from intoc's network and from ngspice AC."""
-    deck = (f"* gate capacitance\n.lib {KIT} tt\nvg g 0 dc {gate_voltage!r} ac 1\nvd d 0 {drain_voltage!r}\n"
-            "xm1 d g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15\n")
-    frequency = 1e6
-    output = ngspice.run(deck + ngspice.control(
-        f"ac lin 3 {frequency} {3 * frequency}", "let cin = -imag(i(vg)) / (2 * pi * frequency)",
-        f"meas ac gate_capacitance find cin at={frequency}"), folder / "ac")
-    measured = ngspice.figures(output)["gate_capacitance"]
-
-    stage = network.build(oppoint.operating_point(deck, folder / "op"), "vg")
-    omega = 2 * math.pi * frequency
-    solution = np.linalg.solve(stage.G + 1j * omega * stage.C, stage.b)
-    stamped = -solution[len(stage.nodes) + stage.branches.index("vg")].imag / omega
-    return stamped, measured
-
 
 def test_gate_capacitance_at_the_lesson_bias(gate):
     """Gate at the found VIN, drain at 0.9 V: 2.401 fF from intoc's network and from ngspice AC, which

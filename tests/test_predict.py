@@ -111,17 +111,21 @@ def test_without_signoff_environment_the_bench_fails():
     assert result.returncode == 2 and "SIGNOFF_DIR is not set" in result.stderr
 
 
-@pytest.fixture(scope="module")
-def tt_run(tmp_path_factory):
+def run_predict(bench, folder):
     """The bench at tt, 27 C on the schematic, as sign-off would run it."""
-    assert BENCH.is_file() and CELLS.is_file(), "run make netlists benches"
-    folder = tmp_path_factory.mktemp("predict")
     header = folder / "header.spice"
     header.write_text(f".lib {KIT} tt\n.temp 27\n.param vdd=1.8\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header),
                        SIGNOFF_NETLIST=str(CELLS))
-    result = subprocess.run([sys.executable, str(PREDICT), str(BENCH)], capture_output=True, text=True,
-                            env=environment, cwd=ROOT)
+    return subprocess.run([sys.executable, str(PREDICT), str(bench)], capture_output=True, text=True,
+                          env=environment, cwd=ROOT)
+
+
+@pytest.fixture(scope="module")
+def tt_run(tmp_path_factory):
+    assert BENCH.is_file() and CELLS.is_file(), "run make netlists benches"
+    folder = tmp_path_factory.mktemp("predict")
+    result = run_predict(BENCH, folder)
     assert result.returncode == 0, result.stderr
     values = ngspice.figures(result.stdout)
     return folder, values, result.stdout
@@ -158,11 +162,6 @@ def test_bench_without_the_dc_path_inductor_fails(tmp_path):
     text = BENCH.read_text()
     assert "\nLbig xdut.x out 1T" in text
     bench.write_text(text.replace("\nLbig xdut.x out 1T", "\n*Lbig xdut.x out 1T"))
-    header = tmp_path / "header.spice"
-    header.write_text(f".lib {KIT} tt\n.temp 27\n.param vdd=1.8\n")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
-                       SIGNOFF_NETLIST=str(CELLS))
-    result = subprocess.run([sys.executable, str(PREDICT), str(bench)], capture_output=True, text=True,
-                            env=environment, cwd=ROOT)
+    result = run_predict(bench, tmp_path)
     assert result.returncode == 2, result.stdout
     assert "bw_error_pct" not in result.stdout and "out - vref is" in result.stderr
