@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through one review before any design work, and a second, a third and a fourth reading later added cases. Each row gives the failing case, its severity, the fix (or why there is none) and the test or run that covers it. A row whose test belongs to a part that is not built yet says so.
+The plan went through one review before any design work, and a second, a third, a fourth and a fifth reading later added cases. Each row gives the failing case, its severity, the fix (or why there is none) and the test or run that covers it. A row whose test belongs to a part that is not built yet says so.
 
 The runs named here are ``signoff run signoff/colamp.toml`` (sign-off, on the schematic until colamp has a layout), ``make study-sizing``, ``make bench`` and the project's tests under ``tests/``.
 
@@ -46,7 +46,7 @@ First review
      - intoc stamps BSIM4's transcapacitances as two-terminal capacitors and finds 122.9 MHz where ngspice gives 93.0 MHz.
      - serious
      - Full charge-based capacitance matrix (dQi/dVj as ngspice reports it, drain and source exchanged in the reverse mode) with overlap and junction terms, and the kit's rsh·nrd and rsh·nrs in series with drain and source.
-     - ``tests/test_intoc_model.py``: the lesson stage without its capacitor solves 92.94 MHz against 92.95 MHz from ngspice AC (limit 2%), and the gate capacitance with the drain at AC ground is 2.358 fF both ways. The review's 2.14 fF is not reproduced at 0.75 V; our runs give it only with the gate between 0.60 and 0.65 V. The planted fault ``intoc_wrong_sign`` (overlap and junction capacitances of the wrong sign) solves 164 MHz and is caught by sign-off's faults check. At the lesson's own bias (``tests/test_lesson.py``, ``intoc lesson``) the three cases lie within 0.0002% of ngspice AC and within 0.08% of the lesson's 98.9, 51.2 and 8.51 MHz, and the gate capacitance is 2.401 fF both ways.
+     - ``tests/test_intoc_model.py``: the lesson stage without its capacitor solves 92.95 MHz against 92.95 MHz from ngspice AC (limit 2%), and the gate capacitance with the drain at AC ground is 2.358 fF both ways. The review's 2.14 fF is not reproduced at 0.75 V; our runs give it only with the gate between 0.60 and 0.65 V. The planted fault ``intoc_wrong_sign`` (overlap and junction capacitances of the wrong sign) solves 164 MHz and is caught by sign-off's faults check. At the lesson's own bias (``tests/test_lesson.py``, ``intoc lesson``) the three cases lie within 0.0002% of ngspice AC and within 0.06% of the lesson's 98.9, 51.2 and 8.51 MHz, and the gate capacitance is 2.401 fF both ways.
    * - R7
      - Integrated output noise divided by the gain reads 23 uV where the input-referred integral is 68.5 uV, so a design three times noisier would pass.
      - serious
@@ -104,7 +104,7 @@ Second review
      - With the 1 TH inductor in G, intoc sees ``x`` shorted to ``out``. The Miller multiplier becomes -1 and the time-constant sum describes the reset connection (about 23 ns) instead of the amplifier (about 155 ns).
      - serious
      - Use the inductor for the operating point only, remove floating nodes by charge conservation, and compute gains, time constants and b1 on the reduced network. Hold colamp's result against CL,eff/(β·Gm), 155 ns at tt in ``doc/colamp.md``.
-     - ``tests/test_intoc_colamp.py`` on the noise bench at tt: ``x`` and the switch's internal drain node are reduced, the inductor is left open, the output node's time constant is 165 ns against 159 ns by hand (``doc/colamp.md``), and the solved bandwidth is 867.8 kHz against 867.4 kHz from ngspice AC. The bias nodes carry 70% of T on that run (see ``doc/intoc.md``).
+     - ``tests/test_intoc_colamp.py`` on the noise bench at tt: ``x`` and the switch's internal drain node are reduced, the inductor is left open, the output node's time constant is 165 ns against 159 ns by hand (``doc/colamp.md``), and the solved bandwidth is 867.9 kHz against 867.5 kHz from ngspice AC. The bias nodes carry 70% of T on that run (see ``doc/intoc.md``).
    * - S2
      - A start-up row that times the rise to 90% of the current's own final value passes when the reference never starts, because the final value is then the leakage.
      - serious
@@ -213,12 +213,54 @@ intoc named the bias node ``vbn`` as dominant on colamp and stopped on open-loop
      - Source-held nodes exempted from the floating test: from 1 kohm the input floats again, an inverting stage behind 1 TF stops as singular, and a 0 V probe makes a real floating node an error.
      - serious
      - A capacitor of 1 F or more is a short. Nodes joined by source branches form one cluster, and a source holds a cluster only where it reaches ground. A source branch inside a floating cluster stays as a constraint.
-     - Stage cases ``ota_open_loop.spice`` (77.36 kHz, ngspice the same), ``inverting_ac.spice`` (2.054 MHz, the same) and ``probe_floating.spice`` (the hand pole to 1e-6). From 1 kohm (``ota_open_loop_1k.spice``) intoc solves 77.36 kHz, but ngspice AC loses the resistor against the 1 TF admittance and finds 76.35 kHz, so that comparison is a listed miss. With 1 F in place of 1 TF ngspice gives 77.36 kHz too (``doc/intoc.md``, "Known misses").
+     - Stage cases ``ota_open_loop.spice`` (77.36 kHz, ngspice the same), ``inverting_ac.spice`` (2.054 MHz, the same) and ``probe_floating.spice`` (the hand pole to 1e-6). From 1 kohm (``ota_open_loop_1k.spice``) ngspice AC lost the resistor against the 1 TF admittance and found 76.35 kHz, a listed miss until the reference set the capacitor by ``alter`` (V3). Both now give 77.355 kHz.
    * - U5
      - The CI budget counted 4 s a start while the change quoted 14 s.
      - serious
      - The 14 s belongs to the per-corner library, which no project deck uses. intoc starts ngspice once an analysis, in pipe mode.
      - ``tests/test_ngspice_session.py`` counts one ngspice start for an analysis. ``make bench`` gave a median ratio of 1.11 against one AC sweep (five paired runs on a machine that other runs shared, so single ratios spread from 0.87 to 1.17), where the version with three starts gave 3.23 in the same pairing.
+
+Fifth reading
+-------------
+
+On 15 three-stage amplifiers from a public benchmark, intoc stopped on 12 on its per-pole check of the left eigenvectors, read 1.414 kHz for two whose dominant pole lies below 12 Hz, and gave a bandwidth for a stage biased into nonsense with exit status 0. A repeated pole was named by the BLAS kernel. The change makes the expansion as a whole the check, finds the mid-band frequency where the response is flat, makes the comparison with ngspice a check that can fail, and groups poles before they are named. One reviewer worked cases through it in numpy and ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Three equal RC sections behind buffers: cond(V) of 2e16 and weights of ±9.4e15, so the expansion misses H by 3.0 at mid-band. Four sections split by 8e-6 with imaginary parts of 4.6e-6 of the magnitude, above a complex limit of 1e-6.
+     - serious
+     - Poles within ten times (eps·‖M‖/|μ|)^(1/m) of their centre form a repeated group, named from its centre and weighed through its invariant subspace (an ordered Schur form).
+     - ``tests/test_intoc_poles.py``: two, three and four equal sections each weigh as one group of weight 1 and term n·τ, the expansion holding to 1e-6. 20 draws of G and C moved by 4 eps keep every kind, and split the four sections by up to 1.1e-5 with imaginary parts of 6e-6, as on the AVX-512 host. The same draws on the previous rule misname 2 of 20 draws of two sections (``complex pair, repeated``, the AVX-512 case), 7 of three and 14 of four, and stop on the left-eigenvector check in 2 draws each of three and four. The kinds also hold in a subprocess under OpenBLAS's Nehalem kernel and the host's own. An AVX-512 host was not at hand, so the SkylakeX kernel itself was not run.
+   * - V2
+     - Rows of V⁻¹ are left eigenvectors of M, not of the pencil, and name the base of the essay's stage from 10 ohm.
+     - serious
+     - Left and right vectors of M from one decomposition (``scipy.linalg.eig`` with ``left=True``); the pencil's left vector is (G + s0·C)⁻ᵀ·w_k.
+     - ``tests/test_intoc_dominant.py``: the essay's stage names c (0.715) from 10 ohm and b (0.991) from 100 kohm. ``tests/test_intoc_stages.py`` holds τ_i = Σ_k τ_k·π_ik on every case. Swapped left vectors fail the expansion check (``tests/test_intoc_poles.py``).
+   * - V3
+     - ``ota_open_loop_1k.spice``: ngspice AC loses the 1 kohm against 1 TF (76.35 against 77.36 kHz), so a 0.5% agreement rule would call intoc's network wrong.
+     - serious
+     - In the AC reference each capacitor of 1 F or more is set by ``alter`` to an impedance of 1e-6 of the impedance across it at f_m. That impedance counts the 1 TH at its value, since the open loop through it lowers the impedance at the node by the gain. With the inductor left open, as first written, the nested-Miller amplifier got 9.7 nF and ngspice read 58.8 Hz against 9.617 Hz.
+     - ``ota_open_loop_1k.spice`` now agrees within 1.2e-6 and its listed miss is gone. ``tests/test_intoc_mid_band.py`` holds the altered value by hand (159.2 F for 1 ohm across it at 1 kHz), and ``tests/test_intoc_amplifiers.py`` the three amplifiers within 1e-4 of ngspice.
+   * - V4
+     - Refusing ``m=`` on every subcircuit instance refuses every xschem netlist of a kit circuit, since xschem writes ``mult=1 m=1`` on each kit device.
+     - serious
+     - Refuse an ``m=`` other than 1 on the user's own subcircuits only.
+     - Not built here. The ``m=`` rule belongs to the next repair of intoc (one module for a stage's analysis and the errors a new user meets), which brings its test. The colamp bench decks analyse today, with ``mult=15 m=15`` on the tail.
+   * - V5
+     - Participation checked by a 1% step fails on close poles: two equal nodes 0.2% apart take 0.500 each, while a 1% step reads 0.909 and 0.090.
+     - serious
+     - A central difference with a step well below the relative gap to the nearest pole, the poles of the two runs matched by eigenvector.
+     - ``tests/test_intoc_participation.py``: the folded cascode's ``out``, whose capacitance is all to ground, reads 0.998151 by a 0.1% step against intoc's 0.998151. The two equal nodes read 0.500 with a step of 1e-3 of the gap, and 0.909 and 0.090 with a 1% step.
+
+Minor, also put in: the default mid-band frequency (one hundredth of the lowest pole whose weight at DC exceeds 1e-2, moved down a decade at a time until flat, at most six times), with the flatness, weight, zero-gain and impedance limits held just either side in ``tests/test_intoc_mid_band.py``. The nested-Miller amplifier with its pole at 0.3233 Hz gives the right bandwidth by default and refuses ``--mid-band 1k`` with the pole named (``tests/test_intoc_amplifiers.py``). The mid-band frequency is printed. The comparison with ngspice exits 1 beyond 0.5% with both figures in the JSON, and the ``predict`` bench reads that JSON, so its verdict does not turn the specification's 10% row into 0.5%. The 1 A off nfet exits 1 (``tests/test_intoc_agreement.py``).
 
 One-device size faults
 ----------------------

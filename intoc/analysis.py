@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
+import scipy.linalg
 
 # A node whose capacitance over its largest DC conductance exceeds this is floating: its
 # voltage is set by charge conservation, as at a switched-capacitor summing node.
@@ -12,14 +13,31 @@ STRONG = 1e-9
 
 SHIFT = -2 * math.pi * 1.0
 ROOTS_LIMIT = 8
-REPEATED = 1e-5
-COMPLEX = 1e-9
-MATCH = 1e-6
-ROUNDING = 10           # eigenpair residual floor, in units of eps times the matrix norm
+EPS = np.finfo(float).eps
+
+# Poles within this many times the rounding split of their group's centre form a repeated group.
+# A group never reaches beyond a tenth of its centre, where the split says nothing any more.
+GROUPING = 10
+WIDEST_GROUP = 0.1
+COMPLEX = 1e-6
+EXPANSION = 1e-6
+
+# mid-band frequency: where |d ln|H| / d ln f| is at most FLATNESS
+FLATNESS = 1e-2
+DC_WEIGHT = 1e-2
+MID_BAND_BELOW_POLE = 100
+MID_BAND_STEPS = 6
+DEFAULT_MID_BAND = 1e3
+ZERO_GAIN = 1e-9
+
+# a 1 F capacitor must be a short and a 1 H inductor open against what the network presents across them
+SHORT_RATIO = 1e-4
+OPEN_RATIO = 1e4
 
 # a doublet: a pole whose zero nearly cancels it, yet which holds a visible part of T
 DOUBLET_WEIGHT = 1e-2
 DOUBLET_SHARE = 1e-2
+TIE = 1e-9
 BISECTION_LIMIT = 200
 HIGHEST_FREQUENCY = 1e15
 TOLERANCE = 1e-6
@@ -88,6 +106,7 @@ class Report:
     poles: list = field(default_factory=list)
     roots: list | None = None
     dominant_node: str = ""
+    tied: list = field(default_factory=list)
     largest_node: str = ""
     modes: list = field(default_factory=list)
     dominant_mode: Mode | None = None
@@ -103,7 +122,13 @@ class Report:
     time_constant_estimate: float = 0.0
     dominant_pole: float = 0.0
     mid_band: float = 0.0
+    mid_band_given: bool = False
+    mid_band_slope: float = 0.0
     mid_band_gain: float = 0.0
+    dc_gain: float = 0.0
+    across: dict = field(default_factory=dict)
+    expansion: dict = field(default_factory=dict)
+    agreement: dict | None = None
     bandwidth: float | None = None
     reference: dict | None = None
     netlist: str = ""
@@ -114,6 +139,7 @@ class Report:
     source_resistance: float | None = None
     load: float | None = None
     reduced: Reduced | None = field(default=None, repr=False)
+    decomposition: object = field(default=None, repr=False)
 
 
 def reduce(network, output):
@@ -238,13 +264,20 @@ def floating_nodes(network):
 
 @dataclass
 class Spectrum:
-    """Eigenvalues and right and left eigenvectors of (G + s0 C)^-1 C, the finite ones only."""
+    """Eigenvalues of M = (G + s0 C)^-1 C, the finite ones only, with their right and left eigenvectors.
+
+    Both sets of vectors come from one decomposition, so each pair belongs together. A left vector
+    here is w with w^T M = mu w^T; the pencil's own left vector is (G + s0 C)^-T w. `every` holds
+    the finite eigenvalues in their order, then the ones left out as infinite poles.
+    """
     shift: float
     pencil: np.ndarray
     matrix: np.ndarray
     values: np.ndarray
     right: np.ndarray
     left: np.ndarray
+    norm: float
+    every: np.ndarray
 
 
 def spectrum(G, C, shift=SHIFT):
@@ -256,17 +289,13 @@ def spectrum(G, C, shift=SHIFT):
     else:
         raise AnalysisError("G + s0 C is singular at every shift tried")
     matrix = np.linalg.solve(pencil, C)
-    eigenvalues, right = np.linalg.eig(matrix)
-    left_values, left = np.linalg.eig(matrix.T)
+    eigenvalues, left, right = scipy.linalg.eig(matrix, left=True, right=True)
     largest = np.abs(eigenvalues).max() if eigenvalues.size else 0.0
     finite = np.abs(eigenvalues) > 1e-13 * largest if largest > 0 else np.zeros(0, dtype=bool)
     order = sorted(np.flatnonzero(finite), key=lambda k: abs(shift - 1.0 / eigenvalues[k]))
-    matched = []
-    for k in order:
-        j = int(np.argmin(np.abs(left_values - eigenvalues[k])))
-        matched.append(left[:, j])
-    return Spectrum(shift, pencil, matrix, eigenvalues[order], right[:, order],
-                    np.array(matched).T.reshape(len(matrix), len(order)))
+    norm = float(np.linalg.norm(matrix, 2)) if matrix.size else 0.0
+    return Spectrum(shift, pencil, matrix, eigenvalues[order], right[:, order], left[:, order].conj(), norm,
+                    np.concatenate([eigenvalues[order], eigenvalues[~finite]]))
 
 
 def poles(G, C, shift=SHIFT):
@@ -275,79 +304,171 @@ def poles(G, C, shift=SHIFT):
     return [found.shift - 1.0 / value for value in found.values], found.shift
 
 
-def blocks(values):
-    """Index groups of the poles: one pole, or every pole repeated with it."""
-    groups = []
-    for k, value in enumerate(values):
-        for group in groups:
-            if any(abs(values[other] - value) <= REPEATED * abs(value) for other in group):
-                group.append(k)
-                break
-        else:
-            groups.append([k])
-    return groups
+def split(value, norm, count):
+    """How far an eigenvalue of multiplicity `count` splits in rounding: (eps |M| / |mu|)^(1/m) of |mu|."""
+    return (EPS * norm / abs(value)) ** (1.0 / count) * abs(value)
 
 
-def left_matches(matrix, value, left):
-    """Whether left is a left eigenvector of value, to MATCH of the value or to the rounding of the matrix.
+def reach(centre, norm, count):
+    return min(GROUPING * split(centre, norm, count), WIDEST_GROUP * abs(centre))
 
-    The floor matters for poles in the THz, whose eigenvalues sit near the rounding error of the largest.
+
+def groups(values, norm):
+    """Index groups of the eigenvalues: one each, or every eigenvalue that split from one repeated value.
+
+    From each eigenvalue the group grows by its nearest neighbours while every member lies within
+    GROUPING times the split of the group's multiplicity from the group's centre. The largest groups
+    are taken first. A subset of a repeated group need not pass on its own (the two outer poles of
+    a triple lie further apart than a pair may), so every size is tried.
     """
-    floor = ROUNDING * np.finfo(float).eps * np.linalg.norm(matrix)
-    residual = np.linalg.norm(matrix.T @ left - value * left)
-    return bool(residual <= (MATCH * abs(value) + floor) * np.linalg.norm(left))
+    values = np.asarray(values, dtype=complex)
+    remaining = list(range(len(values)))
+    result = []
+    while remaining:
+        candidates = [grown(values, remaining, seed, norm) for seed in remaining]
+        taken = set()
+        for group in sorted(candidates, key=lambda group: (-len(group), group)):
+            if taken.isdisjoint(group):
+                taken.update(group)
+                result.append(group)
+        remaining = [k for k in remaining if k not in taken]
+    return sorted(result, key=lambda group: group[0])
 
 
-def modes(reduced, found, inverse, mid_band, gain):
-    """Each pole's weight in H at the mid-band frequency, its term of D and its participation.
+def grown(values, indices, seed, norm):
+    """The largest group around `seed`, among `indices`, of its nearest neighbours within reach of their centre."""
+    indices = np.asarray(indices)
+    distance = np.abs(values[indices] - values[seed])
+    order = indices[np.argsort(distance, kind="stable")]
+    distance = np.sort(distance, kind="stable")
+    best = [seed]
+    for count in range(2, len(indices) + 1):
+        if distance[count - 1] > 2 * WIDEST_GROUP * abs(values[seed]):
+            break
+        members = order[:count]
+        centre = values[members].mean()
+        if np.all(np.abs(values[members] - centre) <= reach(centre, norm, count)):
+            best = sorted(int(k) for k in members)
+    return best
 
-    A pole's block is its right and left eigenvectors; a repeated group's block is the
-    invariant subspace of the group and its dual, from the null spaces of (M - mu I)^m,
-    because the eigenvectors of a repeated pole are nearly parallel.
+
+@dataclass
+class Part:
+    """One group of poles: its invariant subspace (right basis and dual left basis) and M on it."""
+    group: list
+    right: np.ndarray
+    left: np.ndarray
+    block: np.ndarray
+
+
+@dataclass
+class Decomposition:
+    """H(s) = direct + the sum of each part's c R (I + (s - s0) B)^-1 L^T (G + s0 C)^-1 b."""
+    shift: float
+    parts: list
+    driven: np.ndarray
+    output: np.ndarray
+    direct: complex
+
+    def part_at(self, index, s):
+        part = self.parts[index]
+        resolvent = np.linalg.inv(np.eye(len(part.group)) + (s - self.shift) * part.block)
+        return complex(self.output @ part.right @ resolvent @ (part.left.T @ self.driven))
+
+    def derivative_at(self, index, s):
+        """d/ds of the part: -c R (I + (s - s0) B)^-1 B (I + (s - s0) B)^-1 L^T (G + s0 C)^-1 b."""
+        part = self.parts[index]
+        resolvent = np.linalg.inv(np.eye(len(part.group)) + (s - self.shift) * part.block)
+        return -complex(self.output @ part.right @ resolvent @ part.block @ resolvent @ (part.left.T @ self.driven))
+
+    def response(self, frequency):
+        s = 2j * math.pi * frequency
+        return self.direct + sum(self.part_at(k, s) for k in range(len(self.parts)))
+
+
+def decompose(reduced, found):
+    """Each group's invariant subspace: a lone pole's eigenvectors, a repeated group's ordered Schur block.
+
+    The eigenvectors of a repeated pole are nearly parallel (a triple pole gives cond(V) of 2e16),
+    so a group is never weighed through them.
     """
-    s = 2j * math.pi * mid_band
-    shift, matrix = found.shift, found.matrix
-    size = len(matrix)
-    driven = np.linalg.solve(found.pencil, reduced.b)
-    pole_values = found.shift - 1.0 / found.values
-
-    decomposed = []
-    for group in blocks(pole_values):
+    size = len(found.matrix)
+    parts = []
+    for group in groups(found.values, found.norm):
         if len(group) == 1:
             k = group[0]
             right = found.right[:, [k]]
             left = found.left[:, [k]]
-            if not np.isfinite(left).all() or abs(left[:, 0] @ right[:, 0]) == 0:
-                raise AnalysisError(f"no left eigenvector for the pole at {abs(pole_values[k]) / (2 * math.pi):g} Hz")
-            left = left / (left[:, 0] @ right[:, 0])
-            if not left_matches(matrix, found.values[k], left[:, 0]):
-                raise AnalysisError(f"the left eigenvector of the pole at {abs(pole_values[k]) / (2 * math.pi):g} Hz "
-                                    "does not match its eigenvalue")
+            overlap = left[:, 0] @ right[:, 0]
+            if not np.isfinite(left).all() or overlap == 0:
+                raise AnalysisError(f"no left eigenvector for the pole at {_hertz(found, k):g} Hz")
+            left = left / overlap
         else:
-            count = len(group)
-            centre = np.mean(found.values[group])
-            power = np.linalg.matrix_power(matrix - centre * np.eye(size), count)
-            outer, _, inner = np.linalg.svd(power)
-            right = inner[-count:].conj().T
-            left = outer[:, -count:].conj()
-            left = left @ np.linalg.inv(left.T @ right).T
-        block = left.T @ matrix @ right
-        decomposed.append((group, right, left, block))
+            # the Schur form's eigenvalues differ from eig's in rounding, so each goes with its nearest
+            members = set(group)
+            schur, basis, count = scipy.linalg.schur(
+                found.matrix, output="complex",
+                sort=lambda value: int(np.argmin(np.abs(found.every - value))) in members)
+            if count != len(group):
+                raise AnalysisError(f"the {len(group)} repeated poles at {_hertz(found, group[0]):g} Hz "
+                                    f"gave {count} in the ordered Schur form")
+            m = count
+            coupling = scipy.linalg.solve_sylvester(schur[:m, :m], -schur[m:, m:], -schur[:m, m:])
+            right = basis[:, :m]
+            left = (np.hstack([np.eye(m), -coupling]) @ basis.conj().T).T
+        parts.append(Part(group, right, left, left.T @ found.matrix @ right))
+
+    driven = np.linalg.solve(found.pencil, reduced.b)
+    projected = sum((part.right @ (part.left.T @ driven) for part in parts), np.zeros(size, dtype=complex))
+    direct = complex(reduced.c @ (driven - projected))
+    return Decomposition(found.shift, parts, driven, reduced.c, direct)
+
+
+def _hertz(found, k):
+    return abs(found.shift - 1.0 / found.values[k]) / (2 * math.pi)
+
+
+def expansion_error(reduced, decomposition, frequency, scale):
+    """|d + sum of the parts - H| at one frequency, H solved directly, against the larger of |H| there
+    and `scale` (|H| at the mid-band frequency).
+
+    Far above the band H is the small difference of large parts, so the error is held against the
+    gain that the stage has, not against what is left of it there.
+    """
+    direct = response(reduced, frequency)
+    return abs(decomposition.response(frequency) - direct) / max(abs(direct), scale)
+
+
+def check_expansion(reduced, decomposition, frequencies, scale):
+    """The pole-residue expansion must reproduce H at each frequency to EXPANSION; returns each error."""
+    errors = {}
+    for frequency in frequencies:
+        error = expansion_error(reduced, decomposition, frequency, scale)
+        if not error <= EXPANSION:
+            raise AnalysisError(f"the pole expansion misses H at {frequency:.6g} Hz by {error:.3g} "
+                                f"of the gain, beyond {EXPANSION:g}")
+        errors[frequency] = error
+    return errors
+
+
+def modes(reduced, found, decomposition, inverse, mid_band, gain):
+    """Each pole's weight in H at the mid-band frequency, its term of D and its participation."""
+    s = 2j * math.pi * mid_band
+    shift = found.shift
+    pole_values = shift - 1.0 / found.values
 
     # H's part, and the term of D as Re(-(1 + s tau) H_part'(s) / H(s)), which is Re(w tau) for one pole
     result = []
-    for group, right, left, block in decomposed:
-        count = len(group)
-        identity = np.eye(count)
-        resolvent = np.linalg.inv(identity + (s - shift) * block)
-        through = left.T @ driven
-        part = complex(reduced.c @ right @ resolvent @ through)
-        slope = -complex(reduced.c @ right @ resolvent @ block @ resolvent @ through)
+    for index, part in enumerate(decomposition.parts):
+        group = part.group
+        value = decomposition.part_at(index, s)
+        slope = decomposition.derivative_at(index, s)
         times = -1.0 / pole_values[group]
         mean = complex(np.mean(times))
         term = (-(1 + s * mean) * slope / gain).real
-        node_parts = np.einsum("ia,ai->i", reduced.C @ right, left.T @ inverse)
-        result.append((group, part / gain, term, complex(times.sum()), node_parts))
+        # the part of each node's time constant, diag(C R L^T G^-1); L^T G^-1 is the pencil's left vector
+        node_parts = np.einsum("ia,ai->i", reduced.C @ part.right, part.left.T @ inverse)
+        result.append((group, value / gain, term, complex(times.sum()), node_parts))
 
     # a complex pole and its conjugate make one mode
     merged = []
@@ -367,9 +488,8 @@ def modes(reduced, found, inverse, mid_band, gain):
                 group2, weight2, term2, time2, parts2 = result[partner]
                 values += list(pole_values[group2])
                 weight, term, time, node_parts = weight + weight2, term + term2, time + time2, node_parts + parts2
-        kinds = classify(values)
-        merged.append(Mode([complex(value) for value in values], kinds[0].kind, complex(weight), float(term),
-                           float(time.real), node_parts))
+        merged.append(Mode([complex(value) for value in values], kind(centre, len(group)), complex(weight),
+                           float(term), float(time.real), node_parts))
     return merged
 
 
@@ -393,22 +513,14 @@ def characteristic_roots(G, C, shift, degree):
     return sorted((shift + root / scale for root in roots), key=abs)
 
 
-def classify(values):
-    """Name each pole: real, complex pair, repeated, and right half-plane."""
-    result = []
-    for value in values:
-        kinds = []
-        if abs(value.imag) > COMPLEX * abs(value):
-            kinds.append("complex pair")
-        else:
-            value = complex(value.real, 0.0)
-            kinds.append("real")
-        if sum(abs(other - value) <= REPEATED * abs(value) for other in values) > 1:
-            kinds.append("repeated")
-        if value.real > 0:
-            kinds.append("right half-plane")
-        result.append(Pole(complex(value), ", ".join(kinds)))
-    return result
+def kind(centre, count):
+    """A pole or group named from its centre: real or complex pair, repeated, right half-plane."""
+    kinds = ["complex pair" if abs(centre.imag) > COMPLEX * abs(centre) else "real"]
+    if count > 1:
+        kinds.append("repeated")
+    if centre.real > 0:
+        kinds.append("right half-plane")
+    return ", ".join(kinds)
 
 
 def response(reduced, frequency):
@@ -441,14 +553,145 @@ def bandwidth(reduced, mid_band):
     raise AnalysisError("the -3 dB bisection did not converge")
 
 
-def analyse(network, output, control=None, mid_band=1e3):
-    if not mid_band > 0:
-        raise AnalysisError(f"the mid-band frequency {mid_band:g} Hz must be above zero")
+def slope(reduced, frequency):
+    """d ln|H| / d ln f on intoc's network, from H and its derivative solved directly."""
+    s = 2j * math.pi * frequency
+    matrix = reduced.G + s * reduced.C
+    solution = np.linalg.solve(matrix, reduced.b)
+    gain = complex(reduced.c @ solution)
+    if gain == 0:
+        return math.inf
+    derivative = -complex(reduced.c @ np.linalg.solve(matrix, reduced.C @ solution))
+    return float((s * derivative / gain).real)
+
+
+def flat(reduced, frequency):
+    return abs(slope(reduced, frequency)) <= FLATNESS
+
+
+def steepest(reduced, decomposition, frequency):
+    """The group of poles that contributes most to the slope at a frequency, as its frequency in Hz."""
+    s = 2j * math.pi * frequency
+    gain = response(reduced, frequency)
+    contributions = [abs((s * decomposition.derivative_at(k, s) / gain).real) for k in range(len(decomposition.parts))]
+    return decomposition.parts[int(np.argmax(contributions))]
+
+
+def group_hertz(decomposition, part):
+    eigenvalues = [value for value in np.linalg.eigvals(part.block)]
+    return float(np.mean([abs(decomposition.shift - 1.0 / value) for value in eigenvalues])) / (2 * math.pi)
+
+
+def default_mid_band(reduced, decomposition, dc_gain):
+    """One hundredth of the lowest pole that carries more than DC_WEIGHT of the gain at DC, moved
+    down a decade at a time until the response is flat there."""
+    if abs(dc_gain) <= ZERO_GAIN * (abs(decomposition.direct)
+                                    + sum(abs(decomposition.part_at(k, 0)) for k in range(len(decomposition.parts)))):
+        raise AnalysisError("the stage has no gain at DC, so the mid-band frequency must be given (--mid-band)")
+    if not decomposition.parts:
+        frequency = DEFAULT_MID_BAND
+    else:
+        weighing = [part for k, part in enumerate(decomposition.parts)
+                    if abs(decomposition.part_at(k, 0) / dc_gain) > DC_WEIGHT] or decomposition.parts
+        lowest = min(group_hertz(decomposition, part) for part in weighing)
+        frequency = lowest / MID_BAND_BELOW_POLE
+    for _ in range(MID_BAND_STEPS + 1):
+        if flat(reduced, frequency):
+            return frequency
+        frequency /= 10
+    raise AnalysisError(f"the response is not flat down to {frequency * 10:.4g} Hz, six decades below the "
+                        "default mid-band frequency, so the mid-band frequency must be given (--mid-band)")
+
+
+def mid_band_frequency(reduced, decomposition, dc_gain, requested):
+    """The requested mid-band frequency, held to be flat, or the default."""
+    if requested is None:
+        return default_mid_band(reduced, decomposition, dc_gain)
+    if not requested > 0:
+        raise AnalysisError(f"the mid-band frequency {requested:g} Hz must be above zero")
+    measured = slope(reduced, requested)
+    if abs(measured) <= FLATNESS:
+        return requested
+    message = (f"the response is not flat at the mid-band frequency {requested:.4g} Hz "
+               f"(d ln|H|/d ln f = {measured:.3g}, limit {FLATNESS:g})")
+    if decomposition.parts:
+        message += f"; the pole at {group_hertz(decomposition, steepest(reduced, decomposition, requested)):.4g} Hz sets the slope"
+    try:
+        message += f"; a mid-band of {default_mid_band(reduced, decomposition, dc_gain):.4g} Hz would serve"
+    except AnalysisError:
+        pass
+    raise AnalysisError(message)
+
+
+def impedance_across(network, element, frequency, inductors=False):
+    """The impedance that the rest of the network presents across a large element at a frequency,
+    with every other large capacitor shorted and every large inductor opened as stamped, or, with
+    `inductors`, at its own value as ngspice has it."""
+    s = 2j * math.pi * frequency
+    matrix = network.G + s * network.C
+    if inductors:
+        for other in network.large:
+            if other.kind == "inductor" and other is not element:
+                _stamp(matrix, other.rows, 1 / (s * other.value))
+    keep = [k for k in range(len(matrix)) if k != element.branch]
+    matrix = matrix[np.ix_(keep, keep)]
+    injected = np.zeros(len(keep), dtype=complex)
+    for row, sign in zip(element.rows, (1.0, -1.0)):
+        if row is not None:
+            injected[row] += sign
+    try:
+        return complex(injected @ np.linalg.solve(matrix, injected))
+    except np.linalg.LinAlgError:
+        return complex(math.inf)
+
+
+def _stamp(matrix, rows, admittance):
+    for i, first in enumerate(rows):
+        for j, second in enumerate(rows):
+            if first is not None and second is not None:
+                matrix[first, second] += admittance if i == j else -admittance
+
+
+def check_large_elements(network, frequency, lowest):
+    """Every capacitor of 1 F or more must be a short at the mid-band frequency and every inductor
+    of 1 H or more open; returns the impedance across each, in ohms."""
+    omega = 2 * math.pi * frequency
+    across = {}
+    for element in network.large:
+        impedance = abs(impedance_across(network, element, frequency))
+        across[element.name] = impedance
+        own = 1 / (omega * element.value) if element.kind == "capacitor" else omega * element.value
+        ratio = own / impedance if impedance > 0 else math.inf
+        if element.kind == "capacitor" and not ratio < SHORT_RATIO:
+            raise AnalysisError(
+                f"capacitor {element.name} of {element.value:g} F is no short at the mid-band frequency "
+                f"{frequency:.4g} Hz: its {own:.3g} ohm is {ratio:.3g} of the {impedance:.3g} ohm across it, "
+                f"not below {SHORT_RATIO:g}, so it is too small for the stage's lowest pole at {lowest:.4g} Hz")
+        if element.kind == "inductor" and not ratio > OPEN_RATIO:
+            raise AnalysisError(
+                f"inductor {element.name} of {element.value:g} H is not open at the mid-band frequency "
+                f"{frequency:.4g} Hz: its {own:.3g} ohm is {ratio:.3g} times the {impedance:.3g} ohm across it, "
+                f"not above {OPEN_RATIO:g}, so it is too small for the stage's lowest pole at {lowest:.4g} Hz")
+    return across
+
+
+def dominant(nodes):
+    """The node with the largest participation, and the nodes tied with it.
+
+    Equal nodes tie in rounding, and which of them comes out ahead depends on the BLAS kernel, so a
+    tie within TIE goes to the first node in the netlist's order.
+    """
+    largest = max(entry["participation"] for entry in nodes)
+    tied = [entry["node"] for entry in nodes if entry["participation"] >= largest - TIE]
+    return tied[0], tied[1:]
+
+
+def analyse(network, output, control=None, mid_band=None):
     output = output.lower()
     control = control.lower() if control else None
     reduced = reduce(network, output)
     report = Report(output, control, reduced.floating, list(network.opened), list(network.shorted),
-                    mid_band=mid_band, reduced=reduced)
+                    reduced=reduced)
 
     try:
         inverse = np.linalg.inv(reduced.G)
@@ -491,20 +734,35 @@ def analyse(network, output, control=None, mid_band=1e3):
         entry["share"] = entry["time_constant"] / report.time_constant_sum
     report.largest_node = max(report.nodes, key=lambda entry: entry["time_constant"])["node"]
 
-    # poles
+    # poles, grouped before they are named or weighed
     found = spectrum(reduced.G, reduced.C)
+    decomposition = decompose(reduced, found)
+    report.decomposition = decomposition
     values = [found.shift - 1.0 / value for value in found.values]
-    report.poles = classify(values)
+    report.poles = [None] * len(values)
+    for part in decomposition.parts:
+        centre = complex(np.mean([values[k] for k in part.group]))
+        for k in part.group:
+            report.poles[k] = Pole(complex(values[k]), kind(centre, len(part.group)))
     report.pole_sum = float(-sum(1 / value for value in values).real)
     if 0 < len(values) <= ROOTS_LIMIT:
         report.roots = characteristic_roots(reduced.G, reduced.C, found.shift, len(values))
     report.time_constant_estimate = 1 / (2 * math.pi * report.time_constant_sum)
 
+    # mid-band frequency, and the large elements judged there
+    report.dc_gain = float(reduced.c @ inverse @ reduced.b)
+    report.mid_band_given = mid_band is not None
+    mid_band = mid_band_frequency(reduced, decomposition, report.dc_gain, mid_band)
+    report.mid_band = mid_band
+    report.mid_band_slope = slope(reduced, mid_band)
+    lowest = min((abs(value) for value in values), default=0.0) / (2 * math.pi)
+    report.across = check_large_elements(network, mid_band, lowest)
+
     # weights, delay, dominant pole and node
     gain = response(reduced, mid_band)
     if gain == 0:
         raise AnalysisError(f"the gain at the mid-band frequency {mid_band:g} Hz is zero")
-    report.modes = modes(reduced, found, inverse, mid_band, gain)
+    report.modes = modes(reduced, found, decomposition, inverse, mid_band, gain)
     above = [mode for mode in report.modes if mode.hertz > mid_band]
     report.delay = sum(mode.term for mode in above)
     report.delay_estimate = 1 / (2 * math.pi * report.delay) if report.delay > 0 else None
@@ -513,7 +771,7 @@ def analyse(network, output, control=None, mid_band=1e3):
         report.dominant_pole = report.dominant_mode.hertz
         for i, entry in enumerate(report.nodes):
             entry["participation"] = report.dominant_mode.participation(i)
-        report.dominant_node = max(report.nodes, key=lambda entry: entry["participation"])["node"]
+        report.dominant_node, report.tied = dominant(report.nodes)
     else:
         for entry in report.nodes:
             entry["participation"] = 0.0
@@ -524,7 +782,7 @@ def analyse(network, output, control=None, mid_band=1e3):
                            and mode.time_constant > DOUBLET_SHARE * report.time_constant_sum]
 
     # gains, Miller estimate
-    report.source_gain = -float(reduced.c @ inverse @ reduced.b)
+    report.source_gain = -report.dc_gain
     if control is None:
         report.miller_note = "no control node"
     elif control in reduced.floating:
@@ -546,5 +804,9 @@ def analyse(network, output, control=None, mid_band=1e3):
             report.miller_note = f"control node {control} has no capacitance"
 
     report.mid_band_gain, report.bandwidth = bandwidth(reduced, mid_band)
-    return report
 
+    # the expansion as a whole is the check of the eigenvectors
+    top = report.bandwidth or mid_band
+    points = [mid_band] + [top * factor for factor in (1, 10, 1000) if top * factor != mid_band]
+    report.expansion = check_expansion(reduced, decomposition, points, report.mid_band_gain)
+    return report

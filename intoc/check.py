@@ -1,7 +1,18 @@
 """The reference: ngspice AC on the same deck, its -3 dB point found by narrowing a bracket."""
 
+import math
+
 from . import ngspice
-from .analysis import HALF_POWER
+from .analysis import HALF_POWER, impedance_across
+
+# A 1 TF coupling capacitor swamps the conductances beside it in ngspice AC, so the reference sets
+# each such capacitor to an impedance of ALTERED of what the network presents across it at mid-band.
+# That impedance counts the DC-path inductors at their value: through them an open-loop amplifier
+# feeds its output back to the node, which lowers the impedance there by its gain.
+ALTERED = 1e-6
+
+# intoc's network and ngspice must agree on the bandwidth and the mid-band gain to this
+AGREEMENT = 5e-3
 
 # Each AC run repeats the operating point (40 ms on colamp), so a run sweeps a grid, not a point.
 DECADE_POINTS = 10
@@ -67,9 +78,11 @@ def indented(lines):
     return ["  " + line for line in lines]
 
 
-def commands(input_source, output, sources, mid_band, control=None, highest=1e15, tolerance=1e-6, limit=40):
+def commands(input_source, output, sources, mid_band, control=None, highest=1e15, tolerance=1e-6, limit=40,
+             altered=None):
     lines = [f"alter @{source}[acmag] = 0" for source in sources if source != input_source]
     lines += [f"alter @{input_source}[acmag] = 1", "set numdgt = 12", "setplot new", "set state = $curplot"]
+    lines += [f"alter @{name}[capacitance] = {value!r}" for name, value in sorted((altered or {}).items())]
 
     # mid-band reference
     lines += [f"let middle = {mid_band!r}", *frequency_text("middle"), *gain_at(output, control),
@@ -100,16 +113,17 @@ def commands(input_source, output, sources, mid_band, control=None, highest=1e15
     return lines
 
 
-def reference(deck, input_source, output, sources, mid_band, folder, control=None):
+def reference(deck, input_source, output, sources, mid_band, folder, control=None, altered=None):
     """ngspice's gain at the mid-band frequency, its -3 dB frequency above it and, with a
     control node, the gain from that node to the output."""
     with ngspice.Session(deck, folder) as session:
-        return measure(session, input_source, output, sources, mid_band, control)
+        return measure(session, input_source, output, sources, mid_band, control, altered)
 
 
-def measure(session, input_source, output, sources, mid_band, control=None):
-    """The AC reference in a session whose deck is loaded (and may already hold an `op`)."""
-    lines = commands(input_source, output, sources, mid_band, control)
+def measure(session, input_source, output, sources, mid_band, control=None, altered=None):
+    """The AC reference in a session whose deck is loaded (and may already hold an `op`);
+    `altered` gives capacitors their AC values by name."""
+    lines = commands(input_source, output, sources, mid_band, control, altered=altered)
     values = ngspice.figures(session.run(*lines))
     for name in ("reference", "f3db", "converged") + (("control_gain",) if control else ()):
         if name not in values:
@@ -118,4 +132,33 @@ def measure(session, input_source, output, sources, mid_band, control=None):
               "bandwidth": values["f3db"] if values["converged"] == 1 else None}
     if control:
         result["control_gain"] = values["control_gain"]
+    if altered:
+        result["altered"] = dict(sorted(altered.items()))
     return result
+
+
+def altered_capacitors(network, mid_band):
+    """The AC value of each capacitor that intoc shorts: an impedance of ALTERED of the impedance across it."""
+    omega = 2 * math.pi * mid_band
+    return {element.name: 1 / (omega * ALTERED * abs(impedance_across(network, element, mid_band, inductors=True)))
+            for element in network.large if element.kind == "capacitor"}
+
+
+def agreement(bandwidth, gain, reference):
+    """intoc's solved bandwidth and mid-band gain against ngspice's, each within AGREEMENT."""
+    figures = {}
+    verdict = "match"
+    for name, ours in (("bandwidth", bandwidth), ("mid_band_gain", gain)):
+        theirs = reference.get(name)
+        if ours is None and theirs is None:
+            figures[name] = {"intoc": None, "ngspice": None, "error": None}
+            continue
+        if ours is None or theirs is None or not theirs:
+            error = None
+            verdict = "mismatch"
+        else:
+            error = ours / theirs - 1
+            if not abs(error) <= AGREEMENT:
+                verdict = "mismatch"
+        figures[name] = {"intoc": ours, "ngspice": theirs, "error": error}
+    return {"verdict": verdict, "limit": AGREEMENT, **figures}

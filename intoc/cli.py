@@ -17,8 +17,9 @@ ERRORS = (netlist.NetlistError, oppoint.OperatingPointError, network.NetworkErro
 
 
 def analyse_stage(path, input_source, output, control=None, source_resistance=None, load=None,
-                  mid_band=1e3, folder=None):
-    """Analyse one stage of a netlist at its ngspice operating point, with the ngspice AC reference."""
+                  mid_band=None, folder=None):
+    """Analyse one stage of a netlist at its ngspice operating point, with the ngspice AC reference
+    and the verdict of the two against each other."""
     deck_netlist = netlist.parse(path)
     input_source, output = input_source.lower(), output.lower()
     source = deck_netlist.element(input_source)
@@ -44,8 +45,10 @@ def analyse_stage(path, input_source, output, control=None, source_resistance=No
             report = analysis.analyse(stage, output, control, mid_band)
             sources = [device.name for device in point.devices if device.kind in "vi"]
             reference_control = control if report.miller_gain is not None else None
-            report.reference = check.measure(session, input_source, output, sources, mid_band,
-                                             reference_control)
+            altered = check.altered_capacitors(stage, report.mid_band)
+            report.reference = check.measure(session, input_source, output, sources, report.mid_band,
+                                             reference_control, altered)
+            report.agreement = check.agreement(report.bandwidth, report.mid_band_gain, report.reference)
     report.netlist = str(path)
     report.voltages = point.voltages
     report.currents = point.currents
@@ -77,7 +80,8 @@ def text(report):
     largest = _entry(report, report.largest_node)
     if dominant is not None:
         lines.append(f"dominant node: {report.dominant_node}, participation "
-                     f"{_entry(report, report.dominant_node)['participation']:.3f} in the {_si(dominant.hertz)}Hz pole")
+                     f"{_entry(report, report.dominant_node)['participation']:.3f} in the {_si(dominant.hertz)}Hz pole"
+                     + (f", tied with {', '.join(report.tied)}" if report.tied else ""))
     else:
         lines.append(f"dominant node: {report.dominant_node}, no pole above {_si(report.mid_band)}Hz")
     lines.append(f"largest time constant: {report.largest_node}, {largest['share']:.3f} of T")
@@ -95,6 +99,9 @@ def text(report):
     lines.append(f"gain from {report.input} to {report.output}: {-report.source_gain:.4g} at DC, "
                  f"{report.mid_band_gain:.4g} in magnitude at {_si(report.mid_band)}Hz"
                  + (f", ngspice {reference['mid_band_gain']:.4g}" if reference else ""))
+    lines.append(f"mid-band frequency {_si(report.mid_band)}Hz, "
+                 + ("given" if report.mid_band_given else "default")
+                 + f", d ln|H|/d ln f = {report.mid_band_slope:.2g} there")
     lines.append("")
 
     lines.append(f"{'estimate':<26} {'f':>10} {'ngspice AC':>11} {'ratio':>7}")
@@ -126,8 +133,27 @@ def text(report):
     if report.opened:
         lines.append("DC-path inductors left open: " + ", ".join(report.opened))
     if report.shorted:
-        lines.append("coupling capacitors shorted: " + ", ".join(report.shorted))
+        altered = reference.get("altered", {})
+        lines.append("coupling capacitors shorted: " + ", ".join(
+            f"{name} ({_si(report.across[name])}ohm across it"
+            + (f", {_si(altered[name])}F in ngspice AC)" if name in altered else ")") for name in report.shorted))
+    if report.expansion:
+        lines.append(f"pole expansion against H: at most {max(report.expansion.values()):.2g} of the gain, "
+                     f"at {len(report.expansion)} frequencies up to {_si(max(report.expansion))}Hz")
+    if report.agreement:
+        lines.append(agreement_line(report.agreement))
     return "\n".join(lines) + "\n"
+
+
+def agreement_line(agreement, subject="intoc's network"):
+    parts = []
+    for name, label in (("bandwidth", "bandwidth"), ("mid_band_gain", "mid-band gain")):
+        error = agreement[name]["error"]
+        parts.append(f"{label} " + ("none" if error is None else f"{100 * error:+.3g}%"))
+    figures = ", ".join(parts) + f", limit {100 * agreement['limit']:g}%"
+    if agreement["verdict"] == "match":
+        return f"{subject} matches ngspice AC: {figures}"
+    return f"{subject} does not match ngspice AC: {figures}"
 
 
 def _entry(report, node):
@@ -151,7 +177,7 @@ def as_dict(report):
         "control": report.control, "source_resistance": report.source_resistance, "load": report.load,
         "nodes": [{key: (number(value) if key != "node" else value) for key, value in entry.items()}
                   for entry in report.nodes],
-        "dominant_node": report.dominant_node,
+        "dominant_node": report.dominant_node, "tied": report.tied,
         "largest_node": report.largest_node,
         "terms": [{key: (number(value) if key not in ("element", "kind") else value)
                    for key, value in term.items()} for term in report.terms],
@@ -171,10 +197,14 @@ def as_dict(report):
         "miller_estimate": number(report.miller_estimate),
         "time_constant_estimate": report.time_constant_estimate,
         "dominant_pole": report.dominant_pole,
-        "mid_band": report.mid_band, "mid_band_gain": report.mid_band_gain,
-        "bandwidth": number(report.bandwidth),
+        "mid_band": report.mid_band, "mid_band_given": report.mid_band_given,
+        "mid_band_slope": report.mid_band_slope, "mid_band_gain": report.mid_band_gain,
+        "dc_gain": report.dc_gain, "bandwidth": number(report.bandwidth),
         "floating": report.floating, "opened": report.opened, "shorted": report.shorted,
-        "ngspice": report.reference,
+        "across": report.across,
+        "expansion": [{"frequency": frequency, "error": error} for frequency, error in report.expansion.items()],
+        "ngspice": report.reference, "agreement": report.agreement,
+        "voltages": report.voltages,
     }
 
 
@@ -239,7 +269,8 @@ def main(argv=None):
     analyse.add_argument("--control", help="the control node (gate or base); default: the input source's node")
     analyse.add_argument("--source-resistance", help="resistance put in series with the input source")
     analyse.add_argument("--load", help="capacitance added from the output node to ground")
-    analyse.add_argument("--mid-band", default="1k", help="mid-band frequency of the -3 dB search (1k)")
+    analyse.add_argument("--mid-band", help="mid-band frequency of the -3 dB search; by default a hundredth "
+                                            "of the lowest pole that weighs at DC, or lower until flat")
     analyse.add_argument("--json", action="store_true", help="print the figures as JSON")
     analyse.add_argument("--plot", help="write a PNG Bode plot and pole map")
     analyse.add_argument("--keep", help="keep the ngspice run folders here")
@@ -277,6 +308,9 @@ def main(argv=None):
         print(json.dumps(as_dict(report), indent=1))
     else:
         sys.stdout.write(text(report))
+    if report.agreement["verdict"] != "match":
+        print(f"intoc: {agreement_line(report.agreement, 'the network')}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -31,6 +31,16 @@ class Capacitance:
 
 
 @dataclass
+class Large:
+    """A capacitor of 1 F or more, shorted by a branch, or an inductor of 1 H or more, left open."""
+    name: str
+    kind: str
+    value: float
+    rows: list
+    branch: int | None = None
+
+
+@dataclass
 class Network:
     nodes: list
     branches: list
@@ -40,6 +50,7 @@ class Network:
     elements: list = field(default_factory=list)
     opened: list = field(default_factory=list)
     shorted: list = field(default_factory=list)
+    large: list = field(default_factory=list)
 
     def index(self, node):
         node = node.lower()
@@ -94,8 +105,10 @@ def build(op, input_source):
             _add(G, rows, 1.0 / resistance(device) * np.array([[1.0, -1.0], [-1.0, 1.0]]))
 
         elif kind == "c" and device.name in branches:
-            _incidence(G, rows, len(nodes) + branches.index(device.name))
+            branch = len(nodes) + branches.index(device.name)
+            _incidence(G, rows, branch)
             network.shorted.append(device.name)
+            network.large.append(Large(device.name, "capacitor", device.values["capacitance"], rows, branch))
 
         elif kind == "c":
             block = device.values["capacitance"] * np.array([[1.0, -1.0], [-1.0, 1.0]])
@@ -112,6 +125,7 @@ def build(op, input_source):
             inductance = device.values["inductance"]
             if inductance >= DC_PATH_INDUCTANCE:
                 network.opened.append(device.name)
+                network.large.append(Large(device.name, "inductor", inductance, rows))
                 continue
             branch = len(nodes) + branches.index(device.name)
             _incidence(G, rows, branch)

@@ -41,9 +41,6 @@ def keywords(arguments):
 
 # Cases that fail a test and stay in as listed misses; doc/intoc.md gives the figures.
 MISSES = {
-    ("every_estimate_beside_ngspice", "ota_open_loop_1k.spice"):
-        "ngspice AC loses the 1 kohm against the 1 TF admittance and bisects 76.35 kHz; "
-        "intoc and ngspice with 1 F both give 77.36 kHz",
     ("determinant_roots", "two_drains.spice"):
         "the polynomial from traces of powers loses the THz roots of poles 1e5 apart",
 }

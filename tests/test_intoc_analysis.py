@@ -83,21 +83,35 @@ def test_shifted_solve_recovers_poles_of_a_singular_g():
     assert magnitudes[1] == pytest.approx(1 / (1e3 * 1e-12), rel=1e-9)
 
 
-@pytest.mark.parametrize("spread, repeated", [(5e-6, True), (2e-5, False)])
-def test_repeated_pole_limit(spread, repeated):
-    kinds = [pole.kind for pole in analysis.classify([-1e6, -1e6 * (1 + spread)])]
-    assert ("repeated" in kinds[0]) is repeated
+@pytest.mark.parametrize("count", [2, 3, 4])
+@pytest.mark.parametrize("reach, grouped", [(0.99, True), (1.01, False)])
+def test_repeated_group_limit(count, reach, grouped):
+    """Eigenvalues spread evenly around a centre, the outermost at `reach` of the group's tolerance."""
+    centre, norm = 1e-6, 3e-6
+    tolerance = analysis.GROUPING * analysis.split(centre, norm, count)
+    offsets = np.linspace(-1.0, 1.0, count) * reach * tolerance
+    found = analysis.groups(centre + offsets, norm)
+    assert (found == [list(range(count))]) is grouped
 
 
-@pytest.mark.parametrize("imaginary, complex_pair", [(2e-9, True), (5e-10, False)])
+def test_groups_of_unequal_size_in_both_orders():
+    """A pair and a lone eigenvalue beside it, given in either order, group alike."""
+    norm = 1e-6
+    pair = [1e-6, 1e-6 * (1 + 1e-8)]
+    lone = [0.5e-6]
+    assert analysis.groups(pair + lone, norm) == [[0, 1], [2]]
+    assert analysis.groups(lone + pair, norm) == [[0], [1, 2]]
+
+
+@pytest.mark.parametrize("imaginary, complex_pair", [(1.01e-6, True), (0.99e-6, False)])
 def test_complex_pair_limit(imaginary, complex_pair):
-    value = complex(-1e6, 1e6 * imaginary)
-    kinds = [pole.kind for pole in analysis.classify([value, value.conjugate()])]
-    assert kinds[0].startswith("complex pair") is complex_pair
+    centre = complex(-1e6, 1e6 * imaginary) / abs(complex(1, imaginary))
+    assert analysis.kind(centre, 1).startswith("complex pair") is complex_pair
 
 
 def test_right_half_plane_pole_is_reported():
-    assert "right half-plane" in analysis.classify([2e6])[0].kind
+    assert analysis.kind(complex(2e6, 0), 1) == "real, right half-plane"
+    assert analysis.kind(complex(-2e6, 0), 2) == "real, repeated"
 
 
 def test_bisection_on_an_rc_to_one_ppm():
@@ -167,17 +181,24 @@ def test_delay_limit_at_zero(zero_time, estimate):
 
 @pytest.mark.parametrize("ratio, counted", [(1.01, True), (0.99, False)])
 def test_poles_above_mid_band_limit(ratio, counted):
-    """A pole just above the mid-band frequency counts in D; just below, it does not."""
+    """The bias doublet (1 us) just above the mid-band frequency counts in D; just below, it does not.
+
+    Only a doublet can sit at a flat mid-band, so the weak bias path of `biased` is used, with out
+    at 1 ns, far enough above.
+    """
     pole = 1 / (2 * math.pi * 1e-6)
-    report = analysis.analyse(two_sections(1e-6, 1e-15), "out", mid_band=pole / ratio)
-    assert (report.delay > 0.5e-6) is counted
+    report = biased(1e-3, mid_band=pole / ratio, output_time=1e-9)
+    bias = min(report.modes, key=lambda mode: abs(mode.time_constant - 1e-6))
+    others = sum(mode.term for mode in report.modes if mode is not bias)
+    assert report.delay == pytest.approx(others + bias.term if counted else others, rel=1e-12)
+    assert abs(bias.term) > 1e-6 * others
 
 
-def biased(coupling, second_time=None):
+def biased(coupling, second_time=None, mid_band=1e3, output_time=1e-7):
     """out (100 ns) with a 1 us bias node whose path to out is `coupling` of the main one, and
     optionally a second, very weak bias node of time constant second_time."""
     devices = [source(), Device("gmain", "g", ["out", "0", "in", "0"], None, {"gain": 1e-3}),
-               resistor("rout", "out", "0", 1e5), capacitor("cout", "out", "0", 1e-12),
+               resistor("rout", "out", "0", 1e5), capacitor("cout", "out", "0", output_time / 1e5),
                Device("gbias", "g", ["0", "bias", "in", "0"], None, {"gain": 1e-6}),
                resistor("rbias", "bias", "0", 1e6), capacitor("cbias", "bias", "0", 1e-12),
                Device("gcouple", "g", ["out", "0", "bias", "0"], None, {"gain": coupling * 1e-3})]
@@ -185,7 +206,7 @@ def biased(coupling, second_time=None):
         devices += [Device("gbias2", "g", ["0", "second", "in", "0"], None, {"gain": 1e-6}),
                     resistor("rbias2", "second", "0", 1e6), capacitor("cbias2", "second", "0", second_time / 1e6),
                     Device("gcouple2", "g", ["out", "0", "second", "0"], None, {"gain": 1e-9})]
-    return analysis.analyse(stage(*devices), "out")
+    return analysis.analyse(stage(*devices), "out", mid_band=mid_band)
 
 
 @pytest.mark.parametrize("weight, listed", [(analysis.DOUBLET_WEIGHT * 0.99, True),
@@ -238,38 +259,14 @@ def test_probe_joins_its_floating_neighbour():
     assert np.allclose(reduced.transfer[:, reduced.rows.index("out")], [0.5, 0.5])
 
 
-def _pair(small):
-    """An upper triangular matrix with eigenvalues 1e-6 and small, and the left eigenvector of each."""
-    matrix = np.array([[1e-6, 3e-7], [0.0, small]])
-    return matrix, np.array([0.0, 1.0]), np.array([1.0, 3e-7 / (1e-6 - small)])
-
-
-@pytest.mark.parametrize("scale, matches", [(0.95, True), (1.05, False)])
-def test_left_eigenvector_of_a_thz_pole_within_the_rounding_floor(scale, matches):
-    """A tiny eigenvalue's residual is judged against eps times the matrix norm as well as its own size."""
-    small = 1e-15
-    matrix, left, _ = _pair(small)
-    bound = analysis.MATCH * small + analysis.ROUNDING * np.finfo(float).eps * np.linalg.norm(matrix)
-    assert bound > 2 * analysis.MATCH * small
-
-    # move along x, whose residual is (M^T - small I) x
-    step = np.array([1.0, 0.0])
-    residual = np.linalg.norm(matrix.T @ step - small * step)
-    perturbed = left + step * scale * bound / residual
-    assert analysis.left_matches(matrix, small, perturbed) is matches
-
-
-def test_left_eigenvector_of_another_pole_does_not_match():
-    matrix, left_small, left_large = _pair(1e-15)
-    assert analysis.left_matches(matrix, 1e-15, left_small)
-    assert analysis.left_matches(matrix, 1e-6, left_large)
-    assert not analysis.left_matches(matrix, 1e-15, left_large)
-    assert not analysis.left_matches(matrix, 1e-6, left_small)
-
-
-@pytest.mark.parametrize("relative, matches", [(0.9e-6, True), (1.1e-6, False)])
-def test_left_eigenvector_of_an_ordinary_pole_to_match(relative, matches):
-    """Away from the floor the residual is held to MATCH of the eigenvalue."""
-    matrix = np.diag([2.0, 1.0])
-    left = np.array([0.0, 1.0])
-    assert analysis.left_matches(matrix, 1.0 + relative, left) is matches
+@pytest.mark.parametrize("gap, tied", [(analysis.TIE * 0.9, True), (analysis.TIE * 1.1, False)])
+@pytest.mark.parametrize("first", ["a", "b"])
+def test_participation_tie_limit(gap, tied, first):
+    """b just below a, in either netlist order: a tie goes to the first node, otherwise a wins."""
+    shares = {"a": 0.5, "b": 0.5 - gap}
+    order = [first] + [node for node in "ab" if node != first]
+    node, others = analysis.dominant([{"node": name, "participation": shares[name]} for name in order])
+    if tied:
+        assert (node, others) == (first, [order[1]])
+    else:
+        assert (node, others) == ("a", [])

@@ -23,13 +23,16 @@ def participation(report, node):
 def test_weak_bias_path_is_a_doublet_and_out_dominates():
     """The 1 us bias node has the largest tau_i, but reaches out with a path 1e-3 of the main one.
 
-    H = A (1 + e / (1 + s tb)) / (1 + s to), so the bias pole weighs e / ((1 + e) (1 - to / tb)).
+    H = A (1 + e / (1 + s tb)) / (1 + s to), so the bias pole weighs e (1 + s to) / ((1 - to / tb) (1 + e + s tb))
+    at the mid-band frequency, e / ((1 + e) (1 - to / tb)) at DC.
     """
     report = analysed("bias_weak.spice")
     bias = mode_at(report, 1 / (2 * math.pi * 1e-6))
     assert report.largest_node == "bias"
     assert report.dominant_node == "out"
-    assert bias.weight.real == pytest.approx(1e-3 / (1.001 * 0.9), rel=HAND)
+    s = 2j * math.pi * report.mid_band
+    weight = 1e-3 * (1 + s * 1e-7) / (0.9 * (1.001 + s * 1e-6))
+    assert bias.weight == pytest.approx(weight, rel=HAND)
     assert report.doublets == [bias]
 
 

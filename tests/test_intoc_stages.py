@@ -129,7 +129,10 @@ def test_summing_node_pole_against_hand_calculation(case, floating):
     pole = (1 / ro + beta * gm) / (cl + cf * (1 - beta))
     assert report.floating == floating and report.opened == ["lbig"]
     assert [abs(value.value) for value in report.poles] == [pytest.approx(pole, rel=1e-6)]
-    assert report.mid_band_gain == pytest.approx(cin / cf * beta * gm / (1 / ro + beta * gm), rel=1e-6)
+    # one pole, so the mid-band gain is the DC gain over sqrt(1 + (w_m / p)^2)
+    low = cin / cf * beta * gm / (1 / ro + beta * gm)
+    roll_off = math.sqrt(1 + (2 * math.pi * report.mid_band / pole) ** 2)
+    assert report.mid_band_gain == pytest.approx(low / roll_off, rel=1e-6)
 
 
 @pytest.mark.parametrize("case", error_cases())

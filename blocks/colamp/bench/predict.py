@@ -1,16 +1,17 @@
 #!/usr/bin/env python3
 """intoc's bandwidth of colamp in the amplify phase against ngspice AC on the same netlist."""
 
+import json
 import math
 import os
+import subprocess
 import sys
 from pathlib import Path
 
-from intoc import cli, sizing
+from intoc import sizing
 
 BENCH = Path("build/bench/predict.spice")
 INPUT, OUTPUT, CONTROL, REFERENCE = "vpix", "out", "xdut.x", "vref"
-MID_BAND_HZ = 1e3
 OFFSET_LIMIT_MV = 50
 
 
@@ -52,26 +53,41 @@ def main():
     try:
         deck = folder / "predict.spice"
         deck.write_text(deck_text(bench, header, cells))
-        report = cli.analyse_stage(deck, INPUT, OUTPUT, control=CONTROL, mid_band=MID_BAND_HZ,
-                                   folder=folder / "intoc")
-        voltages = report.voltages
+        report = analysed(deck, folder / "intoc")
+        voltages = report.get("voltages", {})
         offset_mv = None
         if OUTPUT in voltages and REFERENCE in voltages:
             offset_mv = 1e3 * (voltages[OUTPUT] - voltages[REFERENCE])
-        values = figures(report.bandwidth, (report.reference or {}).get("bandwidth"), offset_mv)
-    except (PredictError, sizing.SizingError, *cli.ERRORS) as error:
+        values = figures(report.get("bandwidth"), (report.get("ngspice") or {}).get("bandwidth"), offset_mv)
+    except (PredictError, sizing.SizingError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
-    print(f"dominant node: {report.dominant_node}")
-    for name, value in (("delay_estimate_hz", report.delay_estimate),
-                        ("time_constant_estimate_hz", report.time_constant_estimate),
-                        ("dominant_pole_hz", report.dominant_pole)):
-        if value:
-            print(f"{name} = {value:.6g}")
+    print(f"mid_band_hz = {report['mid_band']:.6g}")
+    print(f"dominant node: {report['dominant_node']}")
+    print(f"intoc against ngspice: {report['agreement']['verdict']}")
+    for name, key in (("delay_estimate_hz", "delay_estimate"),
+                      ("time_constant_estimate_hz", "time_constant_estimate"),
+                      ("dominant_pole_hz", "dominant_pole")):
+        if report.get(key):
+            print(f"{name} = {report[key]:.6g}")
     return 0
+
+
+def analysed(deck, keep):
+    """intoc's JSON report; exit status 1 says that intoc's network and ngspice disagree beyond 0.5%,
+    and the figures still stand, because the specification's 10% row judges them."""
+    command = [sys.executable, "-m", "intoc", "analyse", str(deck), "--input", INPUT, "--output", OUTPUT,
+               "--control", CONTROL, "--json", "--keep", str(keep)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode not in (0, 1):
+        raise PredictError(result.stderr.strip() or f"intoc analyse exited with {result.returncode}")
+    try:
+        return json.loads(result.stdout)
+    except json.JSONDecodeError:
+        raise PredictError(f"intoc analyse printed no JSON report: {result.stdout[:200]!r}") from None
 
 
 if __name__ == "__main__":

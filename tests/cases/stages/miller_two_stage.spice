@@ -1,0 +1,48 @@
+* two-stage Miller OTA with nulling resistor, 5 pF load, open loop through 1 TH and 1 TF
+* intoc: --input vs --output out
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+vdd vdd 0 1.8
+
+* The common mode sits at 1.0 V because the cascoded tail needs about 0.35 V below the pair.
+vcm inp 0 1.0
+vs src 0 dc 1.0
+cbig src inm 1T
+lbig out inm 1T
+
+* beta-multiplier reference
+xr1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
+xr2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
+xr3 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+xr4 vbp vbn rs 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+xr5 vbp vbn rs 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+xr6 vbp vbn rs 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+xr7 vbp vbn rs 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+rref rs 0 15k
+
+* start-up
+* Once the reference runs, xs3 is in triode and holds xs2 off.
+xs1 su 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
+xs2 vbp su 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xs3 su vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+
+* cascode bias
+xb1 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
+xb2 vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1.5
+
+* input stage
+xt1 tc vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1
+xt2 tail vbnc tc 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5
+xi1 d1 inm tail 0 sky130_fd_pr__nfet_01v8 w=16 l=1
+xi2 o1 inp tail 0 sky130_fd_pr__nfet_01v8 w=16 l=1
+xl1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+xl2 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+
+* output stage
+xo1 out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5
+xo2 out vbnc oc 0 sky130_fd_pr__nfet_01v8 w=32 l=0.5
+xo3 oc vbn 0 0 sky130_fd_pr__nfet_01v8 w=32 l=1
+
+* compensation and load
+rz o1 cz 3k
+cc cz out 2p
+cl out 0 5p

@@ -2,7 +2,7 @@
 
 intoc is a sizing tool for analog stages on SKY130. It tells the designer which node of a stage owns its bandwidth. The repository also holds the block that proves it, `colamp`, a capacitive-feedback column amplifier for a CMOS image sensor, driven by a 3T pixel source follower into a 2 pF column line.
 
-The tool's analysis core is in `intoc/`: `intoc analyse` takes a netlist, its input source and output node, and prints every node's time constant, the Miller estimate, the time-constant sum, the poles with their weights, the delay estimate, the dominant node and the bandwidth, each beside ngspice AC. It starts ngspice once for an analysis. `intoc paper` rebuilds the common-emitter stage of the essay "The node the bandwidth belongs to" and prints its figures beside the essay's, and `intoc lesson` does the same for the SKY130 stage of the lesson "Poles, zeros and the Miller effect". `intoc gmid` builds gm/ID tables of the kit's nfet_01v8 and pfet_01v8 at tt, ss and ff, and `intoc size` suggests a sizing from them for a common-source stage or for the column amplifier and re-analyses the sized netlist. The repository also builds the column amplifier's schematics, testbenches and the layout of its OTA, and signs them off with the machine's `signoff` command.
+The tool's analysis core is in `intoc/`: `intoc analyse` takes a netlist, its input source and output node, and prints every node's time constant, the Miller estimate, the time-constant sum, the poles with their weights, the delay estimate, the dominant node and the bandwidth, each beside ngspice AC, and exits with status 1 where its network and ngspice AC disagree by more than 0.5%. It starts ngspice once for an analysis. `intoc paper` rebuilds the common-emitter stage of the essay "The node the bandwidth belongs to" and prints its figures beside the essay's, and `intoc lesson` does the same for the SKY130 stage of the lesson "Poles, zeros and the Miller effect". `intoc gmid` builds gm/ID tables of the kit's nfet_01v8 and pfet_01v8 at tt, ss and ff, and `intoc size` suggests a sizing from them for a common-source stage or for the column amplifier and re-analyses the sized netlist. The repository also builds the column amplifier's schematics, testbenches and the layout of its OTA, and signs them off with the machine's `signoff` command.
 
 ```
 build/venv/bin/intoc analyse tests/cases/stages/lesson_drain.spice --input vin --output out --control g
@@ -23,7 +23,7 @@ doc/intoc.md is the tool's manual.
 | `make study-paper` | remakes `studies/paper/fig2_fig3.png`, the essay's Figs. 2 and 3 from intoc's sweep, and prints Fig. 5 as a table |
 | `make bench` | times `intoc analyse` against one ngspice AC sweep of the colamp noise bench and prints the median ratio of five paired runs (a benchmark, not a test) |
 
-`.ci/run` installs make, patch and python3-venv from Debian where they are missing, checks the other tools and calls `make test`. The tests read the bench decks of that build in `build/bench`. `make test` also sets up a Python environment in `build/venv` and installs intoc into it in place, with numpy, matplotlib and pytest from PyPI (`pyproject.toml`). The tools come with the machine: xschem, Magic, Netgen, ngspice, KLayout, `signoff`, and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`).
+`.ci/run` installs make, patch and python3-venv from Debian where they are missing, checks the other tools and calls `make test`. The tests read the bench decks of that build in `build/bench`. `make test` also sets up a Python environment in `build/venv` and installs intoc into it in place, with numpy, scipy, matplotlib and pytest from PyPI (`pyproject.toml`). The tools come with the machine: xschem, Magic, Netgen, ngspice, KLayout, `signoff`, and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`).
 
 `signoff` is the project's sign-off, and the project needs it. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 

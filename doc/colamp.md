@@ -134,7 +134,7 @@ Noise is three times the plan's 50 uV. In the recycling OTA the noise current of
 
 The `loop`, `noise` and `predict` benches hold the operating point of the amplify phase with a 1 TH inductor from `xdut.x` to `fb`. The open switch has no useful DC conductance, so without it the OTA sits on a rail. Each prints `out − vref` at its operating point and voids its run beyond 50 mV. The tests show all three failing that check when the inductor is removed.
 
-The `predict` bench is the netlist of `noise.sch` without its analyses (`predict.sch`). Sign-off runs `predict.py` once a corner and temperature. The script puts the corner's header and the cells that sign-off hands it in place of the deck's own models and colamp copies, and runs `intoc analyse` on the result (input `vpix`, output `out`, control `xdut.x`, mid-band 1 kHz). intoc's solved bandwidth and ngspice's AC bisection come from the same session and the same operating point. The row's figure `bw_error_pct` is the absolute difference in %, and `bw_signed_error_pct` keeps its sign. On the schematic the error is 0.041 to 0.051% over the nine points, and the bandwidth runs from 727 kHz (ss, −40 C) to 1.012 MHz (ff, 85 C), with `out` the dominant node at every point (`signoff sim signoff/colamp.toml predict --schematic`).
+The `predict` bench is the netlist of `noise.sch` without its analyses (`predict.sch`). Sign-off runs `predict.py` once a corner and temperature. The script puts the corner's header and the cells that sign-off hands it in place of the deck's own models and colamp copies, and runs `intoc analyse --json` on the result (input `vpix`, output `out`, control `xdut.x`, the default mid-band frequency, which is 7.40 to 10.67 kHz over the nine points). intoc's solved bandwidth and ngspice's AC bisection come from the same session and the same operating point. The script reads the figures from the JSON also where intoc exits 1 because the two disagree by more than 0.5%, since the row, not intoc's own check, judges the prediction. The row's figure `bw_error_pct` is the absolute difference in %, and `bw_signed_error_pct` keeps its sign. On the schematic the error is 0.041 to 0.051% over the nine points, and the bandwidth runs from 727 kHz (ss, −40 C) to 1.012 MHz (ff, 85 C), with `out` the dominant node at every point (`signoff sim signoff/colamp.toml predict --schematic`, after the default mid-band replaced 1 kHz; every figure of the earlier run moved by less than 0.01%).
 
 The noise figure is the root sum of squares of each colamp device's input-referred integral from 1 kHz to 10 MHz, referred to the column line. ngspice's own per-device integrals refer to the `.noise` input source, which is the pixel's supply, and the pixel's gain to the column line falls inside the band. So `noise_sum.py` divides each device's output spectrum by the gain from `in` to `out` at every frequency point and integrates the result. On a linear deck whose answer is 68.5 uV by hand, it gives 68.25 uV, while the output noise divided by the gain gives 25.8 uV (`tests/test_benches.py`).
 

@@ -15,12 +15,12 @@ intoc analyse NETLIST --input SOURCE --output NODE [--control NODE]
 | `--control` | the node whose gain to the output is the Miller multiplier (the gate or base); by default the input source's own node |
 | `--source-resistance` | a resistor put in series with the input source, both in intoc's network and in the ngspice reference |
 | `--load` | a capacitor added from the output node to ground, in both |
-| `--mid-band` | the frequency whose gain the −3 dB point is taken against (1 kHz) |
+| `--mid-band` | the frequency whose gain the −3 dB point is taken against; it must lie where the response is flat, and by default it is found from the poles (see "The mid-band frequency") |
 | `--json` | the same figures as JSON on stdout, for scripts |
 | `--plot` | a PNG with the Bode plot (the Miller, time-constant and delay estimates and the ngspice point marked) and the pole map |
 | `--keep` | keep the ngspice run folders |
 
-A bad netlist, an unknown element, a node without a DC path, a missing ngspice or a node that is not in the deck stops the command with one line `intoc: error: ...` and exit status 2, and nothing is written. An ngspice error gives ngspice's reason with the card it names (an nfet of W = 0.25 um says `could not find a valid modelname`).
+A bad netlist, an unknown element, a node without a DC path, a missing ngspice, a node that is not in the deck or a mid-band frequency where the response is not flat stops the command with one line `intoc: error: ...` and exit status 2, and nothing is written. Where intoc's network and ngspice AC disagree by more than 0.5% on the bandwidth or the mid-band gain, the report (and the JSON) is still printed, one line `intoc: the network does not match ngspice AC: ...` goes to stderr and the exit status is 1 (see "The check against ngspice"). An ngspice error gives ngspice's reason with the card it names (an nfet of W = 0.25 um says `could not find a valid modelname`).
 
 ## What it computes
 
@@ -35,30 +35,72 @@ The stage is linearised at its operating point into the modified nodal pair G an
 | Miller estimate | 1/(2π·R_ctrl·C_M), C_M = C_ctrl,ground + C_bridge·(1 + A) |
 | time-constant sum T | Σ C_k·R_k0, one solve of G for each capacitive element |
 | b1 | tr(G⁻¹C), the first coefficient of det(G + sC)/det(G) |
-| poles | p = s0 − 1/μ from the eigenvalues μ of (G + s0·C)⁻¹C, with a real shift s0 of −2π·1 Hz |
-| pole weight | w_k = H_k(jω_m)/H(jω_m), the part of the mid-band gain that pole k carries (H_k its partial fraction) |
+| poles | p = s0 − 1/μ from the eigenvalues μ of M = (G + s0·C)⁻¹C, with a real shift s0 of −2π·1 Hz, grouped where they split from one repeated value |
+| pole weight | w_k = H_k(jω_m)/H(jω_m), the part of the mid-band gain that pole k (or its group) carries, H_k its partial fraction and ω_m the mid-band frequency |
 | delay D | Σ Re(w_k·τ_k) over the poles above the mid-band frequency, τ_k = −1/p_k; the delay estimate is 1/(2πD), none where D ≤ 0 |
 | dominant pole | the pole, complex pair or repeated group with the largest term of D |
-| participation | π_ik = u_ik·(C·v_k)_i / (u_kᵀ·C·v_k), v_k and u_k the right and left eigenvectors of pole k |
-| dominant node | the node with the largest participation in the dominant pole |
+| participation | π_ik = u_ik·(C·v_k)_i / (u_kᵀ·C·v_k), v_k the right eigenvector of pole k and u_k = (G + s0·C)⁻ᵀ·w_k the pencil's left eigenvector, w_k the left eigenvector of M |
+| dominant node | the node with the largest participation in the dominant pole; nodes within 1e-9 of it are named as tied, and the first in the netlist's order is taken |
 | bandwidth | the upper −3 dB frequency of \|H(j2πf)\| against \|H\| at the mid-band frequency, bisected on log f to 1 ppm |
 
 The node time constants add up to T exactly, so each node's share of T is printed with it. T equals b1 and −Σ1/p, which the tests hold to 0.1% on every case. That is a trace identity, so it checks the arithmetic and not the device model. The device model is checked against ngspice AC (see below).
 
 For up to eight poles the polynomial det(G + sC) is also formed (from traces of powers of the shifted matrix, without eigenvalues) and rooted with `numpy.roots`. Poles a few hundred thousand times apart, such as a MOSFET's internal drain node next to a MHz pole, agree only to about 1e-4 that way, and six poles spread over five decades do not agree at all (see "Known misses"). The listed poles are the eigenvalue ones.
 
-A complex pair, a repeated pole (two within 1e-5 of each other) and a right-half-plane pole are named as such in the pole list.
+### Poles and their groups
+
+The eigenvalues and both sets of eigenvectors come from one decomposition (`scipy.linalg.eig` with `left=True`), so each left vector belongs to its own eigenvalue. A repeated eigenvalue of multiplicity m splits in rounding by about (eps·‖M‖/|μ|)^(1/m) of itself, in a direction that the BLAS kernel picks: two equal RC sections came out as a real pair on AVX2 and as a complex pair on AVX-512. So the poles are grouped before anything is read from them. Poles that all lie within ten times that split of their centre form a repeated group (a group never reaches beyond a tenth of its centre), and a pole or group is named from its centre: a complex pair only where the centre's imaginary part exceeds 1e-6 of its magnitude, repeated where the group holds more than one pole, and right half-plane where the centre's real part is positive. A group is weighed through its invariant subspace, taken from an ordered Schur form of M, never through its nearly parallel eigenvectors (three equal sections gave cond(V) = 2e16 and weights of ±9e15 that way).
+
+Far above the band the split is large, because a THz pole's eigenvalue sits near the rounding of the largest one. On the three amplifiers below, poles above 200 GHz that lie within a few percent of each other are named as repeated groups. Their weights are 1e-10 and less, so nothing the report reads depends on them.
+
+The check of the eigenvectors is the expansion as a whole. d + Σ H_k(s), with each group's part from its block, must reproduce H(s) solved directly at the mid-band frequency, at the bandwidth and at 10 and 1000 times the bandwidth, to 1e-6 of the larger of |H| there and |H| at the mid-band frequency. Where it does not, intoc stops and names the frequency and the error. Far above the band H is the small difference of large partial fractions, so the error is held against the gain the stage has rather than what is left of it. A residual per pole is no check, since a THz pole's residual sits at the rounding of the matrix. On the three amplifiers below the expansion holds to 1.6e-9 or better, where the earlier check per pole stopped on all three.
+
+## The mid-band frequency
+
+The bandwidth is the upper −3 dB point against the gain at the mid-band frequency f_m, so f_m must lie where the response is flat: |d ln|H|/d ln f| ≤ 0.01 there, from H and its derivative solved on intoc's network. A `--mid-band` on the slope is an error that names the pole that sets the slope and a mid-band that would serve. With the fixed 1 kHz that intoc used to take, an amplifier whose dominant pole lies at 0.32 Hz reads 1.414 kHz, √2 times the mid-band on a −20 dB/decade slope, and ngspice agrees with that wrong figure, so nothing else flags it.
+
+By default f_m is one hundredth of the lowest pole (or group) whose weight at DC, |H_k(0)/H(0)|, exceeds 1e-2, so doublets do not pull it down. Where the response is not flat there, f_m moves down a decade at a time, at most six times, which also steps below a zero near that pole (a bypassed source resistor with its pole at 175 Hz and its zero at 15.9 Hz gets 0.175 Hz). A stage whose gain at DC is zero (|H(0)| at most 1e-9 of the sum of its partial fractions there) needs `--mid-band`. The report prints f_m, whether it was given, and the slope there. A doublet whose weight crosses 1e-2 between corners moves f_m, and the bandwidth then moves by about that weight.
+
+At f_m every capacitor of 1 F or more must act as a short and every inductor of 1 H or more as open, judged against the impedance that the rest of the network presents across it, with the other such elements shorted and opened: below 1e-4 of it for a capacitor, above 1e4 times it for an inductor. Otherwise intoc names the element as too small for the stage's lowest pole. The report lists the impedance across each shorted capacitor.
+
+| Stage | Lowest weighing pole | Default f_m |
+|---|---|---|
+| `repeated_pole.spice` | 159.2 kHz (repeated) | 1.592 kHz |
+| `essay_stage.spice` from 1 kΩ | 547.7 kHz | 5.477 kHz |
+| colamp noise bench, tt | 898.6 kHz | 8.986 kHz |
+| `nested_miller.spice`, ccomp 1050 pF | 0.3233 Hz | 3.233 mHz |
+| `bypassed_source.spice` without its `--mid-band 100k` | 175 Hz | 0.175 Hz |
+
+The figures come from `intoc analyse` on each case with its own arguments (`tests/test_intoc_mid_band.py` and `tests/test_intoc_amplifiers.py` hold them). Against the old fixed 1 kHz every bandwidth of the stage cases, the essay and the lesson moved by at most 0.013%, because the gain is now read a hundredth of a pole below it rather than at 1 kHz. The figures in this manual and in `studies/` are from the new default.
 
 ## Which node
 
 T is the figure of "The node the bandwidth belongs to" (section "The estimate that includes both nodes"), and it is reliable only while the poles are real, far apart and free of nearby zeros. A bias node breaks that. Its pole can hold most of T while a zero on the way to the output nearly cancels it, so the largest τ_i names the bias node. intoc therefore weighs every pole by its share of the response at the mid-band frequency. A pole whose zero nearly cancels it (a doublet) weighs almost nothing.
 
-The delay D sums each pole's time constant times its weight, which counts every zero. Where no pole or zero lies near or below the mid-band frequency, D is the first moment of the impulse response, cᵀG⁻¹CG⁻¹b/cᵀG⁻¹b. A complex pair adds its two complex terms, and poles within 1e-5 of each other weigh as one group, whose part of H comes from the invariant subspace of the group (their eigenvectors are nearly parallel, so a residue each would divide by almost zero). Poles at or below the mid-band frequency are left out of D, so a bypassed source resistor or a coupling capacitor does not drive it negative.
+The delay D sums each pole's time constant times its weight, which counts every zero. Where no pole or zero lies near or below the mid-band frequency, D is the first moment of the impulse response, cᵀG⁻¹CG⁻¹b/cᵀG⁻¹b. A complex pair adds its two complex terms, and a repeated group weighs as one, with its part of H from the group's invariant subspace. Poles at or below the mid-band frequency are left out of D, so a bypassed source resistor or a coupling capacitor does not drive it negative.
 
-The participation π_ik is the part of pole k's time constant that sits at node i, so τ_i = Σ_k τ_k·π_ik, and a node without capacitance takes no part. The node table gives each node's participation in the dominant pole. The report names the dominant node and, on a line of its own, the node with the largest τ_i. Where the two differ, it lists the doublets: poles that weigh less than 0.01 yet hold more than 1% of T. Each pole's left eigenvector comes from a separate eigensolution and is paired with its pole by eigenvalue, and a pair whose residual exceeds 1e-6 of the eigenvalue, or ten roundings of the matrix (eps times its norm) for the THz poles of the kit's series resistors, is refused as a mismatch. Without that floor the `predict` bench stopped at ff, −40 and 85 C on a pole at 139 THz whose residual sat at the rounding of the matrix.
+The participation π_ik is the part of pole k's time constant that sits at node i, so τ_i = Σ_k τ_k·π_ik, and a node without capacitance takes no part. The node table gives each node's participation in the dominant pole. The report names the dominant node and, on a line of its own, the node with the largest τ_i. Where the two differ, it lists the doublets: poles that weigh less than 0.01 yet hold more than 1% of T.
 
 On the essay's stage with r_π = 2.585 kΩ (`essay_stage.spice`, β = 100; `intoc paper` uses 3.88 kΩ) the collector takes 0.715 of the dominant pole from 10 Ω and the base 0.991 from 100 kΩ, which is the essay's reading of the two regimes. The pole table of the lesson stage with 20 fF from gate to drain (`lesson_drain.spice`) shows the usual picture: the 8.945 MHz pole weighs 1.01 and carries 18.04 ns of D, the 954.5 MHz pole −0.014 and −2.3 ps, and g takes 0.906 of the dominant pole.
 
+
+## Three amplifiers
+
+Three SKY130 amplifiers of our own are stage cases, each with a beta-multiplier reference, start-up and cascode bias on chip, at tt and 27 °C: a two-stage Miller OTA with a 3 kΩ nulling resistor and 2 pF compensation into 5 pF (`miller_two_stage.spice`), a three-stage nested-Miller amplifier into 500 pF (`nested_miller.spice`, outer compensation `ccomp` 35 pF, inner 25 pF) and a folded-cascode OTA into 2 pF (`folded_cascode.spice`). Each runs open loop, with 1 TH from `out` to the inverting input and the AC input through 1 TF.
+
+```
+intoc analyse tests/cases/stages/nested_miller.spice --input vs --output out
+```
+
+| Case | Nodes | Poles | Default f_m | Solved | ngspice AC | Dominant node | Wall time |
+|---|---|---|---|---|---|---|---|
+| `miller_two_stage.spice` | 58 | 50 | 5.591 Hz | 559.119 Hz | 559.118 Hz | `cz`, 0.990 | 4.1 s |
+| `nested_miller.spice` | 64 | 57 | 96.17 mHz | 9.61758 Hz | 9.61765 Hz | `o1`, 0.991 | 4.4 s |
+| `folded_cascode.spice` | 61 | 51 | 14.21 Hz | 1420.98 Hz | 1421.02 Hz | `out`, 0.998 | 4.2 s |
+
+The nodes include the MOSFETs' internal drain and source nodes. The wall times are of `intoc analyse` on an 8-core machine with little else running, and most of each is the kit's load. In the Miller OTA the slow node is `cz`, between the nulling resistor and the compensation capacitor, because the capacitor's charge sits there. The first stage's output `o1` carries only the second stage's gate. With `ccomp` at 1050 pF the nested-Miller amplifier's pole falls to 0.3233 Hz. The default mid-band is then 3.233 mHz and intoc solves 0.32332 Hz against 0.323323 Hz from ngspice, while `--mid-band 1k` is refused and names the 0.3233 Hz pole. Before this release intoc stopped on all three amplifiers, on a per-pole check of the left eigenvectors.
+
+The participation is also checked by a second solve (`tests/test_intoc_participation.py`). The folded cascode's `out` carries only the 2 pF load, all of it to ground, so its participation in the dominant pole equals the relative sensitivity of that pole's time constant to the load. A central difference of 0.1% either way, with the poles of each run matched to the dominant one by their right eigenvectors, gives 0.998151 against intoc's 0.998151. The step must lie well below the relative gap to the nearest pole. Two equal nodes joined by 1 MΩ have poles 0.2% apart and take 0.500 of the dominant one each, and a small step reads 0.500, while a 1% step parts the poles and reads 0.909 and 0.090.
 
 ## The essay's stage
 
@@ -82,7 +124,7 @@ The lesson sets VIN so that v(out) is 0.9 V, and we do the same in one ngspice r
 
 The command prints VIN, v(out), gm, ro and the gain from g to out beside the lesson's (0.7815 V, 322.8 µS, 62.64 kΩ and 7.315 from its ngspice 42 run). For each case it prints the −3 dB frequency from ngspice AC and intoc's solved one beside the lesson's 98.9, 51.2 and 8.51 MHz with the difference in %, and then the Miller estimate, the time-constant estimate and the dominant node. The comparison gates nothing, so the exit status is 0 whatever the differences are. An error (no kit under `PDK_ROOT`, an ngspice failure, a sweep that never reaches 0.9 V, a deck without exactly one `cf` card) prints `intoc: error: ...` and gives exit status 2. `--json` prints the same figures, and `--keep` keeps the decks and their run folders.
 
-On ngspice 45 the bias comes out at 0.7815163 V, the lesson's own value to the digit that its section "Try it" prints, and every bandwidth lies within 0.08% of the lesson's three-digit figure. At that bias the gate capacitance (gate driven, drain held at 0.9 V) is 2.401 fF from intoc's network and from ngspice AC, which is the lesson's Cgs + Cgd (1.91 + 0.49 fF). With the capacitor across the gain, intoc's Miller estimate of 9.433 MHz lies 2.1% above the lesson's 1/(2π·100 kΩ·172.3 fF). intoc multiplies only the capacitance between g and out, and the transistor's own gate-drain capacitance sits on its internal drain node, behind the 34 Ω drain resistor. The table of a run and where it differs from the lesson are in `studies/lesson/README.md`.
+On ngspice 45 the bias comes out at 0.7815163 V, the lesson's own value to the digit that its section "Try it" prints, and every bandwidth lies within 0.06% of the lesson's three-digit figure. At that bias the gate capacitance (gate driven, drain held at 0.9 V) is 2.401 fF from intoc's network and from ngspice AC, which is the lesson's Cgs + Cgd (1.91 + 0.49 fF). With the capacitor across the gain, intoc's Miller estimate of 9.433 MHz lies 2.1% above the lesson's 1/(2π·100 kΩ·172.3 fF). intoc multiplies only the capacitance between g and out, and the transistor's own gate-drain capacitance sits on its internal drain node, behind the 34 Ω drain resistor. The table of a run and where it differs from the lesson are in `studies/lesson/README.md`.
 
 ## gm/ID tables
 
@@ -192,9 +234,9 @@ On the lesson's nfet (W/L 2/0.15, gate at 0.75 V, drain held at 1.122 V by a sou
 
 | 20 fF capacitor | intoc, solved | ngspice AC | Miller estimate | time-constant sum | dominant node |
 |---|---|---|---|---|---|
-| absent | 92.94 MHz | 92.95 MHz | 672 MHz | 84.9 MHz | out (69% of T) |
-| gate to ground | 50.26 MHz | 50.26 MHz | 71.2 MHz | 41.1 MHz | g (66%) |
-| gate to drain | 8.944 MHz | 8.944 MHz | 10.07 MHz | 8.86 MHz | g (90%) |
+| absent | 92.95 MHz | 92.95 MHz | 672 MHz | 84.9 MHz | out (69% of T) |
+| gate to ground | 50.27 MHz | 50.27 MHz | 71.2 MHz | 41.1 MHz | g (66%) |
+| gate to drain | 8.945 MHz | 8.945 MHz | 10.07 MHz | 8.86 MHz | g (90%) |
 
 The Miller multiplier is 6.785 in all three. The lesson's own figures (8.51, 51.2 and 98.9 MHz) belong to its bias of 0.7815 V, and `intoc lesson` compares the stage with them at that bias (see "The lesson's stage").
 
@@ -204,7 +246,7 @@ A switched-capacitor summing node with its switch open has no DC path: only gmin
 
 Nodes tied together by a resistor-like conductance (both G_ij and G_ji at least 1 nS) or by a source branch (a V or E source, an inductor below 1 H, a shorted capacitor) form one cluster, such as `x` and the internal drain node of the switch on it. A source branch to ground holds its cluster, so a source counts as a DC path only where it reaches ground or a node that has one. Any other cluster whose capacitance over its DC conductance to everything else exceeds 10 ms is floating. Its voltage is then the capacitive divider of its neighbours (charge conservation), and intoc removes it from G and C before anything else is computed. A source branch inside a floating cluster, such as a 0 V current probe in series with Cf, stays as a constraint, and the charge is conserved over the nodes it joins. A floating node without capacitance is an error that names it, and so is a node that no resistor, inductor, source, junction or channel connects to ground at all.
 
-On the column amplifier in the amplify phase (the noise bench at tt, `intoc analyse build/bench/noise.spice --input vpix --output out --control xdut.x`), `x` and the switch's drain node are reduced, and the solved bandwidth is 867.8 kHz against 867.4 kHz from ngspice AC. The output node's time constant is 165 ns, against CL,eff/(β·Gm) = 159 ns from the design note. The Miller estimate is not defined there, since the control node floats.
+On the column amplifier in the amplify phase (the noise bench at tt, `intoc analyse build/bench/noise.spice --input vpix --output out --control xdut.x`), `x` and the switch's drain node are reduced, and the solved bandwidth is 867.9 kHz against 867.5 kHz from ngspice AC (default mid-band 8.986 kHz). The output node's time constant is 165 ns, against CL,eff/(β·Gm) = 159 ns from the design note. The Miller estimate is not defined there, since the control node floats.
 
 The bias nodes hold most of T on that run. `vbn` (193 kΩ, 1.76 pF) and the PMOS mirror gate of the reference (460 kΩ, 0.73 pF) carry 35% of T each, and the output node 17%, so the time-constant sum reads 166 kHz. Their poles weigh almost nothing, and the bandwidth belongs to `out`:
 
@@ -214,15 +256,21 @@ The bias nodes hold most of T on that run. `vbn` (193 kΩ, 1.76 pF) and the PMOS
 | dominant pole, weight, term of D | 898.6 kHz, 1.28, 227.6 ns | |
 | largest τ_i | `xdut.vbn`, 0.354 of T | |
 | doublets (weight) | 285.3 kHz (4.5e-5), 1.421 MHz (2.5e-4), 7.544 MHz, 8.188 MHz, 14.31 MHz | |
-| delay estimate 1/(2πD) | 731.2 kHz | 867.4 kHz |
-| time-constant sum 1/(2πT) | 166.2 kHz | 867.4 kHz |
-| solved bandwidth | 867.8 kHz | 867.4 kHz |
+| delay estimate 1/(2πD) | 731.2 kHz | 867.5 kHz |
+| time-constant sum 1/(2πT) | 166.2 kHz | 867.5 kHz |
+| solved bandwidth | 867.9 kHz | 867.5 kHz |
 
 The delay estimate lands 16% low and the dominant pole alone 3.6% high. The 4.674 MHz pole weighs −0.29, so the dominant pole carries more than its own time constant into D.
 
 ## The reference
 
 `intoc/check.py` runs ngspice AC on the same deck with the input source's AC magnitude set to 1 and every other source's to 0. Inside one control block it reads the gain at the mid-band frequency, sweeps three decades at a time at 10 points a decade until the gain is 3 dB down, and then narrows the bracket ten-fold a run on a grid of 11 points until its ends are 1 ppm apart. Each AC run repeats the operating point (about 40 ms on the column amplifier), so a grid a run needs eight runs on that deck where a bisection by single points took 26. ngspice prints a vector into a command with six digits only, so each frequency is written out as a six-digit mantissa and three single digits. With a control node the same run gives −v(out)/v(ctrl) at the mid-band frequency, which the tests hold against the Miller multiplier.
+
+In the reference each capacitor that intoc shorts (1 F or more) is set by `alter` to a value whose impedance at the mid-band frequency is 1e-6 of the impedance across it. A 1 TF coupling swamps the conductances beside it, and ngspice then loses them: behind 1 kΩ, `ota_open_loop_1k.spice` gave 76.35 kHz against intoc's 77.36 kHz, and its own decade sweep 1.30 kHz. The impedance across the capacitor is taken with the DC-path inductors at their own value, as ngspice has them, because an open-loop amplifier feeds its output back through the 1 TH to the node and lowers the impedance there by its gain. Taken with the inductor open, the nested-Miller amplifier below was given 9.7 nF, its loop through the 1 TH closed with a gain of about 5, and ngspice read 58.8 Hz against 9.617 Hz. With the inductor counted it gets 52 mF, and the two agree to 7 ppm.
+
+### The check against ngspice
+
+The solved bandwidth and the mid-band gain must agree with ngspice AC within 0.5%. Where they do not, the report ends with `intoc's network does not match ngspice AC`, the JSON carries both figures, their errors and the verdict under `agreement`, and the exit status is 1. The small-signal network is then not the one that ngspice solves, which happens with a device outside its model, a junction left out or a bias that makes no sense. `tests/cases/bad/off_nfet.spice` pushes 1 A into an nfet whose gate is at 0 V. ngspice puts `out` at 16.5 kV there, and intoc solves 76.06 kHz against ngspice's 201.4 MHz, with a mid-band gain 14% apart, and exits 1 (`tests/test_intoc_agreement.py`). A caller that wants the figures in spite of a mismatch reads the JSON, as the `predict` bench of sign-off does, so the specification's 10% row on the prediction keeps its meaning. Every stage case agrees within 0.004% (the largest is `folded_cascode.spice`), and the colamp noise bench within 0.047%.
 
 intoc starts ngspice once for an analysis, in pipe mode, and drives it a step at a time: the expanded listing, then one `op` with every small-signal value printed, then the reference. The kit's library loads in about 4 s, which is most of an analysis. `make bench` times `intoc analyse` on the colamp noise bench against one ngspice AC sweep of the same deck (50 points a decade over the range the reference covers, 1 kHz to 1 MHz), in five paired runs, and prints the median ratio. It is a benchmark and gates nothing. One run gave a median of 1.11, on a machine that other runs shared. The version with three ngspice starts an analysis gave 3.23 in the same pairing.
 
@@ -233,7 +281,11 @@ intoc starts ngspice once for an analysis, in pipe mode, and drives it a step at
 | `tests/test_intoc_stages.py` | on every case in `tests/cases/stages`: T = b1 = −Σ1/p to 0.1%, τ_i = Σ_k τ_k·π_ik on every row, D against the first moment where nothing lies near or below the mid-band frequency, the Miller multiplier against ngspice's −v(out)/v(ctrl), every estimate printed beside ngspice AC and the solved bandwidth within 0.1% of it, the polynomial roots against the eigenvalues, the summing node against its hand pole (with and without a 0 V probe), and each case that must fail |
 | `tests/test_intoc_dominant.py` | the dominant node in both orders (a weak and a strong path from a slow bias node), the essay's stage from 10 Ω and 100 kΩ, two drain resistors on `out`, and D against hand values: one pole and one zero, the repeated pole (group weight 1, term 2 µs), a complex pair with a real pole, a bypassed source resistor and an AC-coupled gate at 100 kHz (10.0 ns) |
 | `tests/test_intoc_model.py` | the lesson stage without its capacitor within 2% of ngspice AC, the gate capacitance, charge conservation and the reverse mode of the MOSFET stamp, the kit resistor at 85 °C against its own current |
-| `tests/test_intoc_analysis.py` | the floating time, resistor-like conductance, DC-path inductance, short capacitance, doublet weight and share, mid-band, zero-delay and eight-pole cross-check limits just either side, the dominant node and slowest pole in both orders, the repeated-pole and complex-pair limits, a 0 V probe inside a floating cluster, the shifted solve on a singular G, the bisection on an RC |
+| `tests/test_intoc_analysis.py` | the floating time, resistor-like conductance, DC-path inductance, short capacitance, doublet weight and share, mid-band, zero-delay and eight-pole cross-check limits just either side, the dominant node and slowest pole in both orders, the repeated-group limit for two, three and four poles, groups of unequal size in both orders, the complex-pair limit, the participation tie limit in both orders, a 0 V probe inside a floating cluster, the shifted solve on a singular G, the bisection on an RC |
+| `tests/test_intoc_poles.py` | two, three and four equal sections as one repeated group (weight 1, term n·τ, bandwidth f_p·√(2^(1/n) − 1)), the expansion limit with a residue scaled by 1 ± 0.9e-6, 1 ± 1.1e-6 and 1 ± 2e-6, swapped left vectors in both orders, the kinds of the repeated and complex cases under 20 draws of G and C moved by a few eps and in a subprocess under the Nehalem kernel and the host's own |
+| `tests/test_intoc_mid_band.py` | the flatness, weight-at-DC, zero-gain, short and open limits just either side, the default a hundredth of the pole, the step below a zero, six decades that never flatten, an AC-coupled stage without `--mid-band`, the altered capacitance by hand |
+| `tests/test_intoc_agreement.py` | the 0.5% limit on bandwidth and gain just either side in both senses, a bandwidth found on one side only, every stage case matching, and the 1 A off nfet with exit status 1 |
+| `tests/test_intoc_amplifiers.py`, `tests/test_intoc_participation.py` | the three amplifiers as above, and the participation against a second solve |
 | `tests/test_paper_stage.py` | each figure of `intoc paper` within 1% of the essay's and against a hand calculation or ngspice AC, the Miller estimate against the essay's second netlist, the 1% limit just either side, the pole ratio in either order, and a miss, a missing deck, a deck without its collector and a third pole through the command line |
 | `tests/test_lesson.py` | the lesson's stage at the bias that `intoc lesson` finds: the solved bandwidth within 2% of ngspice AC in all three cases, the dominant nodes, the time-constant estimate against the lesson's 8.45 MHz and the Miller estimate by hand, v(out) within 1 mV of 0.9 V from a second `op`, VIN within 20 mV of the lesson's, the gain from g to out against gm·(RD∥ro) and the degenerated stage, the gate capacitance against ngspice AC and the lesson's Cgs + Cgd, the lesson's 50-point grid against its own digits, the 1 mV bias limit just either side, a cut or garbled bias output, and a missing kit, a narrow nfet, a low supply and a deck without `cf` through the command line |
 | `tests/test_gmid.py` | the tables that `make gmid` builds: ID and gm within 0.5% of `op` and AC at grid lengths between VGS steps (tt at 27 °C, ss at 85 °C from a deck with `.temp`), gds and the capacitances within 1%, the lengths between the grid's at equal VGS and, against a 1 mV sweep, at equal gm/ID (1%), both noise densities against a noiseless load within 2%, the temperature and corner sense, lookup against at_vgs, gm/ID, length, VDS, VGS and temperature just inside and outside the grid, the highest crossing on the pfet's gm/ID bump, the peak first or later, a missing, garbled, truncated, NaN, incomplete or other device's table and a cut raw or noise file, and `nokit`, an unknown device and corner, `--jobs 0` and a lookup through the command line |
@@ -249,10 +301,9 @@ The planted fault `intoc_wrong_sign` (`tests/faults/intoc_wrong_sign.patch`) fli
 
 ## Known misses
 
-Two stage cases fail a test and stay in as expected failures (`MISSES` in `tests/stagetools.py`), and so does one test of the lesson's stage.
+One stage case fails a test and stays in as an expected failure (`MISSES` in `tests/stagetools.py`), and so does one test of the lesson's stage. `ota_open_loop_1k.spice`, a miss until the reference set its 1 TF by `alter`, now agrees with ngspice within 1.2e-6 (77.355 kHz both ways).
 
 | Case | Test | What happens |
 |---|---|---|
-| `ota_open_loop_1k.spice` | solved bandwidth within 0.1% of ngspice AC | intoc solves 77.36 kHz. ngspice AC with 1 TF behind 1 kΩ loses the resistor against the capacitor's admittance (4.9e17 S at 77 kHz) and finds 76.35 kHz, and its own decade sweep of the same deck 1.30 kHz. With 1 F in place of 1 TF, which intoc also shorts, ngspice gives 77.36 kHz (`test_one_farad_coupling_from_1_kohm_against_ngspice`). |
 | `two_drains.spice` | polynomial roots against the eigenvalues | the polynomial formed from traces of powers loses the THz roots of six poles spread from 116 MHz to 18 THz (3.9 THz against 17.5 THz). The listed poles are the eigenvalue ones, and T = −Σ1/p holds on them. |
 | lesson stage, 20 fF from gate to drain | Miller estimate within 1% of the lesson's 9.237 MHz (`tests/test_lesson.py`) | intoc gives 9.433 MHz. Its multiplier bridges only the capacitance from g to out, and the kit's own gate-drain capacitance (0.49 fF) hangs on the internal drain node behind the 34 Ω drain resistor, so it is never multiplied. |

@@ -18,20 +18,20 @@ The gain of 182 fixes only the product gm·(r_o ∥ R_L). `search.py` scores a g
 
 ## The figures
 
-From `intoc paper` and its `--json` (for the last digit) on ngspice-45, 2026-12-25. "intoc" is intoc's own figure, "ngspice" the same figure from ngspice AC on the same deck, where ngspice measures it.
+From `intoc paper` and its `--json` (for the last digit) on ngspice-45, 2026-12-25, with the default mid-band frequency (a hundredth of the stage's lowest pole that weighs at DC, see doc/intoc.md). "intoc" is intoc's own figure, "ngspice" the same figure from ngspice AC on the same deck, where ngspice measures it. Against the fixed 1 kHz of the first runs, the gains and bandwidths moved by at most 0.01%.
 
 | Figure | Source | Load | Essay | intoc | ngspice | Error |
 |---|---|---|---|---|---|---|
 | gain from base to collector | 1 kΩ | | 182 | 182.05 | 182.05 | +0.03% |
-| gain from source to collector | 1 kΩ | | 144.7 | 144.74 | 144.74 | +0.03% |
+| gain from source to collector | 1 kΩ | | 144.7 | 144.74 | 144.73 | +0.03% |
 | Miller estimate | 1 kΩ | | 523 kHz | 518.5 kHz | | −0.87% |
-| bandwidth | 1 kΩ | | 504 kHz | 503.8 kHz | 503.8 kHz | −0.04% |
-| Miller optimism | 10 Ω | | 3.41 | 3.407 | 3.407 | −0.08% |
-| Miller optimism | 100 Ω | | 1.24 | 1.240 | 1.240 | −0.02% |
+| bandwidth | 1 kΩ | | 504 kHz | 503.8 kHz | 503.8 kHz | −0.03% |
+| Miller optimism | 10 Ω | | 3.41 | 3.407 | 3.407 | −0.09% |
+| Miller optimism | 100 Ω | | 1.24 | 1.240 | 1.240 | −0.03% |
 | pole ratio | 10 Ω | | 92 | 91.68 | | −0.35% |
 | pole ratio | 100 kΩ | | 2,993 | 2,995 | | +0.05% |
-| bandwidth | 10 Ω | | 12.1 MHz | 12.13 MHz | 12.13 MHz | +0.25% |
-| bandwidth | 10 Ω | 20 pF | 1.49 MHz | 1.485 MHz | 1.485 MHz | −0.33% |
+| bandwidth | 10 Ω | | 12.1 MHz | 12.13 MHz | 12.13 MHz | +0.26% |
+| bandwidth | 10 Ω | 20 pF | 1.49 MHz | 1.485 MHz | 1.485 MHz | −0.32% |
 | time-constant estimate | 10 Ω | 20 pF | 1.49 MHz | 1.482 MHz | | −0.53% |
 
 The node that sets the bandwidth is the collector from 10 Ω (participation 0.714) and with 20 pF there (0.966), and the base from 100 kΩ (0.994), as the essay reads them.
