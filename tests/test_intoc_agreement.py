@@ -10,7 +10,7 @@ from test_intoc_errors import BAD, environment, intoc, strict_json
 @pytest.mark.parametrize("name", ["bandwidth", "mid_band_gain"])
 @pytest.mark.parametrize("error, verdict", [(0.99, "match"), (-0.99, "match"), (1.01, "mismatch"), (-1.01, "mismatch")])
 def test_agreement_limit(name, error, verdict):
-    """A copy of the lead-lag case whose reference is scaled to put one figure just inside or past 0.5%."""
+    """lead_lag.spice with a copy of its reference scaled to put one figure just inside or past 0.5%."""
     report = analysed("lead_lag.spice")
     reference = dict(report.reference)
     ours = {"bandwidth": report.bandwidth, "mid_band_gain": report.mid_band_gain}[name]
