@@ -71,7 +71,7 @@ At f_m every capacitor of 1 F or more must act as a short and every inductor of 
 | `nested_miller.spice`, ccomp 1050 pF | 0.3233 Hz | 3.233 mHz |
 | `bypassed_source.spice` without its `--mid-band 100k` | 175 Hz | 0.175 Hz |
 
-The figures come from `intoc analyse` on each case with its own arguments (`tests/test_intoc_mid_band.py` and `tests/test_intoc_amplifiers.py` hold them). Against the old fixed 1 kHz every bandwidth of the stage cases, the essay and the lesson moved by at most 0.013%, because the gain is now read a hundredth of a pole below it rather than at 1 kHz. The figures in this manual and in `studies/` are from the new default.
+The figures come from `intoc analyse` on each case with its own arguments (`tests/test_intoc_mid_band.py` and `tests/test_intoc_amplifiers.py` hold them). Against the old fixed 1 kHz every bandwidth of the stage cases, the essay and the lesson moved by at most 0.012%, because the gain is now read a hundredth of a pole below it rather than at 1 kHz. The figures in this manual and in `studies/` are from the new default.
 
 ## Which node
 
