@@ -44,7 +44,7 @@ GMID_TABLES := $(foreach corner,tt ss ff,$(foreach device,nfet pfet,$(BUILD)/gmi
 gmid: $(GMID_TABLES)
 pytest: gmid
 
-$(GMID_TABLES) &: intoc/gmid.py | $(VENV)/installed
+$(GMID_TABLES) &: intoc/gmid.py intoc/lookup.py intoc/network.py | $(VENV)/installed
 	$(PYTHON) -m intoc gmid --folder $(BUILD)/gmid --jobs $(JOBS)
 
 # intoc and its test extras, installed in place so that tests see the working tree

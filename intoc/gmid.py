@@ -1,19 +1,18 @@
-"""gm/ID tables of the kit's core MOSFETs from ngspice sweeps, and their lookup."""
+"""gm/ID tables of the kit's core MOSFETs from ngspice sweeps."""
 
 import math
 import os
 import re
 import shutil
-import sys
 import time
 import zipfile
-import zlib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import ngspice
+from . import network, ngspice
+from .lookup import FORMAT, GmidError, Table, table_path, tables_folder
 
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 CORNERS = ("tt", "ss", "ff")
@@ -33,52 +32,12 @@ SUPPLY = 1.8
 # drain and source diffusion 0.29 um long, as the kit's xschem symbols draw them
 DIFFUSION = 0.29
 
-FORMAT = 1
 GENERATOR = "intoc gmid (intoc/gmid.py)"
-
-QUANTITIES = {
-    "vgs": ("V", "gate-source voltage"),
-    "id_w": ("A/um", "drain current over the drawn width"),
-    "gm_id": ("1/V", "gm/ID"),
-    "gm_gds": ("", "intrinsic gain gm/gds"),
-    "gmbs_gm": ("", "body transconductance over gm"),
-    "cgg_w": ("F/um", "gate capacitance over width"),
-    "cgd_w": ("F/um", "gate-drain capacitance over width"),
-    "cdd_w": ("F/um", "drain capacitance over width"),
-    "ft": ("Hz", "transit frequency gm/(2 pi cgg)"),
-    "vth": ("V", "threshold voltage"),
-    "sid_1k_w": ("A^2/Hz/um", "drain current noise at 1 kHz over width"),
-    "sid_1meg_w": ("A^2/Hz/um", "drain current noise at 1 MHz over width"),
-}
-NOISE = ("sid_1k_w", "sid_1meg_w")
-COLUMNS = tuple(name for name in QUANTITIES if name != "vgs")
-LINEAR = ("vgs", "vth", "gmbs_gm", "cgd_w")
 
 # what ngspice is asked for at every point of the DC sweeps
 VALUES = ("id", "vds", "vth", "gm", "gds", "gmbs",
           "cgg", "cgd", "cgs", "cdg", "cdd", "cds", "cbg", "cbd", "cbs",
           "cgso", "cgdo", "cgbo", "capbd", "capbs")
-GRID = ("lengths", "temperatures", "drain_voltages", "gate_voltages", "noise_gate_voltages")
-MATCH = 1e-9
-
-
-class GmidError(ValueError):
-    pass
-
-
-def folder():
-    """Where the tables are: $INTOC_GMID, or build/gmid under the current directory."""
-    setting = os.environ.get("INTOC_GMID")
-    return Path(setting) if setting else Path.cwd() / "build" / "gmid"
-
-
-def table_path(device, corner, where=None):
-    return _folder(where) / f"{device}_{corner}.npz"
-
-
-def _folder(where):
-    return Path(where) if where else folder()
-
 
 # the kit
 
@@ -273,63 +232,45 @@ def terminal(raw, series):
     """Low-frequency admittance at the terminals d, g, s, b: the conductance and capacitance matrices.
 
     ngspice reports the channel's gm, gds and gmbs between the kit's series resistors (rsh
-    times nrd and nrs, 6 ohm at W = 10 um for the nfet and 21 ohm for the pfet), and the
-    intrinsic capacitances as charge derivatives without the overlap and junction terms. The
-    device is stamped as intoc's network stamps it, with the two inner nodes, and reduced
-    to its terminals: the conductance is the DC term of the admittance and the capacitance
-    its first-order term in s. Only the drain row of the conductance is filled.
-    The junctions' conductance is left out, as the drain current leaves out their leakage;
-    it holds ngspice's gmin of 1 pS, which would set gm/gds below VGS = 0.2 V.
+    times nrd and nrs, 6 ohm at W = 10 um for the nfet and 21 ohm for the pfet). The device
+    is stamped by network.mosfet between the two inner nodes and reduced to its terminals: the
+    conductance is the DC term of the admittance and the capacitance its first-order term in s.
+    Only the drain row of the conductance is filled. The junctions' conductance is left out, as
+    the drain current leaves out their leakage, because it holds ngspice's gmin of 1 pS, which
+    would set gm/gds below VGS = 0.2 V.
     """
     if np.any(raw["vds"] < 0):
         raise GmidError("ngspice reports a device in the reverse mode, which the tables never sweep")
     shape = raw["gm"].shape
     count = int(np.prod(shape))
     value = {name: np.broadcast_to(raw[name], shape).reshape(count) for name in VALUES}
-    G = np.zeros((count, 6, 6))
-    C = np.zeros((count, 6, 6))
+    value.update(gbd=np.zeros(count), gbs=np.zeros(count))
+    stamp_conductance, stamp_charge = network.mosfet(value)
+
     # terminals d, g, s, b, then the inner drain and source
     drain, gate, source, bulk, inner_drain, inner_source = range(6)
-    channel = (gate, inner_drain, inner_source, bulk)
+    inner = np.array([inner_drain, gate, inner_source, bulk])
+    G = np.zeros((count, 6, 6))
+    C = np.zeros((count, 6, 6))
+    G[:, inner[:, None], inner[None, :]] += stamp_conductance
+    C[:, inner[:, None], inner[None, :]] += stamp_charge
 
-    intrinsic = np.zeros((count, 4, 4))
-    intrinsic[:, 0, :3] = np.stack([value["cgg"], value["cgd"], value["cgs"]], axis=1)
-    intrinsic[:, 1, :3] = np.stack([value["cdg"], value["cdd"], value["cds"]], axis=1)
-    intrinsic[:, 3, :3] = np.stack([value["cbg"], value["cbd"], value["cbs"]], axis=1)
-    intrinsic[:, 2, :3] = -(intrinsic[:, 0, :3] + intrinsic[:, 1, :3] + intrinsic[:, 3, :3])
-    intrinsic[:, :, 3] = -intrinsic[:, :, :3].sum(axis=2)
-    for i, row in enumerate(channel):
-        for j, column in enumerate(channel):
-            C[:, row, column] += intrinsic[:, i, j]
-
-    transconductance = {gate: value["gm"], inner_drain: value["gds"], bulk: value["gmbs"],
-                        inner_source: -(value["gm"] + value["gds"] + value["gmbs"])}
-    for column, entry in transconductance.items():
-        G[:, inner_drain, column] += entry
-        G[:, inner_source, column] -= entry
-
-    def branch(matrix, first, second, entry):
-        matrix[:, first, first] += entry
-        matrix[:, second, second] += entry
-        matrix[:, first, second] -= entry
-        matrix[:, second, first] -= entry
-
-    for first, second, name in ((gate, inner_source, "cgso"), (gate, inner_drain, "cgdo"),
-                                (gate, bulk, "cgbo"), (inner_drain, bulk, "capbd"),
-                                (inner_source, bulk, "capbs")):
-        branch(C, first, second, value[name])
     resistance = np.broadcast_to(series.reshape((len(series), 1, 1, 1, 2)), shape + (2,)).reshape(count, 2)
     if np.any(resistance <= 0):
         raise GmidError("the kit's series resistances are not all above zero")
-    branch(G, drain, inner_drain, 1 / resistance[:, 0])
-    branch(G, source, inner_source, 1 / resistance[:, 1])
+    for outer, inside, entry in ((drain, inner_drain, 1 / resistance[:, 0]),
+                                 (source, inner_source, 1 / resistance[:, 1])):
+        G[:, outer, outer] += entry
+        G[:, inside, inside] += entry
+        G[:, outer, inside] -= entry
+        G[:, inside, outer] -= entry
 
-    outer, inner = slice(0, 4), slice(4, 6)
-    inverse = np.linalg.inv(G[:, inner, inner])
-    into = inverse @ G[:, inner, outer]
-    back = G[:, outer, inner] @ inverse
-    capacitance = (C[:, outer, outer] - C[:, outer, inner] @ into - back @ C[:, inner, outer]
-                   + back @ C[:, inner, inner] @ into)
+    outer, inside = slice(0, 4), slice(4, 6)
+    inverse = np.linalg.inv(G[:, inside, inside])
+    into = inverse @ G[:, inside, outer]
+    back = G[:, outer, inside] @ inverse
+    capacitance = (C[:, outer, outer] - C[:, outer, inside] @ into - back @ C[:, inside, outer]
+                   + back @ C[:, inside, inside] @ into)
 
     # the DC term in closed form: reduced numerically, a gds of 1e-18 S is lost beside 1/Rd
     drain_resistance, source_resistance = resistance[:, 0], resistance[:, 1]
@@ -429,7 +370,7 @@ def build(kit="sky130A", devices=tuple(DEVICES), corners=CORNERS, folder=None, j
         jobs = len(os.sched_getaffinity(0))
     if jobs < 1:
         raise GmidError(f"--jobs {jobs} must be at least 1")
-    where = _folder(folder)
+    where = tables_folder(folder)
     where.mkdir(parents=True, exist_ok=True)
     tasks = [(device, corner) for corner in dict.fromkeys(corners) for device in dict.fromkeys(devices)]
 
@@ -469,338 +410,3 @@ def write(path, arrays):
                 np.lib.format.write_array(handle, np.asanyarray(value), allow_pickle=False)
 
 
-# the tables
-
-def load(device, corner, folder=None):
-    """The table of a device at a corner, as `intoc gmid` wrote it."""
-    path = table_path(device, corner, folder)
-    if not path.is_file():
-        raise GmidError(f"no gm/ID table {path}: build it with `intoc gmid` (make gmid)")
-    try:
-        with np.load(path, allow_pickle=False) as content:
-            arrays = {name: content[name] for name in content.files}
-    except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile, zlib.error) as error:
-        raise GmidError(f"{path} is not a readable gm/ID table ({error}); rebuild it with `intoc gmid`") from None
-    table = Table(arrays, str(path))
-    if (table.device, table.corner) != (device, corner):
-        raise GmidError(f"{path} holds {table.device} at {table.corner}, not {device} at {corner}; "
-                        "rebuild it with `intoc gmid`")
-    return table
-
-
-class Table:
-    """One device at one corner: every column on the grid of length, temperature, VDS and VGS.
-
-    Along VGS a row is held as a function of u = ln(ID/W · L). VGS(u) is a cubic Hermite
-    with the exact slope 1/(gm/ID), ln(ID/W) is u − ln L, and every other column is a cubic
-    Hermite in u (logarithmic where the column is positive). Between grid lengths the rows
-    are blended at equal u, linear in ln L, and between grid VDS linear in VDS.
-    """
-
-    def __init__(self, arrays, name="table"):
-        self.name = name
-        missing = [key for key in (*GRID, *COLUMNS, "format", "device", "corner", "model", "kit")
-                   if key not in arrays]
-        if missing:
-            raise GmidError(f"{name} lacks {', '.join(missing)}; rebuild it with `intoc gmid`")
-        if int(arrays["format"]) != FORMAT:
-            raise GmidError(f"{name} is format {int(arrays['format'])}, not {FORMAT}; rebuild it with `intoc gmid`")
-        self.arrays = dict(arrays)
-        self.device, self.corner = str(arrays["device"]), str(arrays["corner"])
-        self.model, self.kit = str(arrays["model"]), str(arrays["kit"])
-        self.lengths = np.asarray(arrays["lengths"], dtype=float)
-        self.temperatures = np.asarray(arrays["temperatures"], dtype=float)
-        self.drain_voltages = np.asarray(arrays["drain_voltages"], dtype=float)
-        self.gate_voltages = np.asarray(arrays["gate_voltages"], dtype=float)
-        self.noise_gate_voltages = np.asarray(arrays["noise_gate_voltages"], dtype=float)
-        for key in GRID:
-            grid = np.asarray(arrays[key], dtype=float)
-            if grid.ndim != 1 or grid.size < 1 or not np.all(np.isfinite(grid)) or np.any(np.diff(grid) <= 0):
-                raise GmidError(f"{name}: the grid {key} is not a rising list of numbers")
-        shape = (len(self.lengths), len(self.temperatures), len(self.drain_voltages))
-        self.noise_index = np.searchsorted(self.gate_voltages, self.noise_gate_voltages)
-        if (np.any(self.noise_index >= len(self.gate_voltages))
-                or not np.allclose(self.gate_voltages[np.minimum(self.noise_index, len(self.gate_voltages) - 1)],
-                                   self.noise_gate_voltages, atol=1e-9)
-                or self.noise_gate_voltages[0] != self.gate_voltages[0]
-                or self.noise_gate_voltages[-1] != self.gate_voltages[-1]):
-            raise GmidError(f"{name}: the noise gate voltages are not points of the gate sweep, end to end")
-        for key in COLUMNS:
-            grid = self.noise_gate_voltages if key in NOISE else self.gate_voltages
-            values = np.asarray(arrays[key], dtype=float)
-            if values.shape != shape + (len(grid),):
-                raise GmidError(f"{name}: {key} has the shape {values.shape}, not {shape + (len(grid),)}")
-            if not np.all(np.isfinite(values)):
-                raise GmidError(f"{name}: {key} holds NaN or infinite values")
-            if key not in LINEAR and np.any(values <= 0):
-                raise GmidError(f"{name}: {key} holds values at or below zero")
-        levels = np.log(np.asarray(arrays["id_w"]) * self.lengths[:, None, None, None])
-        if np.any(np.diff(levels, axis=-1) <= 0):
-            raise GmidError(f"{name}: ID does not rise with VGS on every row")
-        self._rows = {}
-        self._ranges = {}
-
-    # public lookups
-
-    def at_vgs(self, quantity, vgs, length, vds=0.6, temp=27):
-        """A quantity at a gate voltage."""
-        self._check_quantity(quantity)
-        blend = self._blend(length, vds, temp)
-        low, high = _domain(blend)
-        bottom, top = _value(blend, "vgs", low), _value(blend, "vgs", high)
-        if not bottom - MATCH <= vgs <= top + MATCH:
-            raise GmidError(f"VGS {vgs:g} V is outside the {bottom:.4g} to {top:.4g} V that the "
-                            f"{self.device} table at {self.corner} holds at {_where(length, vds, temp)}")
-        vgs = min(max(vgs, bottom), top)
-        level = _solve(lambda u: _value(blend, "vgs", u), vgs, low, high)
-        return _value(blend, quantity, level)
-
-    def lookup(self, quantity, gm_id, length, vds=0.6, temp=27):
-        """A quantity where gm/ID equals gm_id, on the strong-inversion side of the gm/ID peak.
-
-        Where gm/ID has a bump on that side (the pfet in moderate inversion), the crossing
-        at the highest VGS is taken.
-        """
-        self._check_quantity(quantity)
-        blend = self._blend(length, vds, temp)
-        least, greatest, samples, values = self._range(blend, length, vds, temp)
-        if not least <= gm_id <= greatest:
-            raise GmidError(f"gm/ID {gm_id:g} /V is outside the {least:.5g} to {greatest:.5g} /V that the "
-                            f"{self.device} table at {self.corner} holds at {_where(length, vds, temp)}")
-        above = int(np.flatnonzero(values >= gm_id)[-1])
-        if above == len(samples) - 1:
-            level = samples[-1]
-        else:
-            level = _solve(lambda u: -_value(blend, "gm_id", u), -gm_id, samples[above], samples[above + 1])
-        return _value(blend, quantity, level)
-
-    def range(self, length, vds=0.6, temp=27):
-        """The least and the greatest gm/ID on the strong-inversion side at a length, VDS and temperature."""
-        least, greatest, _, _ = self._range(self._blend(length, vds, temp), length, vds, temp)
-        return least, greatest
-
-    # internals
-
-    def _check_quantity(self, quantity):
-        if quantity not in QUANTITIES:
-            raise GmidError(f"unknown quantity {quantity}: the tables hold {', '.join(QUANTITIES)}")
-
-    def _range(self, blend, length, vds, temp):
-        """The least and greatest gm/ID, and gm/ID sampled at every knot from the peak up."""
-        key = tuple((weight, row.key) for weight, row in blend)
-        if key not in self._ranges:
-            low, high = _domain(blend)
-            samples = np.concatenate([[low, high]] + [row.knots for _, row in blend])
-            samples = np.unique(samples[(samples >= low) & (samples <= high)])
-            values = _value(blend, "gm_id", samples)
-            index = int(np.argmax(values))
-            peak = _peak(lambda u: _value(blend, "gm_id", u), samples[max(index - 1, 0)],
-                         samples[min(index + 1, len(samples) - 1)], samples[index])
-            samples = np.unique(np.concatenate([[peak], samples[samples > peak]]))
-            values = _value(blend, "gm_id", samples)
-            least, greatest = float(values[-1]), float(values[0])
-            if not least < greatest:
-                raise GmidError(f"the {self.device} table at {self.corner} has no strong-inversion side "
-                                f"at {_where(length, vds, temp)}")
-            self._ranges[key] = (least, greatest, samples, values)
-        return self._ranges[key]
-
-    def _blend(self, length, vds, temp):
-        """The grid rows and their weights that make up a length, VDS and temperature."""
-        length_weights = _weights(np.log(self.lengths), math.log(length) if length > 0 else -math.inf,
-                                  f"L {length:g} um", f"{self.lengths[0]:g} to {self.lengths[-1]:g} um")
-        drain_weights = _weights(self.drain_voltages, vds, f"VDS {vds:g} V",
-                                 f"{self.drain_voltages[0]:g} to {self.drain_voltages[-1]:g} V")
-        matches = np.flatnonzero(np.abs(self.temperatures - temp) <= MATCH)
-        if len(matches) != 1:
-            raise GmidError(f"{temp:g} C is not a temperature of the tables: they hold "
-                            + ", ".join(f"{value:g}" for value in self.temperatures) + " C")
-        temperature = int(matches[0])
-        return [(length_weight * drain_weight, self._row(length_index, temperature, drain_index))
-                for length_index, length_weight in length_weights
-                for drain_index, drain_weight in drain_weights]
-
-    def _row(self, length_index, temperature_index, drain_index):
-        key = (length_index, temperature_index, drain_index)
-        if key not in self._rows:
-            self._rows[key] = _Row(self, key)
-        return self._rows[key]
-
-
-class _Row:
-    """One grid row as cubic Hermite pieces in u = ln(ID/W · L)."""
-
-    def __init__(self, table, key):
-        self.key = key
-        length = table.lengths[key[0]]
-        column = {name: np.asarray(table.arrays[name][key], dtype=float) for name in COLUMNS}
-        self.knots = np.log(column["id_w"] * length)
-        noise_knots = self.knots[table.noise_index]
-        self.pieces = {
-            "vgs": (self.knots, table.gate_voltages, 1 / column["gm_id"], False),
-            "id_w": (self.knots, self.knots - math.log(length), np.ones_like(self.knots), True),
-        }
-        for name in COLUMNS:
-            if name == "id_w":
-                continue
-            knots = noise_knots if name in NOISE else self.knots
-            logarithmic = name not in LINEAR
-            values = np.log(column[name]) if logarithmic else column[name]
-            self.pieces[name] = (knots, values, np.gradient(values, knots, edge_order=2), logarithmic)
-
-    def value(self, name, u):
-        knots, values, slopes, _ = self.pieces[name]
-        return _hermite(u, knots, values, slopes)
-
-
-def _hermite(x, knots, values, slopes):
-    x = np.asarray(x, dtype=float)
-    index = np.clip(np.searchsorted(knots, x, side="right") - 1, 0, len(knots) - 2)
-    step = knots[index + 1] - knots[index]
-    t = (x - knots[index]) / step
-    return ((1 + 2 * t) * (1 - t) ** 2 * values[index] + t * (1 - t) ** 2 * step * slopes[index]
-            + t * t * (3 - 2 * t) * values[index + 1] + t * t * (t - 1) * step * slopes[index + 1])
-
-
-def _value(blend, name, u):
-    total = sum(weight * row.value(name, u) for weight, row in blend)
-    logarithmic = blend[0][1].pieces[name][3]
-    result = np.exp(total) if logarithmic else total
-    return float(result) if np.ndim(result) == 0 else result
-
-
-def _domain(blend):
-    return max(row.knots[0] for _, row in blend), min(row.knots[-1] for _, row in blend)
-
-
-def _weights(grid, value, name, span):
-    """Grid indices and weights of a value, linear between neighbours; outside the grid raises."""
-    if not (grid[0] - MATCH <= value <= grid[-1] + MATCH):
-        raise GmidError(f"{name} is outside the {span} of the tables")
-    nearest = int(np.argmin(np.abs(grid - value)))
-    if abs(grid[nearest] - value) <= MATCH:
-        return [(nearest, 1.0)]
-    upper = int(np.searchsorted(grid, value))
-    fraction = (value - grid[upper - 1]) / (grid[upper] - grid[upper - 1])
-    return [(upper - 1, 1 - fraction), (upper, fraction)]
-
-
-def _solve(function, target, low, high):
-    """The u in [low, high] where a rising function reaches target (Illinois regula falsi)."""
-    f_low, f_high = function(low) - target, function(high) - target
-    if f_low >= 0:
-        return low
-    if f_high <= 0:
-        return high
-    side = 0
-    for _ in range(200):
-        middle = (low * f_high - high * f_low) / (f_high - f_low)
-        if not low < middle < high:
-            middle = 0.5 * (low + high)
-        f_middle = function(middle) - target
-        if f_middle == 0 or high - low <= 1e-14 * max(1.0, abs(middle)):
-            return middle
-        if f_middle < 0:
-            low, f_low = middle, f_middle
-            if side == -1:
-                f_high /= 2
-            side = -1
-        else:
-            high, f_high = middle, f_middle
-            if side == 1:
-                f_low /= 2
-            side = 1
-    return 0.5 * (low + high)
-
-
-def _peak(function, low, high, start):
-    """The u of the largest value of a function on [low, high], by golden section from a sampled start."""
-    ratio = (math.sqrt(5) - 1) / 2
-    best, best_value = start, function(start)
-    a, b = low, high
-    c, d = b - ratio * (b - a), a + ratio * (b - a)
-    f_c, f_d = function(c), function(d)
-    for _ in range(80):
-        if f_c >= f_d:
-            b, d, f_d = d, c, f_c
-            c = b - ratio * (b - a)
-            f_c = function(c)
-        else:
-            a, c, f_c = c, d, f_d
-            d = a + ratio * (b - a)
-            f_d = function(d)
-        if b - a <= 1e-13:
-            break
-    for candidate, value in ((c, f_c), (d, f_d)):
-        if value > best_value:
-            best, best_value = candidate, value
-    return best
-
-
-def _where(length, vds, temp):
-    return f"L = {length:g} um, VDS = {vds:g} V, {temp:g} C"
-
-
-# the command line
-
-def add_arguments(parser):
-    parser.add_argument("--kit", default="sky130A", help="the kit under PDK_ROOT (sky130A)")
-    parser.add_argument("--device", nargs="+", default=list(DEVICES), help="nfet, pfet or both")
-    parser.add_argument("--corner", nargs="+", default=list(CORNERS), help="corners (tt ss ff)")
-    parser.add_argument("--folder", help="where the tables go (default $INTOC_GMID or build/gmid)")
-    parser.add_argument("--jobs", type=int, help="ngspice processes at once (default: the usable cores)")
-    parser.add_argument("--lookup", nargs=2, metavar=("DEVICE", "CORNER"),
-                        help="print every quantity at one point of a table instead of building")
-    parser.add_argument("--length", type=float, help="L in um, with --lookup")
-    parser.add_argument("--gm-id", type=float, help="gm/ID in 1/V, with --lookup")
-    parser.add_argument("--vgs", type=float, help="VGS in V, with --lookup, in place of --gm-id")
-    parser.add_argument("--vds", type=float, default=0.6, help="VDS in V, with --lookup (0.6)")
-    parser.add_argument("--temp", type=float, default=27.0, help="temperature in C, with --lookup (27)")
-
-
-def command(arguments):
-    """0 when the tables are built or the point is printed, 2 on an error."""
-    try:
-        if arguments.lookup:
-            sys.stdout.write(point_text(arguments))
-            return 0
-        started = time.monotonic()
-
-        def progress(path, seconds):
-            table = load(*path.stem.split("_", 1), path.parent)
-            if path.is_relative_to(Path.cwd()):
-                path = path.relative_to(Path.cwd())
-            print(f"{path}  {table.model} at {table.corner}: {len(table.lengths)} lengths, "
-                  f"{len(table.temperatures)} temperatures, {len(table.drain_voltages)} VDS, "
-                  f"{len(table.gate_voltages)} VGS, {seconds:.1f} s", flush=True)
-
-        paths = build(arguments.kit, arguments.device, arguments.corner, arguments.folder,
-                      arguments.jobs, progress)
-        print(f"{len(paths)} tables in {time.monotonic() - started:.1f} s")
-        return 0
-    except (GmidError, ngspice.NgspiceError, OSError) as error:
-        print(f"intoc: error: {error}", file=sys.stderr)
-        return 2
-
-
-def point_text(arguments):
-    device, corner = arguments.lookup
-    if device not in DEVICES:
-        raise GmidError(f"unknown device {device}: the tables are of {', '.join(DEVICES)}")
-    if arguments.length is None or (arguments.gm_id is None) == (arguments.vgs is None):
-        raise GmidError("--lookup needs --length and one of --gm-id and --vgs")
-    table = load(device, corner, arguments.folder)
-    where = dict(length=arguments.length, vds=arguments.vds, temp=arguments.temp)
-    if arguments.gm_id is not None:
-        values = {name: table.lookup(name, arguments.gm_id, **where) for name in QUANTITIES}
-        heading = f"gm/ID {arguments.gm_id:g} /V"
-    else:
-        values = {name: table.at_vgs(name, arguments.vgs, **where) for name in QUANTITIES}
-        heading = f"VGS {arguments.vgs:g} V"
-    least, greatest = table.range(**where)
-    lines = [f"{table.model} at {corner}, {heading}, {_where(**where)} "
-             f"(gm/ID {least:.4g} to {greatest:.4g} /V)", ""]
-    for name, value in values.items():
-        unit, meaning = QUANTITIES[name]
-        lines.append(f"{name:<11} {value:>12.5g} {unit:<10} {meaning}")
-    return "\n".join(lines) + "\n"

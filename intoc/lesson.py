@@ -1,14 +1,13 @@
 """`intoc lesson`: the common-source stage of "Poles, zeros and the Miller effect" beside the lesson's figures."""
 
-import json
 import os
 import re
-import sys
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import analysis, netlist, ngspice
+from .stage import analyse_stage
 
 STAGE = Path(__file__).with_name("lesson_stage.spice")
 INPUT, OUTPUT, CONTROL = "vin", "out", "g"
@@ -168,8 +167,6 @@ def find_bias(path, folder):
 
 def run(folder=None):
     """The bias, then one intoc analysis of each case at that bias."""
-    from .cli import analyse_stage
-
     deck = Path(STAGE)
     text = deck.read_text()
     with tempfile.TemporaryDirectory(prefix="intoc-lesson-") as scratch:
@@ -246,24 +243,3 @@ def as_dict(result):
                    "miller_gain": row.report.miller_gain}
                   for row in result.rows],
     }
-
-
-def add_arguments(parser):
-    parser.add_argument("--json", action="store_true", help="print the figures as JSON")
-    parser.add_argument("--keep", help="keep the decks and ngspice run folders here")
-
-
-def command(arguments):
-    """0 whatever the differences from the lesson, 2 on an error."""
-    from .cli import ERRORS
-
-    try:
-        result = run(arguments.keep)
-    except ERRORS as problem:
-        print(f"intoc: error: {problem}", file=sys.stderr)
-        return 2
-    if arguments.json:
-        print(json.dumps(as_dict(result), indent=1))
-    else:
-        sys.stdout.write(text(result))
-    return 0

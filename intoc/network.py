@@ -17,6 +17,11 @@ DC_PATH_INDUCTANCE = 1.0
 SHORT_CAPACITANCE = 1.0
 
 
+# what a MOSFET's stamp reads from its operating point
+STAMP_VALUES = ("gm", "gds", "gmbs", "gbd", "gbs", "vds", "cgg", "cgd", "cgs", "cdg", "cdd", "cds",
+                "cbg", "cbd", "cbs", "cgso", "cgdo", "cgbo", "capbd", "capbs")
+
+
 class NetworkError(ValueError):
     pass
 
@@ -189,47 +194,48 @@ def mosfet(values):
 
     ngspice reports the intrinsic charge derivatives dQi/dVj (so cgs, cgb and cdb are negative in
     saturation) without overlap or junction terms, and in the reverse mode (vds < 0) with drain and
-    source swapped. The blocks here are in the physical terminal order, ready to stamp.
+    source swapped. The blocks here are in the physical terminal order, ready to stamp. Each value
+    may be an array, for many operating points at once, and the blocks then carry its shape first.
     """
-    v = values
-    intrinsic = np.empty((4, 4))
+    v = {name: np.asarray(values[name], dtype=float) for name in STAMP_VALUES}
+    shape = np.broadcast_shapes(*(value.shape for value in v.values()))
+    v = {name: np.broadcast_to(value, shape) for name, value in v.items()}
+
+    intrinsic = np.zeros(shape + (4, 4))
     gate, drain, source, bulk = range(4)
-    intrinsic[gate, :3] = v["cgg"], v["cgd"], v["cgs"]
-    intrinsic[drain, :3] = v["cdg"], v["cdd"], v["cds"]
-    intrinsic[bulk, :3] = v["cbg"], v["cbd"], v["cbs"]
-    intrinsic[source, :3] = -(intrinsic[gate, :3] + intrinsic[drain, :3] + intrinsic[bulk, :3])
-    intrinsic[:, 3] = -intrinsic[:, :3].sum(axis=1)
+    intrinsic[..., gate, :3] = np.stack([v["cgg"], v["cgd"], v["cgs"]], axis=-1)
+    intrinsic[..., drain, :3] = np.stack([v["cdg"], v["cdd"], v["cds"]], axis=-1)
+    intrinsic[..., bulk, :3] = np.stack([v["cbg"], v["cbd"], v["cbs"]], axis=-1)
+    intrinsic[..., source, :3] = -(intrinsic[..., gate, :3] + intrinsic[..., drain, :3] + intrinsic[..., bulk, :3])
+    intrinsic[..., :, 3] = -intrinsic[..., :, :3].sum(axis=-1)
 
-    transconductance = np.zeros((4, 4))
-    transconductance[drain, gate] = v["gm"]
-    transconductance[drain, drain] = v["gds"]
-    transconductance[drain, bulk] = v["gmbs"]
-    transconductance[drain, source] = -(v["gm"] + v["gds"] + v["gmbs"])
-    transconductance[source] = -transconductance[drain]
+    transconductance = np.zeros(shape + (4, 4))
+    transconductance[..., drain, gate] = v["gm"]
+    transconductance[..., drain, drain] = v["gds"]
+    transconductance[..., drain, bulk] = v["gmbs"]
+    transconductance[..., drain, source] = -(v["gm"] + v["gds"] + v["gmbs"])
+    transconductance[..., source, :] = -transconductance[..., drain, :]
 
-    # effective (g, d, s, b) to physical (d, g, s, b)
-    forward = v["vds"] >= 0
-    order = [1, 0, 2, 3] if forward else [1, 2, 0, 3]
-    charge = np.zeros((4, 4))
-    conductance = np.zeros((4, 4))
-    for i, physical_i in enumerate(order):
-        for j, physical_j in enumerate(order):
-            charge[physical_i, physical_j] = intrinsic[i, j]
-            conductance[physical_i, physical_j] = transconductance[i, j]
+    # effective (g, d, s, b) to physical (d, g, s, b), the effective index of each physical terminal
+    forward = (v["vds"] >= 0)[..., None, None]
+    charge, conductance = (
+        np.where(forward, block[..., [1, 0, 2, 3], :][..., :, [1, 0, 2, 3]],
+                 block[..., [2, 0, 1, 3], :][..., :, [2, 0, 1, 3]])
+        for block in (intrinsic, transconductance))
 
     # overlap and junction terms, physical
     d, g, s, b = range(4)
     for first, second, value in ((g, s, v["cgso"]), (g, d, v["cgdo"]), (g, b, v["cgbo"]),
                                  (d, b, v["capbd"]), (s, b, v["capbs"])):
-        charge[first, first] += value
-        charge[second, second] += value
-        charge[first, second] -= value
-        charge[second, first] -= value
+        charge[..., first, first] += value
+        charge[..., second, second] += value
+        charge[..., first, second] -= value
+        charge[..., second, first] -= value
     for first, second, value in ((d, b, v["gbd"]), (s, b, v["gbs"])):
-        conductance[first, first] += value
-        conductance[second, second] += value
-        conductance[first, second] -= value
-        conductance[second, first] -= value
+        conductance[..., first, first] += value
+        conductance[..., second, second] += value
+        conductance[..., first, second] -= value
+        conductance[..., second, first] -= value
 
     return conductance, charge
 

@@ -75,12 +75,14 @@ def failure(output, folder):
     return None
 
 
-def figures(output):
-    """Every `name = value` line that ngspice printed, by name."""
+def figures(output, echoed=False):
+    """Every `name = value` line that ngspice printed, by name. With echoed, only the lines that a
+    control block's echo wrote, one space either side of the =, and not meas's own padded ones."""
     values = {}
     for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
+        line = line.strip()
+        match = FIGURE.match(line)
+        if match and (not echoed or line == f"{match.group(1)} = {match.group(2)}"):
             values[match.group(1)] = float(match.group(2))
     return values
 

@@ -7,7 +7,7 @@ from . import ngspice
 from .netlist import GROUND
 
 NODE_COUNT = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "g": 4, "e": 4, "m": 4, "d": 2}
-MOSFET_VALUES = ("gm", "gds", "gmbs", "gbd", "gbs", "vds", "vgs", "id",
+MOSFET_VALUES = ("gm", "gds", "gmbs", "gbd", "gbs", "vds", "vgs", "id", "vdsat",
                  "cgg", "cgd", "cgs", "cdg", "cdd", "cds", "cbg", "cbd", "cbs",
                  "capbd", "capbs", "cgso", "cgdo", "cgbo", "nrd", "nrs", "m")
 RESISTOR_VALUES = ("resistance", "m", "temp", "tc1", "tc2", "scale")

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import analysis, netlist
+from .stage import analyse_stage, si
 
 STAGE = Path(__file__).with_name("paper_stage.spice")
 INPUT, OUTPUT, CONTROL = "vs", "c", "b"
@@ -134,7 +135,6 @@ def value(quantity, report):
 
 
 def analyse(deck=STAGE, source=1e3, load=None, folder=None):
-    from .cli import analyse_stage
     return analyse_stage(deck, INPUT, OUTPUT, CONTROL, source, load, folder=folder)
 
 
@@ -168,12 +168,10 @@ def sweep(resistances, load=None, deck=STAGE):
 
 
 def text(result):
-    from .cli import _si
-
     def column(number, unit=""):
         if number is None:
             return "-"
-        return _si(number) + unit if unit else f"{number:.5g}"
+        return si(number) + unit if unit else f"{number:.5g}"
 
     params = " ".join(f"{name}={value}" for name, value in result.params)
     lines = ['intoc paper: the common-emitter stage of "The node the bandwidth belongs to"',
@@ -182,12 +180,12 @@ def text(result):
     for row in result.rows:
         figure = row.figure
         unit = UNITS.get(figure.quantity, "")
-        lines.append(f"{QUANTITIES[figure.quantity]:<30} {_si(figure.source) + 'ohm':>8} "
+        lines.append(f"{QUANTITIES[figure.quantity]:<30} {si(figure.source) + 'ohm':>8} "
                      f"{column(figure.load, 'F'):>6} {column(figure.essay, unit):>9} {column(row.value, unit):>9} "
                      f"{column(row.ngspice, unit):>9} {100 * row.error:>+7.2f}%"
                      + ("" if row.within else "  MISS"))
     for row in result.nodes:
-        lines.append(f"{'node that sets the bandwidth':<30} {_si(row.source) + 'ohm':>8} {column(row.load, 'F'):>6} "
+        lines.append(f"{'node that sets the bandwidth':<30} {si(row.source) + 'ohm':>8} {column(row.load, 'F'):>6} "
                      f"{row.essay:>9} {row.node:>9} {'':>9} {'':>8}  participation {row.participation:.3f}"
                      + ("" if row.within else "  MISS"))
     lines.append("")

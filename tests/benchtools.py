@@ -6,12 +6,13 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from intoc import ngspice
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BENCH_DECKS = ROOT / "build" / "bench"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 SPINIT = Path(PDK_ROOT) / "sky130A" / "libs.tech" / "combined" / "spinit"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def bench_decks(benches):
@@ -63,12 +64,8 @@ def run_ngspice(deck, folder, check=True):
 
 
 def figures(output):
-    values = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
+    """The figures that a bench's control block echoes."""
+    return ngspice.figures(output, echoed=True)
 
 
 def errors(output):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from intoc import cli, network, ngspice, oppoint
+from intoc import network, ngspice, oppoint, stage
 from intoc.netlist import si_value
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -63,7 +63,7 @@ def error_cases():
 def analysed(name):
     """intoc's report on a stage case, with its ngspice AC reference; one run a session."""
     arguments, _ = header(STAGES / name)
-    return cli.analyse_stage(STAGES / name, **keywords(arguments))
+    return stage.analyse_stage(STAGES / name, **keywords(arguments))
 
 
 def gate_capacitance(gate_voltage, drain_voltage, folder):

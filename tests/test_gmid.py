@@ -8,7 +8,7 @@ from functools import lru_cache
 import numpy as np
 import pytest
 
-from intoc import cli, gmid, ngspice
+from intoc import cli, gmid, lookup, ngspice
 from stagetools import ROOT
 
 TABLES = ROOT / "build" / "gmid"
@@ -28,7 +28,7 @@ EQUAL_VGS = {"n7": 0.03, "n35": 0.20, "p7": 0.12}
 
 @lru_cache(maxsize=None)
 def table(device, corner):
-    return gmid.load(device, corner, TABLES)
+    return lookup.load(device, corner, TABLES)
 
 
 @dataclass(frozen=True)
@@ -275,7 +275,7 @@ def test_lookup_and_at_vgs_agree(device, corner, length, vds, temperature, targe
     loaded = table(device, corner)
     vgs = loaded.lookup("vgs", target, length, vds, temperature)
     assert loaded.at_vgs("gm_id", vgs, length, vds, temperature) == pytest.approx(target, rel=1e-9)
-    for quantity in gmid.QUANTITIES:
+    for quantity in lookup.QUANTITIES:
         assert loaded.lookup(quantity, target, length, vds, temperature) == pytest.approx(
             loaded.at_vgs(quantity, vgs, length, vds, temperature), rel=1e-9, abs=1e-30), quantity
 
@@ -287,7 +287,7 @@ def gm_id_curve(loaded, where, step=0.001):
     for vgs in np.arange(0.0, 1.8 + step / 2, step):
         try:
             values.append(loaded.at_vgs("gm_id", vgs, *where))
-        except gmid.GmidError:
+        except lookup.GmidError:
             continue
         gates.append(vgs)
     return np.array(gates), np.array(values)
@@ -306,7 +306,7 @@ def test_gm_id_just_inside_and_just_outside_the_range(device, corner, length, vd
     for inside in (least * (1 + 1e-6), greatest * (1 - 1e-6)):
         loaded.lookup("id_w", inside, *where)
     for outside in (least * (1 - 1e-6), greatest * (1 + 1e-6)):
-        with pytest.raises(gmid.GmidError, match=f"outside the {least:.5g} to {greatest:.5g} /V"):
+        with pytest.raises(lookup.GmidError, match=f"outside the {least:.5g} to {greatest:.5g} /V"):
             loaded.lookup("id_w", outside, *where)
 
 
@@ -344,9 +344,9 @@ def synthetic(rows):
         arrays["gm_id"][:, 0, drain_index] = function(gates)
         arrays["id_w"][:, 0, drain_index] = 1e-9 * np.exp(np.interp(gates, fine, level))
     arrays.update(lengths=np.array([1.0, 2.0]), temperatures=np.array([27.0]), drain_voltages=np.array([0.3, 0.9]),
-                  gate_voltages=gates, noise_gate_voltages=gates, format=np.array(gmid.FORMAT),
+                  gate_voltages=gates, noise_gate_voltages=gates, format=np.array(lookup.FORMAT),
                   device=np.array("nfet"), corner=np.array("tt"), model=np.array("synthetic"), kit=np.array("none"))
-    return gmid.Table(arrays, "synthetic")
+    return lookup.Table(arrays, "synthetic")
 
 
 def test_range_finds_the_peak_first_or_later():
@@ -373,9 +373,9 @@ def test_outside_the_grid_raises(change, message):
     for edge in (dict(length=0.15 * (1 + 1e-6)), dict(length=4 * (1 - 1e-6)), dict(vds=0.1 + 1e-6),
                  dict(vds=1.2 - 1e-6)):
         loaded.lookup("id_w", 10.0, **{**where, **edge})
-    with pytest.raises(gmid.GmidError, match=message):
+    with pytest.raises(lookup.GmidError, match=message):
         loaded.lookup("id_w", 10.0, **{**where, **change})
-    with pytest.raises(gmid.GmidError, match=message):
+    with pytest.raises(lookup.GmidError, match=message):
         loaded.at_vgs("id_w", 0.8, **{**where, **change})
 
 
@@ -384,25 +384,25 @@ def test_gate_voltage_outside_the_sweep_raises():
     loaded.at_vgs("id_w", 0.0, 0.5)
     loaded.at_vgs("id_w", 1.8, 0.5)
     for vgs in (-1e-6, 1.8 + 1e-6):
-        with pytest.raises(gmid.GmidError, match="outside the 0 to 1.8 V"):
+        with pytest.raises(lookup.GmidError, match="outside the 0 to 1.8 V"):
             loaded.at_vgs("id_w", vgs, 0.5)
-    with pytest.raises(gmid.GmidError, match="unknown quantity gm_w"):
+    with pytest.raises(lookup.GmidError, match="unknown quantity gm_w"):
         loaded.at_vgs("gm_w", 0.8, 0.5)
 
 
 # files that are missing or damaged
 
 def test_missing_table_names_the_command(tmp_path):
-    with pytest.raises(gmid.GmidError, match=r"no gm/ID table .*nfet_tt\.npz: build it with `intoc gmid`"):
-        gmid.load("nfet", "tt", tmp_path)
+    with pytest.raises(lookup.GmidError, match=r"no gm/ID table .*nfet_tt\.npz: build it with `intoc gmid`"):
+        lookup.load("nfet", "tt", tmp_path)
 
 
 def test_folder_follows_intoc_gmid(monkeypatch, tmp_path):
     monkeypatch.setenv("INTOC_GMID", str(tmp_path))
-    assert gmid.folder() == tmp_path
+    assert lookup.folder() == tmp_path
     monkeypatch.delenv("INTOC_GMID")
     monkeypatch.chdir(tmp_path)
-    assert gmid.folder() == tmp_path / "build" / "gmid"
+    assert lookup.folder() == tmp_path / "build" / "gmid"
 
 
 @pytest.mark.parametrize("damage", ["garbled", "truncated"])
@@ -411,8 +411,8 @@ def test_damaged_table_raises(damage, tmp_path):
     content = source.read_bytes()
     target = tmp_path / "nfet_tt.npz"
     target.write_bytes(content[:len(content) // 2] if damage == "truncated" else b"\x13\x37" * 4096)
-    with pytest.raises(gmid.GmidError, match="not a readable gm/ID table.*rebuild it with `intoc gmid`"):
-        gmid.load("nfet", "tt", tmp_path)
+    with pytest.raises(lookup.GmidError, match="not a readable gm/ID table.*rebuild it with `intoc gmid`"):
+        lookup.load("nfet", "tt", tmp_path)
 
 
 def altered(tmp_path, change, name="nfet_tt.npz"):
@@ -426,20 +426,20 @@ def test_table_with_a_nan_raises(tmp_path):
     def spoil(arrays):
         arrays["cgg_w"][3, 1, 2, 90] = np.nan
     altered(tmp_path, spoil)
-    with pytest.raises(gmid.GmidError, match="cgg_w holds NaN"):
-        gmid.load("nfet", "tt", tmp_path)
+    with pytest.raises(lookup.GmidError, match="cgg_w holds NaN"):
+        lookup.load("nfet", "tt", tmp_path)
 
 
 def test_table_without_a_column_raises(tmp_path):
     altered(tmp_path, lambda arrays: arrays.pop("sid_1meg_w"))
-    with pytest.raises(gmid.GmidError, match="lacks sid_1meg_w"):
-        gmid.load("nfet", "tt", tmp_path)
+    with pytest.raises(lookup.GmidError, match="lacks sid_1meg_w"):
+        lookup.load("nfet", "tt", tmp_path)
 
 
 def test_table_of_another_device_raises(tmp_path):
     altered(tmp_path, lambda arrays: None, name="pfet_tt.npz")
-    with pytest.raises(gmid.GmidError, match="holds nfet at tt, not pfet at tt"):
-        gmid.load("pfet", "tt", tmp_path)
+    with pytest.raises(lookup.GmidError, match="holds nfet at tt, not pfet at tt"):
+        lookup.load("pfet", "tt", tmp_path)
 
 
 def test_raw_file_without_data_raises(tmp_path):
@@ -447,7 +447,7 @@ def test_raw_file_without_data_raises(tmp_path):
     path.write_bytes(b"Title: x\nPlotname: DC transfer characteristic\nFlags: real\nNo. Variables: 2\n"
                      b"No. Points: 3\nVariables:\n\t0\tv(v-sweep)\tvoltage\n\t1\ti(vd0)\tcurrent\nBinary:\n"
                      + np.zeros(5).tobytes())
-    with pytest.raises(gmid.GmidError, match="holds 40 bytes where 2 vectors of 3 points take 48"):
+    with pytest.raises(lookup.GmidError, match="holds 40 bytes where 2 vectors of 3 points take 48"):
         gmid.read_raw(path)
     path.write_bytes(path.read_bytes()[:-40] + np.arange(6.0).tobytes())
     assert list(gmid.read_raw(path)["vd0"]) == [1.0, 3.0, 5.0]
@@ -456,7 +456,7 @@ def test_raw_file_without_data_raises(tmp_path):
 def test_noise_file_short_of_a_row_raises(tmp_path):
     path = tmp_path / "noise.txt"
     path.write_text("".join(f"1e3 {index}\n1e6 {index}\n" for index in range(5)) + "1e3 5\n")
-    with pytest.raises(gmid.GmidError, match="holds 11 noise rows"):
+    with pytest.raises(lookup.GmidError, match="holds 11 noise rows"):
         gmid.read_noise(path, (1, 1, 2, 3))
 
 
@@ -469,7 +469,7 @@ def test_lookup_through_the_command_line(capsys):
     expected = table("nfet", "tt").lookup("id_w", 15.0, 0.5)
     line = next(line for line in printed.splitlines() if line.startswith("id_w "))
     assert float(line.split()[1]) == pytest.approx(expected, rel=1e-4)
-    for quantity in gmid.QUANTITIES:
+    for quantity in lookup.QUANTITIES:
         assert any(line.startswith(f"{quantity} ") for line in printed.splitlines()), quantity
 
 

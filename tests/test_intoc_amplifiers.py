@@ -2,7 +2,7 @@
 
 import pytest
 
-from intoc import analysis, cli
+from intoc import analysis, stage
 from stagetools import STAGES, analysed
 
 AGAINST_NGSPICE = 1e-4
@@ -39,7 +39,7 @@ def slow_nested_miller(tmp_path_factory):
 
 
 def test_pole_below_one_hertz_by_default(slow_nested_miller):
-    report = cli.analyse_stage(slow_nested_miller, "vs", "out")
+    report = stage.analyse_stage(slow_nested_miller, "vs", "out")
     assert report.dominant_pole < 1.0
     assert report.mid_band == pytest.approx(report.dominant_pole / analysis.MID_BAND_BELOW_POLE, rel=1e-3)
     assert report.bandwidth == pytest.approx(report.reference["bandwidth"], rel=AGAINST_NGSPICE)
@@ -50,4 +50,4 @@ def test_old_mid_band_on_the_slope_names_the_pole(slow_nested_miller):
     """At 1 kHz the response falls at 20 dB a decade, where the old default read 1.414 kHz."""
     with pytest.raises(analysis.AnalysisError, match=r"not flat at the mid-band frequency 1000 Hz .* "
                                                      r"the pole at 0\.323\d Hz sets the slope"):
-        cli.analyse_stage(slow_nested_miller, "vs", "out", mid_band=1e3)
+        stage.analyse_stage(slow_nested_miller, "vs", "out", mid_band=1e3)

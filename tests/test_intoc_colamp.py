@@ -3,14 +3,14 @@
 import pytest
 
 from benchtools import BENCH_DECKS
-from intoc import cli
+from intoc import stage
 
 HAND_TIME_CONSTANT = 159e-9   # CL,eff/(beta Gm) at tt, from the design note
 
 
 @pytest.fixture(scope="module")
 def amplify(netlists):
-    return cli.analyse_stage(BENCH_DECKS / "noise.spice", "vpix", "out", control="xdut.x")
+    return stage.analyse_stage(BENCH_DECKS / "noise.spice", "vpix", "out", control="xdut.x")
 
 
 def test_summing_node_reduced_not_shorted(amplify):

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from intoc import cli
+from intoc import stage
 from stagetools import STAGES, analysed
 
 HAND = 1e-3
@@ -46,7 +46,7 @@ def test_strong_bias_path_dominates():
 
 @pytest.mark.parametrize("ohms, node, share", [(10.0, "c", 0.715), (100e3, "b", 0.991)])
 def test_essay_stage_names_collector_from_low_source_and_base_from_high(ohms, node, share):
-    report = cli.analyse_stage(STAGES / "essay_stage.spice", "vs", "c", control="b", source_resistance=ohms)
+    report = stage.analyse_stage(STAGES / "essay_stage.spice", "vs", "c", control="b", source_resistance=ohms)
     assert report.dominant_node == node
     assert participation(report, node) == pytest.approx(share, abs=1e-3)
 

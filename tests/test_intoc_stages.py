@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from intoc import cli
+from intoc import stage
 from stagetools import analysed, error_cases, stage_cases, STAGES, header, keywords
 
 INVARIANT = 1e-3
@@ -37,14 +37,14 @@ def test_every_estimate_beside_ngspice(case):
     assert report.bandwidth == pytest.approx(solved, rel=AGAINST_NGSPICE)
     assert report.mid_band_gain == pytest.approx(report.reference["mid_band_gain"], rel=AGAINST_NGSPICE)
 
-    table = cli.text(report)
+    table = stage.text(report)
     estimates = table[table.index("estimate "):].splitlines()[1:6]
     assert [line[:26].strip() for line in estimates] == [
         "Miller estimate", "time-constant sum", "delay", "dominant pole", "solved bandwidth"]
     for line in estimates:
         words = line.split()
         if words[-1] != "none":
-            assert words[-2] == f"{cli._si(solved)}Hz", line
+            assert words[-2] == f"{stage.si(solved)}Hz", line
 
 
 @pytest.mark.parametrize("case", stage_cases("determinant_roots"))
@@ -96,7 +96,7 @@ def test_one_farad_coupling_from_1_kohm_against_ngspice(tmp_path):
     text = (STAGES / "ota_open_loop.spice").read_text()
     assert "cbig src inm 1T\n" in text
     deck.write_text(text.replace("cbig src inm 1T\n", "cbig src inm 1\n"))
-    report = cli.analyse_stage(deck, "vs", "out", source_resistance=1e3)
+    report = stage.analyse_stage(deck, "vs", "out", source_resistance=1e3)
     assert report.shorted == ["cbig"]
     assert report.bandwidth == pytest.approx(report.reference["bandwidth"], rel=AGAINST_NGSPICE)
 
@@ -138,5 +138,5 @@ def test_summing_node_pole_against_hand_calculation(case, floating):
 @pytest.mark.parametrize("case", error_cases())
 def test_case_that_must_fail_names_its_node(case):
     arguments, message = header(STAGES / case)
-    with pytest.raises(cli.ERRORS, match=message):
-        cli.analyse_stage(STAGES / case, **keywords(arguments))
+    with pytest.raises(stage.ERRORS, match=message):
+        stage.analyse_stage(STAGES / case, **keywords(arguments))

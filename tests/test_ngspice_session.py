@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from intoc import cli, ngspice
+from intoc import ngspice, stage
 from stagetools import STAGES
 
 LOW_PASS = "* RC low-pass\nvin in 0 dc 0\nr1 in out 1k\nc1 out 0 1n\n"
@@ -24,7 +24,7 @@ def test_one_ngspice_start_for_an_analysis(monkeypatch):
 
     monkeypatch.setattr(ngspice.subprocess, "Popen", counted)
     monkeypatch.setattr(ngspice.subprocess, "run", refused)
-    report = cli.analyse_stage(STAGES / "lesson_none.spice", "vin", "out", control="g")
+    report = stage.analyse_stage(STAGES / "lesson_none.spice", "vin", "out", control="g")
     assert len(starts) == 1 and starts[0][1] == "-p"
     assert report.reference["bandwidth"] == pytest.approx(report.bandwidth, rel=1e-3)
 

@@ -9,7 +9,7 @@ import sys
 import pytest
 
 from benchtools import ROOT, run_ngspice
-from intoc import ngspice, sizing
+from intoc import colamp_sizing, ngspice, sizing
 
 PREDICT = ROOT / "blocks" / "colamp" / "bench" / "predict.py"
 BENCH = ROOT / "build" / "bench" / "predict.spice"
@@ -50,7 +50,7 @@ SMALL_CELLS = ".subckt colamp in out fb vref rst vdd vss\nxota in x out vdd vss 
 
 
 def test_compose_puts_header_and_cells_in_place_of_the_bench_copies():
-    deck = sizing.replace_cells(SMALL_BENCH, "/run/header.spice", "/run/cells.spice", SMALL_CELLS)
+    deck = colamp_sizing.replace_cells(SMALL_BENCH, "/run/header.spice", "/run/cells.spice", SMALL_CELLS)
     lines = deck.splitlines()
     assert lines[0] == "** sch_path: predict.sch"
     assert lines[1:3] == ['.include "/run/header.spice"', '.include "/run/cells.spice"']
@@ -63,14 +63,14 @@ def test_compose_puts_header_and_cells_in_place_of_the_bench_copies():
 def test_bench_without_architecture_block_is_refused():
     bench = SMALL_BENCH.replace("**** begin user architecture code\n", "")
     with pytest.raises(sizing.SizingError, match="architecture"):
-        sizing.replace_cells(bench, "h", "c", SMALL_CELLS)
+        colamp_sizing.replace_cells(bench, "h", "c", SMALL_CELLS)
 
 
 def test_cells_without_colamp_are_refused():
     with pytest.raises(sizing.SizingError, match="no colamp, only colamp_ota"):
-        sizing.replace_cells(SMALL_BENCH, "h", "c", SMALL_CELLS.split(".ends\n", 1)[1])
+        colamp_sizing.replace_cells(SMALL_BENCH, "h", "c", SMALL_CELLS.split(".ends\n", 1)[1])
     with pytest.raises(sizing.SizingError, match="no subcircuit"):
-        sizing.replace_cells(SMALL_BENCH, "h", "c", "* empty\n")
+        colamp_sizing.replace_cells(SMALL_BENCH, "h", "c", "* empty\n")
 
 
 def test_missing_header_is_refused(tmp_path):

@@ -9,7 +9,7 @@ from dataclasses import replace
 import pytest
 
 from benchtools import ROOT, run_ngspice
-from intoc import gmid, ngspice, sizing
+from intoc import colamp_sizing, lookup, ngspice, sizing, stage
 
 CELLS = ROOT / "build" / "netlist" / "colamp.spice"
 BENCH = ROOT / "build" / "bench" / "predict.spice"
@@ -27,7 +27,7 @@ class FlatCurve:
 
 
 def flat_point(corner="tt", temp=27, unit=0.4e-6):
-    return sizing.DrawnPoint(corner=corner, temp=temp, unit_current=unit, unit_capacitance=100e-15,
+    return colamp_sizing.DrawnPoint(corner=corner, temp=temp, unit_current=unit, unit_capacitance=100e-15,
                              drawn_ratio=3, mirror_ratio=0.9, load_current=0.4, ota_current=1.8,
                              bias_current=1.5e-6, supply=0.0, input_vds=0.6, load_vds=0.12)
 
@@ -35,13 +35,13 @@ def flat_point(corner="tt", temp=27, unit=0.4e-6):
 def flat_choice(targets, points=None, units=(4, 40)):
     points = points or {("tt", 27): flat_point()}
     curves = {key: FlatCurve() for key in points}
-    return sizing.choose_colamp(points, curves, curves, targets, 0.5, 3, units, widths=(10.0,))
+    return colamp_sizing.choose_colamp(points, curves, curves, targets, 0.5, 3, units, widths=(10.0,))
 
 
 def test_flat_figures_by_hand():
     """Gm = gm (1 + K m), beta = Cf/(9 Cf + Cp), tau = CL,eff/(beta Gm), slewing then ln(V/1 mV) tau."""
-    targets = sizing.ColampTargets()
-    figures = sizing.colamp_figures(flat_point(), FlatCurve(), FlatCurve(), 15, 10.0, 3, targets)
+    targets = colamp_sizing.ColampTargets()
+    figures = colamp_sizing.colamp_figures(flat_point(), FlatCurve(), FlatCurve(), 15, 10.0, 3, targets)
     tail = 15 * 0.4e-6
     transconductance = 24.0 * tail / 4 * (1 + 3 * 0.9)
     beta = 100e-15 / (900e-15 + 2 * 2.5e-15 * 10)
@@ -58,8 +58,8 @@ def test_flat_figures_by_hand():
 
 def test_flat_noise_by_hand():
     """Input quad with the recycled pair weighed by K^2, the load mirror, flat over the band."""
-    targets = sizing.ColampTargets()
-    figures = sizing.colamp_figures(flat_point(), FlatCurve(), FlatCurve(), 15, 10.0, 3, targets, load_width=4.0)
+    targets = colamp_sizing.ColampTargets()
+    figures = colamp_sizing.colamp_figures(flat_point(), FlatCurve(), FlatCurve(), 15, 10.0, 3, targets, load_width=4.0)
     flicker_w = (4e-23 - 1e-25) / (1e-3 - 1e-6)
     thermal_w = 1e-25 - flicker_w / 1e6
     recycled = 2.7
@@ -78,16 +78,16 @@ def test_band_integral_by_hand():
 @pytest.mark.parametrize("nudge, units", [(1 + 1e-6, 15), (1 - 1e-6, 16)])
 def test_settling_target_just_either_side(nudge, units):
     """A target just above 15 units' settling takes 15; just below, 16."""
-    base = sizing.ColampTargets()
-    settle = sizing.colamp_figures(flat_point(), FlatCurve(), FlatCurve(), 15, 10.0, 3, base)["settle_low_tail"]
+    base = colamp_sizing.ColampTargets()
+    settle = colamp_sizing.colamp_figures(flat_point(), FlatCurve(), FlatCurve(), 15, 10.0, 3, base)["settle_low_tail"]
     targets = replace(base, settle=settle / (1 - base.margin) * nudge)
     assert flat_choice(targets).units == units
 
 
 @pytest.mark.parametrize("nudge, fits", [(1 + 1e-6, True), (1 - 1e-6, False)])
 def test_supply_target_just_either_side(nudge, fits):
-    base = sizing.ColampTargets()
-    settle = sizing.colamp_figures(flat_point(), FlatCurve(), FlatCurve(), 15, 10.0, 3, base)["settle_low_tail"]
+    base = colamp_sizing.ColampTargets()
+    settle = colamp_sizing.colamp_figures(flat_point(), FlatCurve(), FlatCurve(), 15, 10.0, 3, base)["settle_low_tail"]
     supply = 1.5e-6 + 1.8 * 15 * 0.4e-6
     targets = replace(base, settle=settle / (1 - base.margin) * (1 + 1e-6), supply=supply * nudge)
     if fits:
@@ -99,8 +99,8 @@ def test_supply_target_just_either_side(nudge, fits):
 
 @pytest.mark.parametrize("nudge, fits", [(1 + 1e-6, True), (1 - 1e-6, False)])
 def test_noise_target_just_either_side(nudge, fits):
-    base = sizing.ColampTargets()
-    figures = sizing.colamp_figures(flat_point(), FlatCurve(), FlatCurve(), 15, 10.0, 3, base)
+    base = colamp_sizing.ColampTargets()
+    figures = colamp_sizing.colamp_figures(flat_point(), FlatCurve(), FlatCurve(), 15, 10.0, 3, base)
     targets = replace(base, settle=figures["settle_low_tail"] / (1 - base.margin) * (1 + 1e-6),
                       supply=figures["supply"] * (1 + 1e-6), noise=figures["noise"] * nudge)
     if fits:
@@ -114,8 +114,8 @@ def test_noise_target_just_either_side(nudge, fits):
 def test_worst_point_decides_in_either_order(order):
     """The slow point (less reference current) sets the tail, whichever comes first."""
     points = {("tt", 27): flat_point(unit=order[0]), ("ss", -40): flat_point("ss", -40, unit=order[1])}
-    base = sizing.ColampTargets()
-    slow = sizing.colamp_figures(flat_point(unit=0.3e-6), FlatCurve(), FlatCurve(), 20, 10.0, 3, base)
+    base = colamp_sizing.ColampTargets()
+    slow = colamp_sizing.colamp_figures(flat_point(unit=0.3e-6), FlatCurve(), FlatCurve(), 20, 10.0, 3, base)
     targets = replace(base, settle=slow["settle_low_tail"] / (1 - base.margin) * (1 + 1e-6))
     choice = flat_choice(targets, points)
     assert choice.units == 20
@@ -126,21 +126,27 @@ def test_worst_point_decides_in_either_order(order):
 
 def test_sized_cells_replace_the_input_quad_and_the_tail():
     cells = CELLS.read_text()
-    sized = sizing.colamp_cells(cells, 15.0, 0.5, 16)
+    sized = colamp_sizing.colamp_cells(cells, 15.0, 0.5, 16)
     for name in ("XM1a", "XM1b", "XM2a", "XM2b"):
         card = re.search(rf"(?m)^{name} .*$", sized).group(0)
         assert "W=15 " in card and "L=0.5 " in card and "nf=3 " in card
-    assert sizing.tail_units(sized) == 16 and sizing.tail_units(cells) == 15
+    assert colamp_sizing.tail_units(sized) == 16 and colamp_sizing.tail_units(cells) == 15
     assert re.search(r"(?m)^XM0 .*$", sized).group(0) == re.search(r"(?m)^XM0 .*$", cells).group(0)
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("XM1a ", "XM1x ", 1), "input devices"),
+    (lambda text: re.sub(r"(?m)^XM1a .*\n(?:\+.*\n)*", "", text, count=1), "3 input devices"),
     (lambda text: re.sub(r"(?ms)(^XM0 .*?)mult=\d+ m=\d+", r"\1", text, count=1), "tail XM0"),
 ])
 def test_garbled_cells_are_refused(change, message):
     with pytest.raises(sizing.SizingError, match=message):
-        sizing.colamp_cells(change(CELLS.read_text()), 15.0, 0.5, 16)
+        colamp_sizing.colamp_cells(change(CELLS.read_text()), 15.0, 0.5, 16)
+
+
+def test_devices_are_found_by_their_connections():
+    """A renamed input device is still one of the quad, so the names in the netlist are free."""
+    sized = colamp_sizing.colamp_cells(CELLS.read_text().replace("XM1a ", "XM1x ", 1), 15.0, 0.5, 16)
+    assert "W=15 " in re.search(r"(?m)^XM1x .*$", sized).group(0)
 
 
 def test_unknown_corner_file_is_refused():
@@ -153,7 +159,7 @@ def test_unknown_corner_file_is_refused():
 @pytest.fixture(scope="module")
 def colamp(tmp_path_factory):
     assert CELLS.is_file() and BENCH.is_file(), "run make netlists benches"
-    return sizing.size_colamp(CELLS, BENCH, jobs=2, folder=tmp_path_factory.mktemp("size"))
+    return colamp_sizing.size_colamp(CELLS, BENCH, jobs=2, folder=tmp_path_factory.mktemp("size"))
 
 
 def test_gm_id_at_the_chosen_size_against_the_operating_point(colamp):
@@ -194,7 +200,7 @@ def test_drawn_settling_against_the_step_bench_at_tt(colamp, tmp_path):
     transient = ngspice.figures(result.stdout)["settle_us"] * 1e-6
     index = list(colamp.drawn).index(("tt", 27))
     model = colamp.drawn_figures[index]["settle"]
-    reanalysed = sizing.reanalysed(colamp.drawn["tt", 27], colamp.drawn_figures[index], colamp.targets)["settle"]
+    reanalysed = colamp_sizing.reanalysed(colamp.drawn["tt", 27], colamp.drawn_figures[index], colamp.targets)["settle"]
     assert model == pytest.approx(transient, rel=0.10)
     assert reanalysed == pytest.approx(transient, rel=0.10)
 
@@ -215,7 +221,7 @@ def test_drawn_noise_against_the_noise_bench_at_tt(colamp, tmp_path):
 
 @pytest.fixture(scope="module")
 def lesson_targets(tmp_path_factory):
-    table = gmid.load("nfet", "tt")
+    table = lookup.load("nfet", "tt")
     size = sizing.size_common_source(table, 100e3, 50e-15, 7.3, 8.5e6)
     report = sizing.analyse_common_source(size, tmp_path_factory.mktemp("stage"))
     return size, report
@@ -237,7 +243,7 @@ def test_stage_gm_id_at_its_operating_point(lesson_targets):
 
 
 def test_stage_out_of_reach_is_an_error():
-    table = gmid.load("nfet", "tt")
+    table = lookup.load("nfet", "tt")
     with pytest.raises(sizing.SizingError, match="no length and gm/ID"):
         sizing.size_common_source(table, 100e3, 50e-15, 7.3, 5e9)
 

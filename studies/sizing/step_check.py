@@ -9,7 +9,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from intoc import ngspice, sizing
+from intoc import colamp_sizing, ngspice, sizing
 
 ROOT = Path(__file__).resolve().parents[2]
 STEP = ROOT / "build" / "bench" / "step.spice"
@@ -24,8 +24,8 @@ def deck(bench, cells_path, cells, corner, temp):
     text, count = re.subn(r"(?m)^\.lib \S+ tt$", lambda match: header.rstrip(), bench)
     if count != 1:
         raise SystemExit("the bench has no single `.lib ... tt` line")
-    defined = {name.lower() for name in sizing.SUBCIRCUIT.findall(cells)}
-    text = sizing.SUBCIRCUIT.sub(lambda match: "" if match.group(1).lower() in defined else match.group(0), text)
+    defined = {name.lower() for name in colamp_sizing.SUBCIRCUIT.findall(cells)}
+    text = colamp_sizing.SUBCIRCUIT.sub(lambda match: "" if match.group(1).lower() in defined else match.group(0), text)
     return text.replace("\n.end\n", f'\n.include "{cells_path}"\n.end\n')
 
 
@@ -44,9 +44,9 @@ def main():
     arguments = parser.parse_args()
 
     drawn = CELLS.read_text()
-    designs = {"drawn": drawn, "suggested": sizing.colamp_cells(drawn, arguments.width, arguments.length, arguments.units)}
+    designs = {"drawn": drawn, "suggested": colamp_sizing.colamp_cells(drawn, arguments.width, arguments.length, arguments.units)}
     if arguments.low_tail:
-        designs["suggested_low_tail"] = sizing.colamp_cells(drawn, arguments.width, arguments.length, arguments.low_tail)
+        designs["suggested_low_tail"] = colamp_sizing.colamp_cells(drawn, arguments.width, arguments.length, arguments.low_tail)
 
     with tempfile.TemporaryDirectory(prefix="step-check-") as scratch:
         folder = Path(scratch)

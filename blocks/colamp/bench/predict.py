@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from intoc import sizing
+from intoc import colamp_sizing
 
 BENCH = Path("build/bench/predict.spice")
 INPUT, OUTPUT, CONTROL, REFERENCE = "vpix", "out", "xdut.x", "vref"
@@ -26,7 +26,10 @@ def deck_text(bench_path, header_path, cells_path):
         Path(header_path).read_text()
     except OSError as error:
         raise PredictError(f"cannot read {error.filename}: {error.strerror}")
-    return sizing.replace_cells(bench, header_path, cells_path, cells)
+    try:
+        return colamp_sizing.replace_cells(bench, header_path, cells_path, cells)
+    except colamp_sizing.SizingError as error:
+        raise PredictError(str(error)) from None
 
 
 def figures(predicted, measured, offset_mv):
@@ -59,7 +62,7 @@ def main():
         if OUTPUT in voltages and REFERENCE in voltages:
             offset_mv = 1e3 * (voltages[OUTPUT] - voltages[REFERENCE])
         values = figures(report.get("bandwidth"), (report.get("ngspice") or {}).get("bandwidth"), offset_mv)
-    except (PredictError, sizing.SizingError, OSError) as error:
+    except (PredictError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
