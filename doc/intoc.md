@@ -17,10 +17,26 @@ intoc analyse NETLIST --input SOURCE --output NODE [--control NODE]
 | `--load` | a capacitor added from the output node to ground, in both |
 | `--mid-band` | the frequency whose gain the −3 dB point is taken against; it must lie where the response is flat, and by default it is found from the poles (see "The mid-band frequency") |
 | `--json` | the same figures as JSON on stdout, for scripts |
-| `--plot` | a PNG with the Bode plot (the Miller, time-constant and delay estimates and the ngspice point marked) and the pole map |
+| `--plot` | a PNG with the Bode plot (the Miller, time-constant and delay estimates and the ngspice point marked) and the pole map; `.png` is added to a name without it, and the folder must exist, which is checked before the analysis starts |
 | `--keep` | keep the ngspice run folders |
 
 A bad netlist, an unknown element, a node without a DC path, a missing ngspice, a node that is not in the deck or a mid-band frequency where the response is not flat stops the command with one line `intoc: error: ...` and exit status 2, and nothing is written. Where intoc's network and ngspice AC disagree by more than 0.5% on the bandwidth or the mid-band gain, the report (and the JSON) is still printed, one line `intoc: the network does not match ngspice AC: ...` goes to stderr and the exit status is 1 (see "The check against ngspice"). An ngspice error gives ngspice's reason with the card it names (an nfet of W = 0.25 um says `could not find a valid modelname`).
+
+## The operating point
+
+The report starts with the operating point that every figure rests on, so that a stage biased into nonsense is seen before its poles are read: every node voltage, then one row a MOSFET with ID, gm, gds, gm/ID, VGS, VDS and VDS − VDSAT. The values are ngspice's own, as BSIM4 gives them, which is positive for either type in the forward mode, and VDS − VDSAT is |VDS| − VDSAT, so a negative figure means a device out of saturation. A kit device is named by the instance that the deck writes (`xi1`, where ngspice has `m.xi1.msky130_fd_pr__nfet_01v8`). The JSON holds the same as `voltages` and `mosfets`. From `intoc analyse tests/cases/stages/folded_cascode.spice --input vs --output out`:
+
+```
+operating point
+  f1 1.4417   f2 1.4434   inm 0.8999   inp 0.9000   ma 0.6533   out 0.8999
+  ...
+MOSFET        ID        gm       gds  gm/ID     VGS     VDS VDS-VDSAT
+xr1    4.034uA   42.63uS   95.98nS  10.57  1.1533  1.1530    0.9869
+...
+xs3    544.8nA   6.612uS   25.07uS  12.14  0.6567  0.0192   -0.0767
+```
+
+The start-up device `xs3` sits in triode once the reference runs, as that stage is drawn to do. `tests/test_intoc_operating_point.py` holds the row of `xi1` and every node voltage against ngspice's own print of the same deck in a separate run, to 1e-9.
 
 ## What it computes
 
@@ -150,7 +166,7 @@ A kit without `libs.tech/combined/sky130.lib.spice` under `$PDK_ROOT`, a device 
 
 ### How a table is built
 
-The kit's library takes about 4 s to load, so one ngspice process covers one device at one corner. Its deck holds one instance a length, each with its own drain source, and its control block loops over temperature with `option temp` and over VDS with `alter` on the drain sources. At each temperature and VDS one `dc` sweep of the gate covers all seven lengths, and a `.noise` run of each length follows at every 20 mV of VGS. ngspice 45 re-evaluates the models at each `option temp`, and a point at 85 °C or −40 °C agrees with a deck that sets `.temp` to eight digits. `taskset -c 0,1 build/venv/bin/python -m intoc gmid --jobs 2` built the six tables in 49.5 s, each process taking 15 to 18 s, and the command prints its own elapsed time. An error line from ngspice, a vector that is missing from a raw file, a short noise file or a NaN anywhere stops the build, and a table is only ever written whole. `make gmid` builds the tables when one is missing or older than `intoc/gmid.py`, and `make test` builds them before the tests.
+The kit's library takes about 4 s to load, so one ngspice process covers one device at one corner. Its deck holds one instance a length, each with its own drain source, and its control block loops over temperature with `option temp` and over VDS with `alter` on the drain sources. At each temperature and VDS one `dc` sweep of the gate covers all seven lengths, and a `.noise` run of each length follows at every 20 mV of VGS. ngspice 45 re-evaluates the models at each `option temp`, and a point at 85 °C or −40 °C agrees with a deck that sets `.temp` to eight digits. `taskset -c 0,1 build/venv/bin/python -m intoc gmid --jobs 2` built the six tables in 49.5 s, each process taking 15 to 18 s, and the command prints its own elapsed time. An error line from ngspice, a vector that is missing from a raw file, a short noise file or a NaN anywhere stops the build, and a table is only ever written whole. `make gmid` builds the tables when one is missing or older than `intoc/gmid.py`, `intoc/lookup.py` or `intoc/network.py`, and `make test` builds them before the tests. The sweep is `intoc/gmid.py`, and each point is reduced to its terminals with the MOSFET stamp of `intoc/network.py`, the same one that `intoc analyse` uses. The reading and interpolation are `intoc/lookup.py`.
 
 BSIM4 in ngspice 45 computes its capacitances during a `dc` sweep as well, and the values saved there equal those of an `op` at the same bias to every printed digit. They are the intrinsic charge derivatives, though, without the overlap and junction terms, and ngspice's gm, gds and gmbs belong to the channel between the kit's series resistors (rsh·nrd and rsh·nrs, 6.33 Ω for the nfet and 21.35 Ω for the pfet at W = 10 µm). We therefore stamp every point as intoc's network does ("Devices at the operating point"), with the two inner nodes, and reduce it to the four terminals. The table's conductances are the DC term of that admittance and its capacitances the term in s, which is what ngspice AC measures at the terminals. The junctions' conductance is left out, as their leakage is left out of ID. It holds ngspice's gmin of 1 pS and would otherwise set gm/gds below about VGS = 0.2 V.
 
@@ -205,13 +221,13 @@ The nfet's current at VGS = 1.5 V falls from −40 to 85 °C at every length and
 
 ```
 intoc size cs --source-resistance R --load C --gain A --bandwidth F [--noise V] [--corner tt] [--temp 27]
-intoc size colamp [--cells NETLIST] [--bench DECK] [--length 0.5] [--ratio K] [--settle 2u] [--noise 250u]
-                  [--supply 20u] [--margin 0.15] [--jobs N]
+intoc size colamp [--cells NETLIST] [--bench DECK] [--length 0.5] [--ratio K] [--settle T] [--noise V]
+                  [--supply I] [--margin 0.15] [--jobs N]
 ```
 
-`intoc size cs` sizes an NMOS common-source stage with a resistor load, the lesson's stage, from the nfet table at the corner and temperature given. The output sits at 0.9 V, so the resistor drops 0.9 V and the gain is (gm/ID)·0.9 V/(1 + (gm/ID)·0.9 V/(gm/gds)). For each length of the table and each gm/ID that reaches the gain, the time-constant sum Rs·(Cgs + Cgd·(1 + A)) + (A/gm)·(CL + Cdd + Cgd·(1 + 1/A)) is a·W + b/W + c, and the least W that brings it to the bandwidth asked for is solved directly. The stage with the least current is kept. The input-referred density at 1 MHz (the device, the resistor and the source) must meet `--noise` where it is given. The sized stage is then biased with v(out) at 0.9 V by a DC sweep of its gate, as the lesson's is, because in weak inversion a few mV of VGS move the current by tens of percent and the table's VGS belongs to a 10 um device, and intoc analyses it. For the lesson's targets (`intoc size cs --source-resistance 100k --load 50f --gain 7.3 --bandwidth 8.5meg`) it suggests a 0.714/0.15 um device at 1.41 uA and gm/ID 18.3 (18.14 at the operating point), with 638.6 kΩ. The gain is 9.404 from the table and 9.402 from intoc, the bandwidth 8.502 MHz against the 8.5 MHz asked for, and the density at 1 MHz 127.9 nV/√Hz against 129.0 nV/√Hz from ngspice's `.noise`.
+`intoc size cs` sizes an NMOS common-source stage with a resistor load, the lesson's stage, from the nfet table at the corner and temperature given. The output sits at 0.9 V, so the resistor drops 0.9 V and the gain is (gm/ID)·0.9 V/(1 + (gm/ID)·0.9 V/(gm/gds)). For each length of the table and each gm/ID that reaches the gain, the time-constant sum Rs·(Cgs + Cgd·(1 + A)) + (A/gm)·(CL + Cdd + Cgd·(1 + 1/A)) is a·W + b/W + c, and the least W that brings it to the bandwidth asked for is solved directly. The stage with the least current is kept. The input-referred density at 1 MHz (the device, the resistor and the source) must meet `--noise` where it is given. A target below the source resistance's own √(4kTR) is refused with that figure, because no device can help it (100 kΩ alone gives 40.71 nV/√Hz at 27 °C). The sized stage is then biased with v(out) at 0.9 V by a DC sweep of its gate, as the lesson's is, because in weak inversion a few mV of VGS move the current by tens of percent and the table's VGS belongs to a 10 um device, and intoc analyses it. For the lesson's targets (`intoc size cs --source-resistance 100k --load 50f --gain 7.3 --bandwidth 8.5meg`) it suggests a 0.714/0.15 um device at 1.41 uA and gm/ID 18.3 (18.14 at the operating point), with 638.6 kΩ. The gain is 9.404 from the table and 9.402 from intoc, the bandwidth 8.502 MHz against the 8.5 MHz asked for, and the density at 1 MHz 127.9 nV/√Hz against 129.0 nV/√Hz from ngspice's `.noise`.
 
-`intoc size colamp` sizes the column amplifier's input quad and tail around its drawn bias. The model, the suggestion and its comparison with the drawn design are in `studies/sizing/README.md`. In short, it runs intoc on the drawn netlist at nine corner and temperature points to learn the reference's current, the Cf unit and the mirror ratios there, picks the least tail and the fastest-settling input width that meet settling with the tail 3σ low, noise and supply at every point, writes the sized netlist and runs intoc on it at the same nine points. It prints the suggestion beside the drawn design, then a row a point with the tables' gm/ID beside ngspice's, the model's settling, noise and supply, the settling from the sized netlist's own tail and bandwidth, and the dominant node.
+`intoc size colamp` sizes the column amplifier's input quad and tail around its drawn bias. The model, the suggestion and its comparison with the drawn design are in `studies/sizing/README.md`. In short, it runs intoc on the drawn netlist at nine corner and temperature points to learn the reference's current, the Cf unit and the mirror ratios there, picks the least tail and the fastest-settling input width that meet settling with the tail 3σ low, noise and supply at every point, writes the sized netlist and runs intoc on it at the same nine points. Its settling, noise and supply targets are the specification's unless `--settle`, `--noise` or `--supply` is given. It prints the suggestion beside the drawn design, then a row a point with the tables' gm/ID beside ngspice's, the model's settling, noise and supply, the settling from the sized netlist's own tail and bandwidth, and the dominant node.
 
 `tests/test_sizing.py` holds both kinds: the model's figures on a flat device by hand, the settling, supply and noise targets just either side of the chosen tail, the slow point deciding in either order, the table's gm/ID at the chosen size against ngspice's operating point (5% at ss, −40 C, finding R2 of the review), the model's supply and tail against the sized operating point, the drawn design's settling against the `step` bench and its noise against the `noise` bench at tt, the common-source stage's gain, bandwidth, gm/ID and density against intoc and ngspice, a target out of reach, garbled netlists and missing tables.
 
@@ -274,6 +290,24 @@ The solved bandwidth and the mid-band gain must agree with ngspice AC within 0.5
 
 intoc starts ngspice once for an analysis, in pipe mode, and drives it a step at a time: the expanded listing, then one `op` with every small-signal value printed, then the reference. The kit's library loads in about 4 s, which is most of an analysis. `make bench` times `intoc analyse` on the colamp noise bench against one ngspice AC sweep of the same deck (50 points a decade over the range the reference covers, 1 kHz to 1 MHz), in five paired runs, and prints the median ratio. It is a benchmark and gates nothing. One run gave a median of 1.11, on a machine that other runs shared. The version with three ngspice starts an analysis gave 3.23 in the same pairing.
 
+## Modules
+
+| Module | Role |
+|---|---|
+| `intoc/netlist.py` | parses the netlist and expands its own subcircuits; kit files are left to ngspice |
+| `intoc/ngspice.py` | runs ngspice in batch or as one session, and turns its failures into errors |
+| `intoc/oppoint.py` | the expanded device list and one `op` with every value that the network reads |
+| `intoc/network.py` | the stamps, G and C |
+| `intoc/analysis.py` | every figure of "What it computes" |
+| `intoc/check.py` | the ngspice AC reference and the agreement verdict |
+| `intoc/stage.py` | one stage from netlist to reference, and the report as text, JSON and plot |
+| `intoc/gmid.py`, `intoc/lookup.py` | the tables' build and their reading |
+| `intoc/sizing.py`, `intoc/colamp_sizing.py` | the common-source sizer, and the column amplifier's model |
+| `intoc/paper.py`, `intoc/lesson.py` | the two reference stages |
+| `intoc/cli.py` | the command line only, which no other module imports |
+
+The column amplifier's model finds its devices by their connections in the block's netlist: the input quad by its gates on the OTA's inputs, the tail by the quad's common source, the recycling mirrors by their diodes on the input drains, the load mirror by the cascode above it, and Cf as the capacitor from the summing node to a port of `colamp` other than its input. A renamed device is sized all the same, and a netlist whose devices do not fit these roles is refused with the role that failed. The settling, noise and supply targets are read from the specification (`signoff/colamp.limits.toml`).
+
 ## Tests
 
 | File | What it holds |
@@ -289,7 +323,9 @@ intoc starts ngspice once for an analysis, in pipe mode, and drives it a step at
 | `tests/test_paper_stage.py` | each figure of `intoc paper` within 1% of the essay's and against a hand calculation or ngspice AC, the Miller estimate against the essay's second netlist, the 1% limit just either side, the pole ratio in either order, and a miss, a missing deck, a deck without its collector and a third pole through the command line |
 | `tests/test_lesson.py` | the lesson's stage at the bias that `intoc lesson` finds: the solved bandwidth within 2% of ngspice AC in all three cases, the dominant nodes, the time-constant estimate against the lesson's 8.45 MHz and the Miller estimate by hand, v(out) within 1 mV of 0.9 V from a second `op`, VIN within 20 mV of the lesson's, the gain from g to out against gm·(RD∥ro) and the degenerated stage, the gate capacitance against ngspice AC and the lesson's Cgs + Cgd, the lesson's 50-point grid against its own digits, the 1 mV bias limit just either side, a cut or garbled bias output, and a missing kit, a narrow nfet, a low supply and a deck without `cf` through the command line |
 | `tests/test_gmid.py` | the tables that `make gmid` builds: ID and gm within 0.5% of `op` and AC at grid lengths between VGS steps (tt at 27 °C, ss at 85 °C from a deck with `.temp`), gds and the capacitances within 1%, the lengths between the grid's at equal VGS and, against a 1 mV sweep, at equal gm/ID (1%), both noise densities against a noiseless load within 2%, the temperature and corner sense, lookup against at_vgs, gm/ID, length, VDS, VGS and temperature just inside and outside the grid, the highest crossing on the pfet's gm/ID bump, the peak first or later, a missing, garbled, truncated, NaN, incomplete or other device's table and a cut raw or noise file, and `nokit`, an unknown device and corner, `--jobs 0` and a lookup through the command line |
-| `tests/test_sizing.py` | `intoc size` as above |
+| `tests/test_sizing.py` | `intoc size` as above, and a renamed input device found by its connections |
+| `tests/test_intoc_operating_point.py` | the operating point at the head of the report against ngspice's own print, the instance names, VDS − VDSAT in either mode |
+| `tests/test_intoc_new_user.py` | `.png` added to a plot's name (a netlist's name included, which stays untouched), a plot into a missing folder refused before the analysis, a lookup for the kit `nokit`, and a noise target just below and above the source resistance's own 40.71 nV/√Hz |
 | `tests/test_intoc_colamp.py` | the column amplifier in the amplify phase as above |
 | `tests/test_predict.py` | the `predict` bench of sign-off: its deck with the corner's header and the cells in place of its own copies, the absolute and signed error for a prediction 10% high and low, the 50 mV operating-point limit just either side, a bench without its inductor, and one run at tt whose bandwidths lie within 0.5% of a plain AC sweep of the same deck |
 | `tests/test_ngspice_session.py` | one ngspice start for an analysis, a step longer than a pipe holds, a process that stops mid-step, ngspice's reason quoted with its error line |
