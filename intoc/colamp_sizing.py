@@ -348,7 +348,7 @@ def tail_units(cells, roles=None):
 
 
 def analyse_points(bench, cells_text, folder, jobs=None, corners=CORNERS, temperatures=TEMPERATURES,
-                   control="xdut.x"):
+                   control="xdut.x", kept=True):
     """intoc on the colamp bench at every corner and temperature, in parallel."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -364,7 +364,8 @@ def analyse_points(bench, cells_text, folder, jobs=None, corners=CORNERS, temper
         header.write_text(corner_header(*corners[corner], temp=temp))
         deck = run / "bench.spice"
         deck.write_text(replace_cells(bench_text, header, cells_path, cells_text))
-        return analyse_stage(deck, "vpix", "out", control=control, mid_band=1e3, folder=run / "intoc")
+        return analyse_stage(deck, "vpix", "out", control=control, mid_band=1e3, folder=run / "intoc",
+                             kept=kept)
 
     keys = [(corner, temp) for corner in corners for temp in temperatures]
     with ThreadPoolExecutor(max_workers=jobs or 2) as pool:
@@ -449,7 +450,8 @@ def size_colamp(cells_path, bench_path, targets=None, length=0.5, ratio=None, jo
 
     with tempfile.TemporaryDirectory(prefix="intoc-size-") as scratch:
         work = Path(folder) if folder else Path(scratch)
-        reports = analyse_points(bench_path, cells, work / "drawn", jobs, control=roles.summing)
+        reports = analyse_points(bench_path, cells, work / "drawn", jobs, control=roles.summing,
+                                 kept=folder is not None)
         drawn = {key: read_point(report, *key, units, drawn_ratio, roles) for key, report in reports.items()}
 
         curves, load_curves = {}, {}
@@ -469,7 +471,8 @@ def size_colamp(cells_path, bench_path, targets=None, length=0.5, ratio=None, jo
         choice = choose_colamp(drawn, curves, load_curves, targets, length, ratio, load_width=load_width)
 
         sized_cells = colamp_cells(cells, choice.width, length, choice.units, roles=roles)
-        reports = analyse_points(bench_path, sized_cells, work / "sized", jobs, control=roles.summing)
+        reports = analyse_points(bench_path, sized_cells, work / "sized", jobs, control=roles.summing,
+                                 kept=folder is not None)
         sized = {key: read_point(report, *key, choice.units, ratio, roles) for key, report in reports.items()}
     checks = [reanalysed(sized[key], figures, targets) for key, figures in zip(drawn, choice.figures)]
     return ColampSizing(targets, units, width, drawn_length, drawn_ratio, side, choice, drawn, drawn_figures,

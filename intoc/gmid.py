@@ -179,7 +179,7 @@ def sweep(kit, device, corner, run_folder):
     run_folder = Path(run_folder)
     if run_folder.exists():
         shutil.rmtree(run_folder)
-    output = ngspice.run(deck(kit, device, corner), run_folder)
+    output = ngspice.run(deck(kit, device, corner), run_folder, kept=True)
     series = _series_resistances(output, run_folder)
     shape = (len(LENGTHS), len(TEMPERATURES), len(DRAIN_VOLTAGES))
     raw = {name: np.empty(shape + (len(gate_voltages()),)) for name in VALUES}

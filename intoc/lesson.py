@@ -158,29 +158,30 @@ def settled(output):
                                      f"more than {1e3 * BIAS_LIMIT:g} mV from {OUTPUT_BIAS:g} V")
 
 
-def find_bias(path, folder):
+def find_bias(path, folder, kept=True):
     """vin for v(out) = 0.9 V, from one ngspice run of the deck at path."""
     deck = netlist.parse(path)
     supply = netlist.si_value(deck.element("vdd").value)
-    return read_bias(ngspice.run(deck.deck() + ngspice.control(*bias_commands(supply)), folder))
+    return read_bias(ngspice.run(deck.deck() + ngspice.control(*bias_commands(supply)), folder, kept=kept))
 
 
 def run(folder=None):
     """The bias, then one intoc analysis of each case at that bias."""
     deck = Path(STAGE)
     text = deck.read_text()
+    kept = folder is not None
     with tempfile.TemporaryDirectory(prefix="intoc-lesson-") as scratch:
         folder = Path(folder) if folder else Path(scratch)
         folder.mkdir(parents=True, exist_ok=True)
 
         path = folder / "bias.spice"
         path.write_text(case_deck(text, "none"))
-        result = Result(deck, find_bias(path, folder / "bias"))
+        result = Result(deck, find_bias(path, folder / "bias", kept))
 
         for case in CASES:
             path = folder / f"{case.name}.spice"
             path.write_text(case_deck(text, case.name, result.bias.vin))
-            report = analyse_stage(path, INPUT, OUTPUT, CONTROL, folder=folder / case.name)
+            report = analyse_stage(path, INPUT, OUTPUT, CONTROL, folder=folder / case.name, kept=kept)
             if report.bandwidth is None or report.reference["bandwidth"] is None:
                 raise analysis.AnalysisError(f"no -3 dB point with the capacitor {case.place}")
             if report.miller_gain is None:

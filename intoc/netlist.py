@@ -22,6 +22,8 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, 
           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?([a-z]*)")
 KEY = re.compile(r"[a-z_][a-z0-9_.]*")
+# ngspice reads a value from its leading number and scale and drops the rest (4k7 is 4k)
+LEADING_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?(?:meg|mil|[tgkmunpfa])?")
 CLOSERS = {"{": "}", "(": ")"}
 
 
@@ -450,6 +452,7 @@ class Netlist:
         self._elements = []
         self._by_name: dict[str, Element] = {}
         self._expand(self._top, "", {}, [])
+        self._check_values()
 
     def _structure(self):
         scope = self._top
@@ -538,6 +541,39 @@ class Netlist:
                               dict(local.params), local.source)
             self._elements.append(element)
             self._by_name[name] = element
+
+    def _check_values(self):
+        """Refuse an R, C or L value that ngspice would misread rather than reject.
+
+        A value that starts as a number is read up to its first bad character, even where a
+        .model has that name, so 2O0k (letter O) is 2 ohm. A bare name can be a .model or a .param.
+        A kit can define either, so with a kit loaded a name is left to ngspice.
+        """
+        names = self._parameter_names()
+        kit = bool(self.kit_libraries or self.kit_includes)
+        for element in self._elements:
+            token = element.model
+            if element.kind not in "rcl" or token is None:
+                continue
+            leading = LEADING_NUMBER.match(token)
+            if leading:
+                raise NetlistError(f"{element.source}: {element.name} has the value {token}, which is not "
+                                   f"a number (ngspice would read {leading.group()})")
+            if not kit and KEY.fullmatch(token) and token not in self.models and token not in names:
+                raise NetlistError(f"{element.source}: {element.name} has the value {token}, which is "
+                                   f"neither a number nor a .model or .param of the netlist")
+
+    def _parameter_names(self):
+        """Every name that a .param, a .subckt default or an instance sets, in any scope."""
+        names = {name for name, _ in self.params}
+        scopes = [self._top]
+        while scopes:
+            scope = scopes.pop()
+            names.update(name for name, _ in scope.params)
+            names.update(scope.defaults)
+            names.update(name for local in scope.body if local.kind == "x" for name in local.params)
+            scopes.extend(scope.definitions.values())
+        return names
 
     def elements(self) -> list[Element]:
         return list(self._elements)

@@ -19,60 +19,76 @@ FAILURE = re.compile(
 FIGURE = re.compile(r"^([^\s=]+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 PROMPT = re.compile(r"^ngspice \d+ -> ")
 CARD_ERROR = re.compile(r"\berror on line \d+", re.IGNORECASE)
+INTERRUPTED = re.compile(r"simulation interrupted", re.IGNORECASE)
+KIT_CARD = re.compile(r"^\.(?:lib|inc|include)\s+(\"[^\"]+\"|\S+)", re.IGNORECASE)
 
 
 class NgspiceError(RuntimeError):
     pass
 
 
-def run(deck, folder):
-    """Run a deck in batch mode in its own folder and return what ngspice printed."""
-    output, problem = attempt(deck, folder)
+def run(deck, folder, kept=False):
+    """Run a deck in batch mode in its own folder and return what ngspice printed.
+    An error names the folder only where the caller keeps it."""
+    output, problem = attempt(deck, folder, kept)
     if problem:
         raise NgspiceError(problem)
     return output
 
 
-def attempt(deck, folder):
+def attempt(deck, folder, kept=False):
     """Run a deck; return what ngspice printed and the first sign of failure, or None."""
     folder = prepare(deck, folder)
-    result = subprocess.run([_executable(), "-b", "deck.spice"], cwd=folder,
+    result = subprocess.run([_executable(), "-b", "deck.spice"], cwd=folder, env=_environment(folder),
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / "ngspice.out").write_text(output)
 
-    problem = failure(output, folder)
+    shown = folder if kept else None
+    problem = failure(output, shown)
     if problem:
         return output, problem
     if result.returncode != 0:
         tail = " | ".join(output.strip().splitlines()[-3:])
-        return output, f"ngspice exited with {result.returncode} in {folder}: {tail}"
+        return output, f"{_speaker(shown)} exited with {result.returncode}: {tail}"
     return output, None
 
 
-def failure(output, folder):
-    """The first line that voids a run, with ngspice's reason where it gives one below it."""
+def failure(output, folder=None):
+    """The first line that voids a run, with the card and the reason that ngspice gives below it.
+    The folder is named where one is given."""
     lines = [line for line in output.splitlines() if not PROMPT.match(line)]
     for index, line in enumerate(lines):
         if not FAILURE.search(line):
             continue
-        message = f"ngspice in {folder}: {line.strip()}"
+        message = f"{_speaker(folder)}: {line.strip()}"
         if CARD_ERROR.search(line):
-            card = None
-            for following in lines[index + 1:index + 6]:
-                if not following.strip():
-                    break
-                if following[0].isspace():
-                    if card is None:
-                        card = following.split()[0]
-                        continue
-                    break
-                message += f" {following.strip()}"
-                break
+            card, reason = _card_and_reason(lines[index + 1:index + 4])
+            if reason:
+                message += f" {reason}"
             if card:
                 message += f" (at {card})"
         return message
     return None
+
+
+def _card_and_reason(lines):
+    """The card that ngspice quotes indented under an error line, and the reason on the line after it,
+    which some messages indent as well."""
+    card = None
+    for line in lines:
+        text = line.strip()
+        if not text or INTERRUPTED.search(text):
+            break
+        if card is None and line[0].isspace():
+            card = text.split()[0]
+            continue
+        return card, text
+    return card, None
+
+
+def _speaker(folder):
+    return f"ngspice in {folder}" if folder is not None else "ngspice"
 
 
 def figures(output, echoed=False):
@@ -100,11 +116,13 @@ class Session:
     A writer thread feeds the commands, so that a long step cannot block on a full pipe.
     """
 
-    def __init__(self, deck, folder):
+    def __init__(self, deck, folder, kept=False):
         self.folder = prepare(deck, folder)
+        self.shown = self.folder if kept else None
         self.transcript = []
         self.steps = 0
         self.process = subprocess.Popen([_executable(), "-p", "deck.spice"], cwd=self.folder,
+                                        env=_environment(self.folder),
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.prefix = ["set num_threads=1"]
@@ -135,11 +153,11 @@ class Session:
         writer.join()
         self.transcript.append("".join(lines))
         output = "".join(line for line in lines if not PROMPT.match(line))
-        problem = failure(output, self.folder)
+        problem = failure(output, self.shown)
         if not ended:
             self._save()
             tail = " | ".join(output.strip().splitlines()[-3:])
-            problem = problem or f"ngspice stopped in {self.folder} before the step ended: {tail}"
+            problem = problem or f"{_speaker(self.shown)} stopped before the step ended: {tail}"
         return output, problem
 
     def run(self, *commands):
@@ -181,9 +199,42 @@ def _executable():
 
 def prepare(deck, folder):
     """A run folder with the deck and the kit's spinit."""
+    check_kit(deck)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if SPINIT.is_file():
         shutil.copy(SPINIT, folder / ".spiceinit")
     (folder / "deck.spice").write_text(deck)
     return folder
+
+
+def check_kit(deck):
+    """A deck that loads the kit needs its library files and its spinit readable, before ngspice runs.
+
+    Without the spinit ngspice reads the kit outside its compatibility mode and stops deep inside
+    a kit file, on a line that says nothing about the cause.
+    """
+    root = PDK_ROOT.resolve()
+    kit = False
+    for line in deck.splitlines():
+        match = KIT_CARD.match(line.strip())
+        if not match:
+            continue
+        path = Path(os.path.expandvars(match.group(1).strip('"')))
+        if not path.resolve().is_relative_to(root):
+            continue
+        kit = True
+        if not _readable(path):
+            raise NgspiceError(f"the kit library {path} is missing or unreadable (PDK_ROOT {PDK_ROOT})")
+    if kit and not _readable(SPINIT):
+        raise NgspiceError(f"the kit's spinit {SPINIT} is missing or unreadable, and ngspice needs it "
+                           f"to read the kit's libraries (PDK_ROOT {PDK_ROOT})")
+
+
+def _readable(path):
+    return Path(path).is_file() and os.access(path, os.R_OK)
+
+
+def _environment(folder):
+    """ngspice writes its command history to $HOME, so HOME is the run folder."""
+    return dict(os.environ, HOME=str(Path(folder).resolve()))

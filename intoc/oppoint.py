@@ -17,6 +17,10 @@ NOMINAL_TEMPERATURE = 27.0
 PRINT_WIDTH = 500
 LISTING = re.compile(r"^\s*\d+ : (.*)$")
 VALUE = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?[a-z]*$|^\{")
+# ngspice giving up on the operating point
+NO_CONVERGENCE = re.compile(r"timestep too small|stepping failed|iteration limit|dc solution failed"
+                            r"|operating point could not be simulated", re.IGNORECASE)
+TROUBLE = re.compile(r'trouble with node "([^"]+)"', re.IGNORECASE)
 
 
 class OperatingPointError(ValueError):
@@ -91,12 +95,13 @@ def operating_point(deck, folder):
 def solve(session):
     """The session's operating point: the expanded devices, then one `op` and its prints."""
     devices = listing(session)
+    converge(session)
 
     queries = []
     for device in devices:
         for name in _value_names(device):
             queries.append(f"@{_path(device, name)}")
-    commands = ["op", "set numdgt = 12", "print all"]
+    commands = ["set numdgt = 12", "print all"]
     line = []
     for query in queries:
         if line and len(" ".join(line + [query])) > PRINT_WIDTH:
@@ -127,6 +132,18 @@ def solve(session):
                 if not key.startswith("@") and "#" not in key}
     currents = {key[:-len("#branch")]: value for key, value in printed.items() if key.endswith("#branch")}
     return OperatingPoint(devices, voltages, currents)
+
+
+def converge(session):
+    """Run `op` on its own, so that a failure to converge is told apart from a failed print."""
+    output, problem = session.attempt("op")
+    if not problem:
+        return
+    if NO_CONVERGENCE.search(output):
+        trouble = TROUBLE.search(output)
+        where = f" (trouble with node {trouble.group(1).lower()})" if trouble else ""
+        raise OperatingPointError(f"the operating point did not converge: {problem}{where}")
+    raise ngspice.NgspiceError(problem)
 
 
 def check_dc_paths(devices):

@@ -247,8 +247,9 @@ def analyse_common_source(size, folder=None):
         work.mkdir(parents=True, exist_ok=True)
         deck = work / "stage.spice"
         deck.write_text(common_source_deck(size))
-        bias = find_bias(deck, work / "bias")
+        bias = find_bias(deck, work / "bias", kept=folder is not None)
         deck.write_text(common_source_deck(size, bias.vin))
-        report = analyse_stage(deck, "vin", "out", control="g", mid_band=1e3, folder=work / "intoc")
+        report = analyse_stage(deck, "vin", "out", control="g", mid_band=1e3, folder=work / "intoc",
+                               kept=folder is not None)
     report.gate_voltage = bias.vin
     return report

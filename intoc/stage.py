@@ -19,9 +19,10 @@ ERRORS = (StageError, netlist.NetlistError, oppoint.OperatingPointError, network
 
 
 def analyse_stage(path, input_source, output, control=None, source_resistance=None, load=None,
-                  mid_band=None, folder=None):
+                  mid_band=None, folder=None, kept=None):
     """Analyse one stage of a netlist at its ngspice operating point, with the ngspice AC reference
-    and the verdict of the two against each other."""
+    and the verdict of the two against each other. An error names the run folder only where it is
+    kept, which a given folder is unless the caller says otherwise."""
     deck_netlist = netlist.parse(path)
     input_source, output = input_source.lower(), output.lower()
     source = deck_netlist.element(input_source)
@@ -40,8 +41,9 @@ def analyse_stage(path, input_source, output, control=None, source_resistance=No
         load=(output, load) if load else None)
 
     with tempfile.TemporaryDirectory(prefix="intoc-") as scratch:
+        kept = bool(folder) if kept is None else kept
         folder = Path(folder) if folder else Path(scratch)
-        with ngspice.Session(deck, folder / "ngspice") as session:
+        with ngspice.Session(deck, folder / "ngspice", kept=kept) as session:
             point = oppoint.solve(session)
             stage = network.build(point, input_source)
             report = analysis.analyse(stage, output, control, mid_band)

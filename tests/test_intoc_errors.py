@@ -2,12 +2,14 @@
 
 import json
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from intoc import netlist, ngspice
 from stagetools import ROOT, header
 
 STAGES = Path("tests/cases/stages")
@@ -137,3 +139,135 @@ def test_json_is_strict(tmp_path):
     assert result.returncode == 0, result.stderr
     strict_json(result.stdout)
     assert result.stderr == ""
+
+
+# values that ngspice would misread
+
+def test_value_typo(tmp_path):
+    """2O0k with the letter O is 2 ohm to ngspice, so the parser names the card."""
+    deck = BAD / "value_typo.spice"
+    arguments, message = header(ROOT / deck)
+    line = refused(tmp_path, deck, *arguments, timeout=15)
+    assert message in line and "intoc-" not in line
+
+
+VALUE_CARDS = {"r": "r1 in out {}\nc1 out 0 1n\n", "c": "r1 in out 1k\nc1 out 0 {}\n",
+               "l": "r1 in out 1k\nc1 out 0 1n\nl1 out 0 {}\n"}
+
+
+@pytest.mark.parametrize("kind, token, read, model", [
+    ("r", "4k7", "4k", True), ("c", "1O0n", "1", True), ("l", "-1.5.3u", "-1.5", False),
+    ("r", "2*rload", "2", False),
+])
+def test_garbled_number(kind, token, read, model):
+    """A value that starts as a number is refused even where a .model has its name, because ngspice
+    then reads the number and ignores the model."""
+    text = "* garbled\n" + (f".model {token} {kind}\n" if model else "") + "vin in 0 dc 0\n"
+    with pytest.raises(netlist.NetlistError) as caught:
+        netlist.parse_text(text + VALUE_CARDS[kind].format(token), ROOT / BAD)
+    assert f"has the value {token.lower()}, which is not a number (ngspice would read {read})" in str(caught.value)
+
+
+UNNAMED = "* bare name\nvin in 0 dc 0\nr1 in out rpoly l=10u w=1u\nc1 out 0 1n\n"
+KIT = f".lib {ngspice.PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+
+
+def test_bare_name_without_a_definition():
+    with pytest.raises(netlist.NetlistError) as caught:
+        netlist.parse_text(UNNAMED, ROOT / BAD)
+    assert "<text>:3: r1 has the value rpoly, which is neither a number nor a .model or .param" in str(caught.value)
+
+
+@pytest.mark.parametrize("definition", [".model rpoly r rsh=100", ".param rpoly=1k", KIT.strip()],
+                         ids=["model", "param", "kit"])
+def test_bare_name_with_a_definition(definition):
+    """A kit can define the name in files that intoc does not read, so a kit deck is left to ngspice."""
+    text = UNNAMED.replace("vin", f"{definition}\nvin", 1)
+    assert netlist.parse_text(text, ROOT / BAD).element("r1").model == "rpoly"
+
+
+def test_named_values(tmp_path):
+    """A model and a bare parameter as values pass through intoc and ngspice, at 1k and 2k."""
+    arguments, _ = header(ROOT / BAD / "named_values.spice")
+    result = intoc([BAD / "named_values.spice", *arguments, "--json"], environment(tmp_path))
+    assert result.returncode == 0, result.stderr
+    report = strict_json(result.stdout)
+    resistance = next(entry["resistance"] for entry in report["nodes"] if entry["node"] == "out")
+    assert resistance == pytest.approx(1e3 * 2e3 / 3e3, rel=1e-9)
+
+
+# the kit
+
+def kit_root(tmp_path, spinit):
+    """A PDK_ROOT under tmp_path that holds the stand-in kit library and, if asked, a spinit."""
+    combined = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined"
+    combined.mkdir(parents=True)
+    shutil.copy(ROOT / BAD / "kit_root_library.spice", combined / "sky130.lib.spice")
+    if spinit:
+        (combined / "spinit").write_text("set ngbehavior=hsa\n")
+    return tmp_path / "pdk"
+
+
+def test_kit_library_missing(tmp_path):
+    """A PDK_ROOT without the kit: the library card is named before ngspice runs."""
+    (tmp_path / "pdk").mkdir()
+    line = refused(tmp_path, BAD / "kit_root.spice", "--input", "vin", "--output", "out",
+                   env=environment(tmp_path, PDK_ROOT=str(tmp_path / "pdk")), timeout=15)
+    assert "kit_root.spice:3: .lib file $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice not found" in line
+
+
+def test_kit_spinit_missing(tmp_path):
+    """The library is there and its spinit is not: the spinit is named before ngspice runs."""
+    root = kit_root(tmp_path, spinit=False)
+    arguments, message = header(ROOT / BAD / "kit_root.spice")
+    line = refused(tmp_path, BAD / "kit_root.spice", *arguments,
+                   env=environment(tmp_path, PDK_ROOT=str(root)), timeout=15)
+    spinit = root / "sky130A" / "libs.tech" / "combined" / "spinit"
+    assert f"the kit's spinit {spinit} {message}" in line
+
+
+@pytest.mark.xfail(strict=True, reason="the parser reads a kit library outside PDK_ROOT as the user's own "
+                                       "file and stops on the kit's dialect, and the check belongs in "
+                                       "netlist.py's reader")
+def test_kit_library_outside_root(tmp_path):
+    """The deck names the kit by a path that PDK_ROOT does not hold."""
+    root = tmp_path / "pdk"
+    root.mkdir()
+    arguments, message = header(ROOT / BAD / "kit_outside_root.spice")
+    line = refused(tmp_path, BAD / "kit_outside_root.spice", *arguments,
+                   env=environment(tmp_path, PDK_ROOT=str(root)), timeout=15)
+    assert message in line and str(root) in line
+
+
+# the operating point
+
+def test_no_convergence(tmp_path):
+    """ngspice gives up after gmin and source stepping and the transient op, the same way each run."""
+    deck = BAD / "no_convergence.spice"
+    arguments, message = header(ROOT / deck)
+    lines = [refused(tmp_path, deck, *arguments, timeout=60) for _ in range(2)]
+    assert message in lines[0] and lines[1] == lines[0]
+
+
+def test_run_folder_named_only_where_kept(tmp_path):
+    deck = BAD / "no_convergence.spice"
+    arguments, _ = header(ROOT / deck)
+    scratch = refused(tmp_path, deck, *arguments, timeout=60)
+    assert "intoc-" not in scratch and str(tmp_path) not in scratch
+
+    kept = tmp_path / "kept"
+    result = intoc([deck, *arguments, "--keep", kept], environment(tmp_path), timeout=60)
+    assert result.returncode == 2
+    assert f"ngspice in {kept / 'ngspice'}: " in result.stderr
+    assert "Transient op failed" in (kept / "ngspice" / "ngspice.out").read_text()
+
+
+# the user's home
+
+def test_nothing_written_to_home(tmp_path):
+    """ngspice keeps its command history in $HOME, and a run must leave the user's home alone."""
+    home = tmp_path / "home"
+    home.mkdir()
+    result = intoc([STAGE, "--input", "vin", "--output", "out"], environment(tmp_path, HOME=str(home)))
+    assert result.returncode == 0, result.stderr
+    assert list(home.iterdir()) == []

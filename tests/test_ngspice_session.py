@@ -58,3 +58,51 @@ def test_error_line_quotes_the_reason_below_it():
 
 def test_echoed_commands_are_not_failures():
     assert ngspice.failure("ngspice 4 -> let nan_count = 0\nngspice 5 -> print error_bound\n", "here") is None
+
+
+def test_indented_reason_is_quoted():
+    """ngspice indents some reasons under the card, as for a resistor whose model it does not know."""
+    output = ("Error on line 3 or its substitute:\n"
+              "  r1 in out rpoly\n"
+              "  unknown parameter (rpoly) \n"
+              "    Simulation interrupted due to error!\n")
+    assert ngspice.failure(output) == ("ngspice: Error on line 3 or its substitute: "
+                                       "unknown parameter (rpoly) (at r1)")
+
+
+def test_card_without_reason():
+    output = "Error on line 3 or its substitute:\n  r1 in out rpoly\n    Simulation interrupted due to error!\n"
+    assert ngspice.failure(output) == "ngspice: Error on line 3 or its substitute: (at r1)"
+
+
+@pytest.mark.parametrize("kept", [False, True])
+def test_folder_named_only_where_kept(tmp_path, kept):
+    with ngspice.Session(LOW_PASS, tmp_path, kept=kept) as session:
+        _, problem = session.attempt("print v(nowhere)")
+    assert problem.startswith(f"ngspice in {tmp_path}: " if kept else "ngspice: ")
+
+
+def test_batch_folder_named_only_where_kept(tmp_path):
+    deck = LOW_PASS + ngspice.control("print v(nowhere)")
+    with pytest.raises(ngspice.NgspiceError) as caught:
+        ngspice.run(deck, tmp_path / "scratch")
+    assert str(tmp_path) not in str(caught.value)
+    with pytest.raises(ngspice.NgspiceError) as caught:
+        ngspice.run(deck, tmp_path / "kept", kept=True)
+    assert f"ngspice in {tmp_path / 'kept'}: " in str(caught.value)
+
+
+def test_kit_library_checked_before_ngspice(tmp_path, monkeypatch):
+    """A kit card whose file is gone, and a spinit that is no file, each stop the run unstarted."""
+    monkeypatch.setattr(ngspice.subprocess, "Popen", None)
+    missing = ngspice.PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "nowhere.lib.spice"
+    with pytest.raises(ngspice.NgspiceError, match=f"the kit library {missing} is missing or unreadable"):
+        ngspice.Session(f"* kit\n.lib {missing} tt\n" + LOW_PASS, tmp_path)
+
+    library = ngspice.PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    monkeypatch.setattr(ngspice, "SPINIT", tmp_path)
+    with pytest.raises(ngspice.NgspiceError, match=f"the kit's spinit {tmp_path} is missing or unreadable"):
+        ngspice.Session(f"* kit\n.lib {library} tt\n" + LOW_PASS, tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+    ngspice.check_kit(LOW_PASS)

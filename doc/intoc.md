@@ -20,7 +20,9 @@ intoc analyse NETLIST --input SOURCE --output NODE [--control NODE]
 | `--plot` | a PNG with the Bode plot (the Miller, time-constant and delay estimates and the ngspice point marked) and the pole map; `.png` is added to a name without it, and the folder must exist, which is checked before the analysis starts |
 | `--keep` | keep the ngspice run folders |
 
-A bad netlist, an unknown element, a node without a DC path, a missing ngspice, a node that is not in the deck or a mid-band frequency where the response is not flat stops the command with one line `intoc: error: ...` and exit status 2, and nothing is written. Where intoc's network and ngspice AC disagree by more than 0.5% on the bandwidth or the mid-band gain, the report (and the JSON) is still printed, one line `intoc: the network does not match ngspice AC: ...` goes to stderr and the exit status is 1 (see "The check against ngspice"). An ngspice error gives ngspice's reason with the card it names (an nfet of W = 0.25 um says `could not find a valid modelname`).
+A bad netlist, an unknown element, a node without a DC path, a missing ngspice, a node that is not in the deck or a mid-band frequency where the response is not flat stops the command with one line `intoc: error: ...` and exit status 2, and nothing is written. Where intoc's network and ngspice AC disagree by more than 0.5% on the bandwidth or the mid-band gain, the report (and the JSON) is still printed, one line `intoc: the network does not match ngspice AC: ...` goes to stderr and the exit status is 1 (see "The check against ngspice"). An ngspice error gives ngspice's reason with the card it names (an nfet of W = 0.25 um says `could not find a valid modelname`). The run folder is named only where `--keep` keeps it.
+
+A few mistakes that ngspice would pass over are caught before it runs. ngspice reads an R, C or L value up to the first character that does not belong to a number, so `2O0k` typed with the letter O is 2 Ω and `4k7` is 4 kΩ. intoc refuses such a value with its file and line, and without a kit it also refuses a bare name that is no `.model` or `.param` of the netlist. A deck that loads the kit needs the kit's library and `$PDK_ROOT/sky130A/libs.tech/combined/spinit`, and a missing or unreadable one is named. Where ngspice finds no operating point after gmin stepping, source stepping and the transient op, the line reads `the operating point did not converge:` with ngspice's reason and the node it had trouble with (`tests/cases/bad/no_convergence.spice`, a node into which every current flows).
 
 ## The operating point
 
@@ -288,7 +290,7 @@ In the reference each capacitor that intoc shorts (1 F or more) is set by `alter
 
 The solved bandwidth and the mid-band gain must agree with ngspice AC within 0.5%. Where they do not, the report ends with `intoc's network does not match ngspice AC`, the JSON carries both figures, their errors and the verdict under `agreement`, and the exit status is 1. The small-signal network is then not the one that ngspice solves, which happens with a device outside its model, a junction left out or a bias that makes no sense. `tests/cases/bad/off_nfet.spice` pushes 1 A into an nfet whose gate is at 0 V. ngspice puts `out` at 16.5 kV there, and intoc solves 76.06 kHz against ngspice's 201.4 MHz, with a mid-band gain 14% apart, and exits 1 (`tests/test_intoc_agreement.py`). A caller that wants the figures in spite of a mismatch reads the JSON, as the `predict` bench of sign-off does, so the specification's 10% row on the prediction keeps its meaning. Every stage case agrees within 0.004% (the largest is `folded_cascode.spice`), and the colamp noise bench within 0.047%.
 
-intoc starts ngspice once for an analysis, in pipe mode, and drives it a step at a time: the expanded listing, then one `op` with every small-signal value printed, then the reference. The kit's library loads in about 4 s, which is most of an analysis. `make bench` times `intoc analyse` on the colamp noise bench against one ngspice AC sweep of the same deck (50 points a decade over the range the reference covers, 1 kHz to 1 MHz), in five paired runs, and prints the median ratio. It is a benchmark and gates nothing. One run gave a median of 1.11, on a machine that other runs shared. The version with three ngspice starts an analysis gave 3.23 in the same pairing.
+intoc starts ngspice once for an analysis, in pipe mode, and drives it a step at a time: the expanded listing, then one `op` with every small-signal value printed, then the reference. ngspice runs with its HOME in the run folder. Its command history (about 170 lines a run) stays there, and the user's home is left alone. The kit's library loads in about 4 s, which is most of an analysis. `make bench` times `intoc analyse` on the colamp noise bench against one ngspice AC sweep of the same deck (50 points a decade over the range the reference covers, 1 kHz to 1 MHz), in five paired runs, and prints the median ratio. It is a benchmark and gates nothing. One run gave a median of 1.11, on a machine that other runs shared. The version with three ngspice starts an analysis gave 3.23 in the same pairing.
 
 ## Modules
 
@@ -337,9 +339,10 @@ The planted fault `intoc_wrong_sign` (`tests/faults/intoc_wrong_sign.patch`) fli
 
 ## Known misses
 
-One stage case fails a test and stays in as an expected failure (`MISSES` in `tests/stagetools.py`), and so does one test of the lesson's stage. `ota_open_loop_1k.spice`, a miss until the reference set its 1 TF by `alter`, now agrees with ngspice within 1.2e-6 (77.355 kHz both ways).
+One stage case fails a test and stays in as an expected failure (`MISSES` in `tests/stagetools.py`), and so do one test of the lesson's stage and one of the command line's errors. `ota_open_loop_1k.spice`, a miss until the reference set its 1 TF by `alter`, now agrees with ngspice within 1.2e-6 (77.355 kHz both ways).
 
 | Case | Test | What happens |
 |---|---|---|
 | `two_drains.spice` | polynomial roots against the eigenvalues | the polynomial formed from traces of powers loses the THz roots of six poles spread from 116 MHz to 18 THz (3.9 THz against 17.5 THz). The listed poles are the eigenvalue ones, and T = −Σ1/p holds on them. |
+| `kit_outside_root.spice` | the kit library and PDK_ROOT named in the error (`tests/test_intoc_errors.py`) | with PDK_ROOT at a folder that lacks the kit, a `.lib` that names the kit at `/opt/pdk` is read by intoc's parser as the deck's own file, and the parser stops on the kit's dialect (`parameters_fet_tt.spice:19: .param cannot read +`). |
 | lesson stage, 20 fF from gate to drain | Miller estimate within 1% of the lesson's 9.237 MHz (`tests/test_lesson.py`) | intoc gives 9.433 MHz. Its multiplier bridges only the capacitance from g to out, and the kit's own gate-drain capacitance (0.49 fF) hangs on the internal drain node behind the 34 Ω drain resistor, so it is never multiplied. |
