@@ -259,6 +259,8 @@ class _Reader:
         else:
             section = None
 
+        _check_kit_root(card, path, self.pdk_root)
+
         # kit files are left to ngspice, which knows their dialect
         if path.is_relative_to(self.pdk_root):
             if section is None:
@@ -275,6 +277,15 @@ class _Reader:
         self.open_files.append(key)
         self.read(path.read_text(errors="replace"), shown, path.parent, section, asked_by=card)
         self.open_files.pop()
+
+
+def _check_kit_root(card, path, pdk_root):
+    """A file of a kit tree (ROOT/KIT/libs.tech/...) outside PDK_ROOT would be read as the deck's own,
+    and the parser would stop on the kit's dialect."""
+    parts = path.parts
+    if "libs.tech" in parts[2:] and not path.is_relative_to(pdk_root):
+        root = Path(*parts[:parts.index("libs.tech") - 1])
+        raise card.error(f"{card.keyword} {path} belongs to the kit under {root}, but PDK_ROOT is {pdk_root}")
 
 
 # circuit structure

@@ -226,9 +226,6 @@ def test_kit_spinit_missing(tmp_path):
     assert f"the kit's spinit {spinit} {message}" in line
 
 
-@pytest.mark.xfail(strict=True, reason="the parser reads a kit library outside PDK_ROOT as the user's own "
-                                       "file and stops on the kit's dialect, and the check belongs in "
-                                       "netlist.py's reader")
 def test_kit_library_outside_root(tmp_path):
     """The deck names the kit by a path that PDK_ROOT does not hold."""
     root = tmp_path / "pdk"

@@ -22,7 +22,7 @@ intoc analyse NETLIST --input SOURCE --output NODE [--control NODE]
 
 A bad netlist, an unknown element, a node without a DC path, a missing ngspice, a node that is not in the deck or a mid-band frequency where the response is not flat stops the command with one line `intoc: error: ...` and exit status 2, and nothing is written. Where intoc's network and ngspice AC disagree by more than 0.5% on the bandwidth or the mid-band gain, the report (and the JSON) is still printed, one line `intoc: the network does not match ngspice AC: ...` goes to stderr and the exit status is 1 (see "The check against ngspice"). An ngspice error gives ngspice's reason with the card it names (an nfet of W = 0.25 um says `could not find a valid modelname`). The run folder is named only where `--keep` keeps it.
 
-A few mistakes that ngspice would pass over are caught before it runs. ngspice reads an R, C or L value up to the first character that does not belong to a number, so `2O0k` typed with the letter O is 2 Ω and `4k7` is 4 kΩ. intoc refuses such a value with its file and line, and without a kit it also refuses a bare name that is no `.model` or `.param` of the netlist. A deck that loads the kit needs the kit's library and `$PDK_ROOT/sky130A/libs.tech/combined/spinit`, and a missing or unreadable one is named. Where ngspice finds no operating point after gmin stepping, source stepping and the transient op, the line reads `the operating point did not converge:` with ngspice's reason and the node it had trouble with (`tests/cases/bad/no_convergence.spice`, a node into which every current flows).
+A few mistakes that ngspice would pass over are caught before it runs. ngspice reads an R, C or L value up to the first character that does not belong to a number, so `2O0k` typed with the letter O is 2 Ω and `4k7` is 4 kΩ. intoc refuses such a value with its file and line, and without a kit it also refuses a bare name that is no `.model` or `.param` of the netlist. A deck that loads the kit needs the kit's library and `$PDK_ROOT/sky130A/libs.tech/combined/spinit`, and a missing or unreadable one is named. A `.lib` or `.include` that names a kit tree outside `$PDK_ROOT` is refused with both paths, because intoc would otherwise read the kit's files as the deck's own. Where ngspice finds no operating point after gmin stepping, source stepping and the transient op, the line reads `the operating point did not converge:` with ngspice's reason and the node it had trouble with (`tests/cases/bad/no_convergence.spice`, a node into which every current flows).
 
 ## The operating point
 
@@ -339,10 +339,9 @@ The planted fault `intoc_wrong_sign` (`tests/faults/intoc_wrong_sign.patch`) fli
 
 ## Known misses
 
-One stage case fails a test and stays in as an expected failure (`MISSES` in `tests/stagetools.py`), and so do one test of the lesson's stage and one of the command line's errors. `ota_open_loop_1k.spice`, a miss until the reference set its 1 TF by `alter`, now agrees with ngspice within 1.2e-6 (77.355 kHz both ways).
+One stage case fails a test and stays in as an expected failure (`MISSES` in `tests/stagetools.py`), and so does one test of the lesson's stage. `ota_open_loop_1k.spice`, a miss until the reference set its 1 TF by `alter`, now agrees with ngspice within 1.2e-6 (77.355 kHz both ways).
 
 | Case | Test | What happens |
 |---|---|---|
 | `two_drains.spice` | polynomial roots against the eigenvalues | the polynomial formed from traces of powers loses the THz roots of six poles spread from 116 MHz to 18 THz (3.9 THz against 17.5 THz). The listed poles are the eigenvalue ones, and T = −Σ1/p holds on them. |
-| `kit_outside_root.spice` | the kit library and PDK_ROOT named in the error (`tests/test_intoc_errors.py`) | with PDK_ROOT at a folder that lacks the kit, a `.lib` that names the kit at `/opt/pdk` is read by intoc's parser as the deck's own file, and the parser stops on the kit's dialect (`parameters_fet_tt.spice:19: .param cannot read +`). |
 | lesson stage, 20 fF from gate to drain | Miller estimate within 1% of the lesson's 9.237 MHz (`tests/test_lesson.py`) | intoc gives 9.433 MHz. Its multiplier bridges only the capacitance from g to out, and the kit's own gate-drain capacitance (0.49 fF) hangs on the internal drain node behind the 34 Ω drain resistor, so it is never multiplied. |
