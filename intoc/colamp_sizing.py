@@ -1,9 +1,4 @@
-"""The column amplifier's sizing model: its input devices and tail sized around the drawn bias.
-
-The tail is a count of reference units and the input devices' width is chosen, so the reference's
-current at each corner comes from an analysis of the drawn netlist. Each device's role is read from
-the block's netlist by its connections, never from its name.
-"""
+"""The column amplifier's sizing model, with its devices found by their connections in the block's netlist."""
 
 import math
 import re
