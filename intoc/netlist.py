@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-KINDS = "rclgevimx"
+KINDS = "rcldgevimx"
 GROUND = {"0", "gnd"}
 
 KEPT_CARDS = {".model", ".options", ".option", ".opt", ".temp", ".ic", ".nodeset", ".global",
@@ -423,6 +423,20 @@ def _mosfet(card, tokens):
     return positional[:-1], None, positional[-1], params
 
 
+def _diode(card, tokens):
+    positional, params = _split(card, [token for token in tokens[1:] if token != "off"])
+    if len(positional) < 3 or _is_value(positional[2]):
+        raise card.error(f"{card.keyword} needs 2 nodes and a model")
+    nodes, model, rest = positional[:2], positional[2], positional[3:]
+    if len(rest) > 1 or (rest and not _is_value(rest[0])):
+        raise card.error(f"{card.keyword} has an unexpected {rest[-1]}")
+    if rest:
+        if "area" in params:
+            raise card.error(f"{card.keyword} gives its area twice")
+        params["area"] = rest[0]
+    return nodes, None, model, params
+
+
 def _instance(card, tokens):
     positional, params = _split(card, tokens[1:])
     if not positional:
@@ -430,7 +444,7 @@ def _instance(card, tokens):
     return positional[:-1], None, positional[-1], params
 
 
-READERS = {"r": _two_terminal, "c": _two_terminal, "l": _two_terminal, "g": _controlled,
+READERS = {"r": _two_terminal, "c": _two_terminal, "l": _two_terminal, "d": _diode, "g": _controlled,
            "e": _controlled, "v": _independent, "i": _independent, "m": _mosfet, "x": _instance}
 
 
@@ -438,7 +452,8 @@ def _element(card):
     name = card.keyword
     kind = name[0]
     if kind not in KINDS:
-        raise card.error(f"unknown element {name}: intoc handles only R, C, L, G, E, V, I, M and X")
+        raise card.error(f"unknown element {name}: intoc handles only R, C, L, G, E, V, I, M and X cards "
+                         f"and junction diodes (D)")
     tokens = _tokens(card)
     nodes, value, model, params = READERS[kind](card, tokens)
     _check_nodes(card, nodes)

@@ -16,6 +16,11 @@ DC_PATH_INDUCTANCE = 1.0
 # open-loop bench), so it is a short, a 0 V branch, in the small-signal network.
 SHORT_CAPACITANCE = 1.0
 
+# The kit's diodes carry 9.81e-10 ohm um2 over their area in series, 1e-10 ohm and less. Stamped,
+# it would add a node whose pole lies above 1e20 Hz, so a diode's series resistance below this
+# is left out.
+DIODE_SERIES_RESISTANCE = 1e-3
+
 
 # what a MOSFET's stamp reads from its operating point
 STAMP_VALUES = ("gm", "gds", "gmbs", "gbd", "gbs", "vds", "cgg", "cgd", "cgs", "cdg", "cdd", "cds",
@@ -77,7 +82,8 @@ def build(op, input_source):
             if node not in GROUND and node not in nodes:
                 nodes.append(node)
 
-    # series drain and source resistance puts the channel between internal nodes, as in BSIM4
+    # series drain and source resistance puts the channel between internal nodes, as in BSIM4,
+    # and a diode's series resistance puts its junction behind the anode
     terminals = {}
     for device in devices:
         terminals[device.name] = list(device.nodes)
@@ -87,6 +93,10 @@ def build(op, input_source):
                     internal = f"{device.name}#{name}"
                     nodes.append(internal)
                     terminals[device.name][position] = internal
+        if device.kind == "d" and diode_series_conductance(device) > 0:
+            internal = f"{device.name}#anode"
+            nodes.append(internal)
+            terminals[device.name][0] = internal
     branches = []
     for device in devices:
         if (device.kind in "ve" or (device.kind == "l" and device.values["inductance"] < DC_PATH_INDUCTANCE)
@@ -122,6 +132,9 @@ def build(op, input_source):
 
         elif kind == "d":
             unit = np.array([[1.0, -1.0], [-1.0, 1.0]])
+            series = diode_series_conductance(device)
+            if series > 0:
+                _add(G, [row(device.nodes[0]), rows[0]], series * unit)
             _add(G, rows, device.values["gd"] * unit)
             _add(C, rows, device.values["cd"] * unit)
             network.elements.append(Capacitance(device.name, "diode", rows, device.values["cd"] * unit))
@@ -187,6 +200,17 @@ def series_conductance(device, terminal):
     squares = device.values["nrd" if terminal == "drain" else "nrs"]
     resistance = device.values["rsh"] * squares
     return device.values["m"] / resistance if resistance > 0 else 0.0
+
+
+def diode_series_conductance(device):
+    """1/rs times area and m, at the device temperature; zero below DIODE_SERIES_RESISTANCE."""
+    values = device.values
+    if values["rs"] <= 0:
+        return 0.0
+    rise = values["temp"] - values["tnom"]
+    factor = 1.0 + values["trs"] * rise + values["trs2"] * rise * rise
+    resistance = values["rs"] * factor / (values["area"] * values["m"])
+    return 1.0 / resistance if resistance >= DIODE_SERIES_RESISTANCE else 0.0
 
 
 def mosfet(values):

@@ -11,7 +11,10 @@ MOSFET_VALUES = ("gm", "gds", "gmbs", "gbd", "gbs", "vds", "vgs", "id", "vdsat",
                  "cgg", "cgd", "cgs", "cdg", "cdd", "cds", "cbg", "cbd", "cbs",
                  "capbd", "capbs", "cgso", "cgdo", "cgbo", "nrd", "nrs", "m")
 RESISTOR_VALUES = ("resistance", "m", "temp", "tc1", "tc2", "scale")
+DIODE_VALUES = ("gd", "cd", "id", "area", "m", "temp")
 MODEL_VALUES = ("tc1", "tc2", "tnom")
+# read with showmod, by device name, since the kit's model names hold a colon
+SHOWMOD_VALUES = {"m": ("rsh",), "d": ("rs", "trs", "trs2", "tnom")}
 NOMINAL_TEMPERATURE = 27.0
 # several vectors a print, on lines well inside ngspice's input buffer
 PRINT_WIDTH = 500
@@ -53,10 +56,20 @@ def read_listing(output, problem):
     is raised after the DC-path check, which names the node."""
     devices = []
     ended = False
+    title = None
+    first = True
     for line in output.splitlines():
         match = LISTING.match(line)
         if not match:
+            if first and title is None and line.startswith("\t"):
+                title = line.strip()
             continue
+        # listing prints the title, then lists it again as card 1 unless it is a comment,
+        # and a title such as "diode load" would read as a card
+        if first and match.group(1).strip() == title:
+            first = False
+            continue
+        first = False
         card = match.group(1).split()
         if not card:
             continue
@@ -111,11 +124,12 @@ def solve(session):
     if line:
         commands.append("print " + " ".join(line))
     for device in devices:
-        if device.kind == "m":
-            commands += [f"echo intoc_model {device.name}", f"showmod {device.name} : rsh"]
+        if device.kind in SHOWMOD_VALUES:
+            commands += [f"echo intoc_model {device.name}",
+                         f"showmod {device.name} : {' '.join(SHOWMOD_VALUES[device.kind])}"]
     output = session.run(*commands)
     printed = ngspice.figures(output)
-    sheet = _sheet_resistances(output)
+    models = _model_values(output)
 
     for device in devices:
         for name in _value_names(device):
@@ -123,10 +137,10 @@ def solve(session):
             if key not in printed:
                 raise OperatingPointError(f"ngspice printed no {key}")
             device.values[name] = printed[key]
-        if device.kind == "m":
-            if device.name not in sheet:
-                raise OperatingPointError(f"ngspice printed no sheet resistance for {device.name}")
-            device.values["rsh"] = sheet[device.name]
+        for name in SHOWMOD_VALUES.get(device.kind, ()):
+            if name not in models.get(device.name, {}):
+                raise OperatingPointError(f"ngspice printed no model {name} for {device.name}")
+            device.values[name] = models[device.name][name]
 
     voltages = {key: value for key, value in printed.items()
                 if not key.startswith("@") and "#" not in key}
@@ -187,18 +201,21 @@ def resistance(device):
     return values["resistance"] * factor * values["scale"] / values["m"]
 
 
-def _sheet_resistances(output):
-    """The model's rsh after each `echo intoc_model NAME`, from showmod."""
-    sheet = {}
+def _model_values(output):
+    """The model values that showmod prints after each `echo intoc_model NAME`, by device."""
+    models = {}
     device = None
     for line in output.splitlines():
         words = line.split()
         if len(words) == 2 and words[0] == "intoc_model":
             device = words[1]
-        elif device and len(words) == 2 and words[0] == "rsh":
-            sheet[device] = float(words[1])
-            device = None
-    return sheet
+            models[device] = {}
+        elif device and len(words) == 2 and words[0] not in models[device]:
+            try:
+                models[device][words[0]] = float(words[1])
+            except ValueError:
+                continue
+    return models
 
 
 def _value_names(device):
@@ -218,7 +235,7 @@ def _value_names(device):
     if device.kind in "ge":
         return ("gain",)
     if device.kind == "d":
-        return ("gd", "cd")
+        return DIODE_VALUES
     return ()
 
 

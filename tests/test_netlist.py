@@ -186,3 +186,31 @@ def test_unknown_dot_card():
 def test_poly_source():
     raises("t\nv1 c 0 1\ne1 a 0 poly(1) c 0 0 2\n", "<text>:3:", "e1", "POLY")
     raises("t\nv1 c 0 1\ng1 a 0 value={v(c)*2}\n", "<text>:3:", "g1", "VALUE")
+
+
+# diodes
+
+def test_diode_cards():
+    netlist = parse_text("t\nv1 a 0 1\nd1 a 0 dmod\nd2 a b dmod 2 off\nd3 b 0 dmod area=3 m=2\n.model dmod d\n", CASES)
+    assert [(element.kind, element.nodes, element.model) for element in netlist.elements()[1:]] == [
+        ("d", ["a", "0"], "dmod"), ("d", ["a", "b"], "dmod"), ("d", ["b", "0"], "dmod")]
+    assert netlist.element("d2").params == {"area": "2"}
+    assert netlist.element("d3").params == {"area": "3", "m": "2"}
+
+
+def test_garbled_diode_cards():
+    raises("t\nd1 a 0\n", "<text>:2:", "d1", "model")
+    raises("t\nd1 a 0 1k\n", "<text>:2:", "d1", "model")
+    raises("t\nd1 a 0 dmod 2 area=3\n", "<text>:2:", "d1", "area")
+    raises("t\nd1 a 0 dmod 2 3\n", "<text>:2:", "d1", "3")
+
+
+
+def test_diode_in_subcircuit_matches_ngspice(tmp_path):
+    text = ("* diode in a subcircuit\n.subckt clamp a\nd1 a 0 dmod area=2\nr1 a 0 1k\n.ends\n"
+            "v1 in 0 1\nr2 in out 1k\nx1 out clamp\n.model dmod d is=1e-14\n")
+    elements = parse_text(text, CASES).elements()
+    output = ngspice(text + ".control\nset num_threads=1\nop\nlisting e\n.endc\n.end\n", tmp_path)
+    listed = [(match.group(1), match.group(2).split()) for match in map(LISTING.match, output.splitlines())
+              if match and match.group(1)[0] in "rvd"]
+    assert [(element.name, element.nodes) for element in elements] == [(name, words[:2]) for name, words in listed]

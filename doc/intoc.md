@@ -235,7 +235,7 @@ intoc size colamp [--cells NETLIST] [--bench DECK] [--length 0.5] [--ratio K] [-
 
 ## Devices at the operating point
 
-intoc parses the netlist itself (R, C, L, G, E, V, I, M and X cards, `.param`, `.subckt`, `.include`, `.lib`) to check it and to find the nodes, and hands ngspice the same deck. ngspice then lists the circuit with every subcircuit expanded, kit cells included (`listing e`), and one `op` run prints the small-signal value of every device. intoc never evaluates a kit model itself.
+intoc parses the netlist itself (R, C, L, D, G, E, V, I, M and X cards, `.param`, `.subckt`, `.include`, `.lib`) to check it and to find the nodes, and hands ngspice the same deck. ngspice then lists the circuit with every subcircuit expanded, kit cells included (`listing e`), and one `op` run prints the small-signal value of every device. intoc never evaluates a kit model itself.
 
 | Device | Stamp |
 |---|---|
@@ -243,7 +243,7 @@ intoc parses the netlist itself (R, C, L, G, E, V, I, M and X cards, `.param`, `
 | C | ngspice's `capacitance`, which includes m; a capacitor of 1 F or more is a short (see below) |
 | L | a branch with −L in C; an inductor of 1 H or more is left open (see below) |
 | G, E | the linear VCCS and VCVS |
-| D | gd and cd at the operating point (the pixel's photodiode) |
+| D | gd and cd at the operating point, for a D card with its own `.model` and for the kit's diodes (the pixel's photodiode). The model's rs/(area·m) is stamped at the anode, with the junction behind it, unless it is below 1 mΩ, as the kit's 9.81e-10 Ω·µm² over the area is |
 | M (BSIM4) | gm, gds, gmbs and the full charge matrix, plus overlap, junction and series terms |
 
 ngspice reports BSIM4's intrinsic capacitances as the charge derivatives dQi/dVj, so cgs, cgb and cdb come out negative in saturation and the matrix is not symmetric. intoc stamps that matrix as it is, with the source row and the bulk column completed from charge conservation, and adds cgso, cgdo and cgbo between the gate and the other terminals and capbd and capbs to the bulk. A device in the reverse mode (vds < 0 as ngspice reports it) has its drain and source exchanged in the intrinsic part. The kit's MOSFETs carry rsh·nrd and rsh·nrs in series with drain and source (about 34 Ω for a 2 um nfet). The gm and gds that ngspice reports belong to the channel inside them, so intoc stamps the two resistors and puts the channel between two internal nodes. Without them the lesson stage's gain came out 0.8% high. The body resistor network (rbodymod 1, 50 Ω) is taken as one bulk node.
@@ -288,7 +288,7 @@ In the reference each capacitor that intoc shorts (1 F or more) is set by `alter
 
 ### The check against ngspice
 
-The solved bandwidth and the mid-band gain must agree with ngspice AC within 0.5%. Where they do not, the report ends with `intoc's network does not match ngspice AC`, the JSON carries both figures, their errors and the verdict under `agreement`, and the exit status is 1. The small-signal network is then not the one that ngspice solves, which happens with a device outside its model, a junction left out or a bias that makes no sense. `tests/cases/bad/off_nfet.spice` pushes 1 A into an nfet whose gate is at 0 V. ngspice puts `out` at 16.5 kV there, and intoc solves 76.06 kHz against ngspice's 201.4 MHz, with a mid-band gain 14% apart, and exits 1 (`tests/test_intoc_agreement.py`). A caller that wants the figures in spite of a mismatch reads the JSON, as the `predict` bench of sign-off does, so the specification's 10% row on the prediction keeps its meaning. Every stage case agrees within 0.004% (the largest is `folded_cascode.spice`), and the colamp noise bench within 0.047%.
+The solved bandwidth and the mid-band gain must agree with ngspice AC within 0.5%. Where they do not, the report ends with `intoc's network does not match ngspice AC`, the JSON carries both figures, their errors and the verdict under `agreement`, and the exit status is 1. The small-signal network is then not the one that ngspice solves, which happens with a device outside its model, a junction left out or a bias that makes no sense. `tests/cases/bad/off_nfet.spice` pushes 1 A into an nfet whose gate is at 0 V. ngspice puts `out` at 16.5 kV there, and intoc solves 76.06 kHz against ngspice's 201.4 MHz, with a mid-band gain 14% apart, and exits 1 (`tests/test_intoc_agreement.py`). A caller that wants the figures in spite of a mismatch reads the JSON, as the `predict` bench of sign-off does, so the specification's 10% row on the prediction keeps its meaning. Every stage case agrees within 0.004% (the largest is `folded_cascode.spice`) except `kit_diode_load.spice` at 0.036%, and the colamp noise bench within 0.047%. The kit's diodes carry 9.81e-10 Ω·µm² over their area in series, which intoc leaves out. ngspice stamps it (4.1e9 S for the forward diode of 4 µm² in that case) and its AC loses digits on it. There its impedance at `out` lies 1.22 Ω (0.036%) above 1/gd from its own `op`, where a D card without rs agrees exactly.
 
 intoc starts ngspice once for an analysis, in pipe mode, and drives it a step at a time: the expanded listing, then one `op` with every small-signal value printed, then the reference. ngspice runs with its HOME in the run folder. Its command history (about 170 lines a run) stays there, and the user's home is left alone. The kit's library loads in about 4 s, which is most of an analysis. `make bench` times `intoc analyse` on the colamp noise bench against one ngspice AC sweep of the same deck (50 points a decade over the range the reference covers, 1 kHz to 1 MHz), in five paired runs, and prints the median ratio. It is a benchmark and gates nothing. One run gave a median of 1.11, on a machine that other runs shared. The version with three ngspice starts an analysis gave 3.23 in the same pairing.
 
@@ -332,6 +332,7 @@ The column amplifier's model finds its devices by their connections in the block
 | `tests/test_predict.py` | the `predict` bench of sign-off: its deck with the corner's header and the cells in place of its own copies, the absolute and signed error for a prediction 10% high and low, the 50 mV operating-point limit just either side, a bench without its inductor, and one run at tt whose bandwidths lie within 0.5% of a plain AC sweep of the same deck |
 | `tests/test_ngspice_session.py` | one ngspice start for an analysis, a step longer than a pipe holds, a process that stops mid-step, ngspice's reason quoted with its error line |
 | `tests/test_intoc_errors.py`, `tests/test_intoc_reference.py` | every bad input through the command line, and the ngspice reference against exact RC figures |
+| `tests/test_intoc_diodes.py` | a D card with its own model (`diode_load.spice`) and the kit's `sky130_fd_pr__diode_pw2nd_05v5` (`kit_diode_load.spice`) matching ngspice AC, gd and cd against the model by hand, the series resistance through area, m and temperature and its 1 mΩ limit just either side, missing or garbled model values, and a title that reads like a card |
 
 Open-loop stages biased through 1 TH and 1 TF (`ota_open_loop.spice`, `inverting_ac.spice`) are stage cases like the others, so the invariants and the comparison with ngspice AC cover them.
 
