@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -460,6 +461,155 @@ def _element(card):
     return _Local(name, kind, nodes, value, model, params, card.source, card)
 
 
+# parameter expressions
+
+EXPRESSION_TOKEN = re.compile(r"\s*(?:(?P<number>(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?(?:meg|mil|[tgkmunpfa])?[a-z]*)"
+                              r"|(?P<name>[a-z_][a-z0-9_.]*)|(?P<operator>\*\*|[-+*/^(),]))")
+FUNCTIONS = {"sqrt": math.sqrt, "exp": math.exp, "ln": math.log, "log": math.log, "log10": math.log10,
+             "abs": abs, "min": min, "max": max}
+
+
+class _ExpressionError(ValueError):
+    pass
+
+
+class _Parameters:
+    """The parameters that one scope sees, each evaluated from its text when first asked for."""
+
+    def __init__(self, parent=None):
+        self.parent = parent
+        self.texts = {}
+        self.values = {}
+        self.pending = set()
+
+    def define(self, name, text, scope=None):
+        self.texts[name] = (text, scope or self)
+        self.values.pop(name, None)
+
+    def value(self, name):
+        scope = self
+        while scope is not None:
+            if name in scope.texts:
+                return scope._own(name)
+            scope = scope.parent
+        raise _ExpressionError(f"parameter {name} is not defined")
+
+    def _own(self, name):
+        if name not in self.values:
+            if name in self.pending:
+                raise _ExpressionError(f"parameter {name} depends on itself")
+            self.pending.add(name)
+            try:
+                text, scope = self.texts[name]
+                self.values[name] = scope.evaluate(text)
+            finally:
+                self.pending.discard(name)
+        return self.values[name]
+
+    def evaluate(self, text):
+        """A number, a parameter or an expression in braces or quotes, as a float."""
+        body = text.strip()
+        if len(body) > 1 and (body[0], body[-1]) in (("{", "}"), ("'", "'"), ('"', '"')):
+            body = body[1:-1]
+        tokens = []
+        position = 0
+        while position < len(body):
+            if body[position:].strip() == "":
+                break
+            match = EXPRESSION_TOKEN.match(body, position)
+            if not match:
+                raise _ExpressionError(f"cannot read {body[position:]!r}")
+            tokens.append((match.lastgroup, match.group(match.lastgroup)))
+            position = match.end()
+        parser = _ExpressionParser(tokens, self)
+        value = parser.sum()
+        if parser.index != len(tokens):
+            raise _ExpressionError(f"cannot read {text!r}")
+        return value
+
+
+class _ExpressionParser:
+    def __init__(self, tokens, scope):
+        self.tokens = tokens
+        self.scope = scope
+        self.index = 0
+
+    def peek(self):
+        return self.tokens[self.index][1] if self.index < len(self.tokens) else None
+
+    def take(self, expected=None):
+        if self.index >= len(self.tokens):
+            raise _ExpressionError("the expression ends early")
+        kind, word = self.tokens[self.index]
+        if expected is not None and word != expected:
+            raise _ExpressionError(f"{expected} expected, not {word}")
+        self.index += 1
+        return kind, word
+
+    def sum(self):
+        value = self.product()
+        while self.peek() in ("+", "-"):
+            _, operator = self.take()
+            value = value + self.product() if operator == "+" else value - self.product()
+        return value
+
+    def product(self):
+        value = self.unary()
+        while self.peek() in ("*", "/"):
+            _, operator = self.take()
+            right = self.unary()
+            if operator == "/" and right == 0:
+                raise _ExpressionError("division by zero")
+            value = value * right if operator == "*" else value / right
+        return value
+
+    def unary(self):
+        if self.peek() in ("+", "-"):
+            _, operator = self.take()
+            value = self.unary()
+            return -value if operator == "-" else value
+        return self.power()
+
+    def power(self):
+        value = self.atom()
+        if self.peek() not in ("^", "**"):
+            return value
+        self.take()
+        exponent = self.unary()
+        try:
+            result = value ** exponent
+        except (OverflowError, ZeroDivisionError) as error:
+            raise _ExpressionError(f"{value:g} to the power {exponent:g}: {error}") from None
+        if isinstance(result, complex):
+            raise _ExpressionError(f"{value:g} to the power {exponent:g} is not real")
+        return result
+
+    def atom(self):
+        kind, word = self.take()
+        if kind == "number":
+            return si_value(word)
+        if word == "(":
+            value = self.sum()
+            self.take(")")
+            return value
+        if kind != "name":
+            raise _ExpressionError(f"unexpected {word}")
+        if self.peek() != "(":
+            return self.scope.value(word)
+        if word not in FUNCTIONS:
+            raise _ExpressionError(f"intoc does not evaluate the function {word}")
+        self.take("(")
+        arguments = [self.sum()]
+        while self.peek() == ",":
+            self.take()
+            arguments.append(self.sum())
+        self.take(")")
+        try:
+            return float(FUNCTIONS[word](*arguments))
+        except (TypeError, ValueError, OverflowError) as error:
+            raise _ExpressionError(f"{word}: {error}") from None
+
+
 # the netlist
 
 class Netlist:
@@ -477,7 +627,10 @@ class Netlist:
         self._structure()
         self._elements = []
         self._by_name: dict[str, Element] = {}
-        self._expand(self._top, "", {}, [])
+        parameters = _Parameters()
+        for name, value in self.params:
+            parameters.define(name, value)
+        self._expand(self._top, "", {}, [], parameters)
         self._check_values()
 
     def _structure(self):
@@ -531,7 +684,7 @@ class Netlist:
             scope = scope.parent
         return None
 
-    def _expand(self, definition, path, ports, stack):
+    def _expand(self, definition, path, ports, stack, parameters):
         """Flatten one subcircuit body with ngspice's names, user subcircuits recursively."""
         def node(local):
             if local in ports:
@@ -554,7 +707,9 @@ class Netlist:
                             f"has {len(child.ports)} ports")
                     if child in stack:
                         raise local.card.error(f"subcircuit {child.name} instantiates itself")
-                    self._expand(child, name, dict(zip(child.ports, nodes)), stack + [child])
+                    scope = self._scope(local, child, parameters)
+                    self._check_multiplier(local, name, child, parameters)
+                    self._expand(child, name, dict(zip(child.ports, nodes)), stack + [child], scope)
                     continue
                 if not (self.kit_libraries or self.kit_includes):
                     raise local.card.error(f"subcircuit {local.model} of {local.name} is not defined")
@@ -600,6 +755,37 @@ class Netlist:
             names.update(name for local in scope.body if local.kind == "x" for name in local.params)
             scopes.extend(scope.definitions.values())
         return names
+
+    def _scope(self, local, child, parameters):
+        """The parameters inside one instance: its subcircuit's defaults, the instance's own
+        values (read where the instance is) and the subcircuit's .param cards."""
+        top = parameters
+        while top.parent is not None:
+            top = top.parent
+        scope = _Parameters(top if child.parent is self._top else parameters)
+        for name, value in child.defaults.items():
+            scope.define(name, value)
+        for name, value in local.params.items():
+            scope.define(name, value, parameters)
+        for name, value in child.params:
+            scope.define(name, value)
+        return scope
+
+    def _check_multiplier(self, local, name, child, parameters):
+        # ngspice multiplies the resistors and capacitors inside by m but leaves the kit's
+        # devices as they are, so the stage it solves is not m copies of the subcircuit
+        if "m" not in local.params:
+            return
+        text = local.params["m"]
+        try:
+            value = parameters.evaluate(text)
+        except (_ExpressionError, NetlistError) as error:
+            raise local.card.error(f"m={text} on {name} cannot be evaluated: {error}") from None
+        if value != 1:
+            raise local.card.error(
+                f"m={text} on {name}, an instance of the netlist's own subcircuit {child.name}: ngspice "
+                f"multiplies the resistors and capacitors inside but not the kit's devices, so repeat "
+                f"the instance instead")
 
     def elements(self) -> list[Element]:
         return list(self._elements)

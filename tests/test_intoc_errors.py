@@ -268,3 +268,35 @@ def test_nothing_written_to_home(tmp_path):
     result = intoc([STAGE, "--input", "vin", "--output", "out"], environment(tmp_path, HOME=str(home)))
     assert result.returncode == 0, result.stderr
     assert list(home.iterdir()) == []
+
+
+# m= on an instance of the deck's own subcircuit
+
+def test_multiplier_on_own_subcircuit(tmp_path):
+    deck = BAD / "subcircuit_m2.spice"
+    arguments, message = header(ROOT / deck)
+    line = refused(tmp_path, deck, *arguments)
+    assert message in line and "half" in line
+
+
+def test_multiplier_from_a_parameter(tmp_path):
+    deck = tmp_path / "subcircuit_mm.spice"
+    text = (ROOT / BAD / "subcircuit_m2.spice").read_text()
+    assert "half m=2\n" in text
+    deck.write_text(text.replace("half m=2\n", "half m={mm}\n").replace("vdd vdd 0", ".param mm=2\nvdd vdd 0"))
+    arguments, _ = header(deck)
+    assert "subcircuit_mm.spice:13: m={mm} on xa" in refused(tmp_path, deck, *arguments)
+
+
+@pytest.mark.parametrize("deck", ["m1", "two_halves"])
+def test_multiplier_of_one_and_two_instances(tmp_path, deck):
+    """m=1 on the same instance is accepted, and two instances analyse and match ngspice AC."""
+    if deck == "m1":
+        path = tmp_path / "subcircuit_m1.spice"
+        path.write_text((ROOT / BAD / "subcircuit_m2.spice").read_text().replace("half m=2\n", "half m=1\n"))
+    else:
+        path = ROOT / "tests" / "cases" / "two_halves.spice"
+    arguments, _ = header(path)
+    result = intoc([path, *arguments, "--json"], environment(tmp_path))
+    assert result.returncode == 0 and result.stderr == "", result.stderr
+    assert strict_json(result.stdout)["agreement"]["verdict"] == "match"

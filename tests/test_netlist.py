@@ -205,6 +205,45 @@ def test_garbled_diode_cards():
     raises("t\nd1 a 0 dmod 2 3\n", "<text>:2:", "d1", "3")
 
 
+# m= on subcircuit instances
+
+HALF = "t\n.param mm=2 one=1\n.subckt half g d vdd vss\nrd vdd d 36k\ncl d vss 50f\n.ends\nvdd vdd 0 1.8\n"
+
+
+@pytest.mark.parametrize("multiplier", ["2", "1.000001", "{mm}", "'mm'", "{one+1}", "0.5"])
+def test_multiplier_on_own_subcircuit_is_refused(multiplier):
+    message = raises(HALF + f"xa g out vdd 0 half m={multiplier}\n", "<text>:8:", f"m={multiplier} on xa", "half")
+    assert "kit" in message
+
+
+@pytest.mark.parametrize("multiplier", ["1", "1.0", "{one}", "{mm/2}", "'mm - one'", "{sqrt(mm*2)/2}"])
+def test_multiplier_of_one_is_accepted(multiplier):
+    netlist = parse_text(HALF + f"xa g out vdd 0 half m={multiplier}\n", CASES)
+    assert [element.name for element in netlist.elements()] == ["vdd", "r.xa.rd", "c.xa.cl"]
+
+
+@pytest.mark.parametrize("multiplier, reason", [("{nothere}", "nothere"), ("{foo(2)}", "foo"),
+                                                ("{1/0}", "zero"), ("{mm*}", "ends early"),
+                                                ("{(0-2)^0.5}", "not real")])
+def test_multiplier_that_cannot_be_evaluated_is_refused(multiplier, reason):
+    raises(HALF + f"xa g out vdd 0 half m={multiplier}\n", "<text>:8:", "xa", "cannot be evaluated", reason)
+
+
+def test_multiplier_from_enclosing_subcircuit():
+    outer = ".subckt outer d vss n=1\nxi d vss d vss half m={n}\n.ends\n"
+    raises(HALF + outer + "xo vdd 0 outer n=2\n", "<text>:9:", "m={n} on xo.xi")
+    names = [element.name for element in parse_text(HALF + outer + "xo vdd 0 outer\n", CASES).elements()]
+    assert names == ["vdd", "r.xo.xi.rd", "c.xo.xi.cl"]
+
+
+def test_multiplier_on_kit_device_is_accepted():
+    """xschem writes mult= and m= on every kit device, and ngspice applies them to the device."""
+    netlist = parse_text(f"kit\n.lib {KIT_LIBRARY} tt\n.subckt tail d g\n"
+                         "xm1 d g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=15 m=15\n.ends\n"
+                         "x1 d g tail\nxm2 d g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=2 m=2\n", CASES)
+    assert netlist.element("x1.xm1").params == {"w": "2", "l": "0.15", "mult": "15", "m": "15"}
+    assert netlist.element("xm2").params["m"] == "2"
+
 
 def test_diode_in_subcircuit_matches_ngspice(tmp_path):
     text = ("* diode in a subcircuit\n.subckt clamp a\nd1 a 0 dmod area=2\nr1 a 0 1k\n.ends\n"

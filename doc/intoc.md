@@ -22,7 +22,7 @@ intoc analyse NETLIST --input SOURCE --output NODE [--control NODE]
 
 A bad netlist, an unknown element, a node without a DC path, a missing ngspice, a node that is not in the deck or a mid-band frequency where the response is not flat stops the command with one line `intoc: error: ...` and exit status 2, and nothing is written. Where intoc's network and ngspice AC disagree by more than 0.5% on the bandwidth or the mid-band gain, the report (and the JSON) is still printed, one line `intoc: the network does not match ngspice AC: ...` goes to stderr and the exit status is 1 (see "The check against ngspice"). An ngspice error gives ngspice's reason with the card it names (an nfet of W = 0.25 um says `could not find a valid modelname`). The run folder is named only where `--keep` keeps it.
 
-A few mistakes that ngspice would pass over are caught before it runs. ngspice reads an R, C or L value up to the first character that does not belong to a number, so `2O0k` typed with the letter O is 2 Ω and `4k7` is 4 kΩ. intoc refuses such a value with its file and line, and without a kit it also refuses a bare name that is no `.model` or `.param` of the netlist. A deck that loads the kit needs the kit's library and `$PDK_ROOT/sky130A/libs.tech/combined/spinit`, and a missing or unreadable one is named. A `.lib` or `.include` that names a kit tree outside `$PDK_ROOT` is refused with both paths, because intoc would otherwise read the kit's files as the deck's own. Where ngspice finds no operating point after gmin stepping, source stepping and the transient op, the line reads `the operating point did not converge:` with ngspice's reason and the node it had trouble with (`tests/cases/bad/no_convergence.spice`, a node into which every current flows).
+A few mistakes that ngspice would pass over are caught before it runs. ngspice reads an R, C or L value up to the first character that does not belong to a number, so `2O0k` typed with the letter O is 2 Ω and `4k7` is 4 kΩ. intoc refuses such a value with its file and line, and without a kit it also refuses a bare name that is no `.model` or `.param` of the netlist. An `m=` other than 1 on an instance of a subcircuit that the deck defines itself is refused too, because ngspice multiplies the resistors and capacitors inside but not the kit's devices, so the instance must be repeated instead. The `mult=` and `m=` that xschem writes on the kit's own devices stay. A deck that loads the kit needs the kit's library and `$PDK_ROOT/sky130A/libs.tech/combined/spinit`, and a missing or unreadable one is named. A `.lib` or `.include` that names a kit tree outside `$PDK_ROOT` is refused with both paths, because intoc would otherwise read the kit's files as the deck's own. Where ngspice finds no operating point after gmin stepping, source stepping and the transient op, the line reads `the operating point did not converge:` with ngspice's reason and the node it had trouble with (`tests/cases/bad/no_convergence.spice`, a node into which every current flows).
 
 ## The operating point
 
