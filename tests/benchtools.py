@@ -1,6 +1,5 @@
 """The colamp bench decks, the test cases edited under them, and ngspice runs, for the bench tests."""
 
-import os
 import re
 import shutil
 import subprocess
@@ -11,8 +10,6 @@ from intoc import ngspice
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BENCH_DECKS = ROOT / "build" / "bench"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-SPINIT = Path(PDK_ROOT) / "sky130A" / "libs.tech" / "combined" / "spinit"
 
 
 def bench_decks(benches):
@@ -44,8 +41,15 @@ def edit_case(case, params=None, changes=()):
 
 
 def linear_deck(case, bench_deck, params=None, changes=()):
-    """A deck from tests/cases under the control block of a bench."""
-    return f"{edit_case(case, params, changes)}\n{control(bench_deck)}\n.end\n"
+    """A deck from tests/cases under the control block of a bench, with the limits that block reads."""
+    return f"{edit_case(case, params, changes)}\n{limits(bench_deck)}{control(bench_deck)}\n.end\n"
+
+
+def limits(deck):
+    """The bench's include of blocks/colamp/bench/limits.spice, as the netlister wrote it."""
+    found = [line.strip() for line in deck.splitlines()
+             if re.fullmatch(r"\s*\.include\s+\S*/limits\.spice\s*", line)]
+    return "".join(f"{line}\n" for line in found)
 
 
 def control(deck):
@@ -54,7 +58,7 @@ def control(deck):
 
 
 def run_ngspice(deck, folder, check=True):
-    shutil.copy(SPINIT, folder / ".spiceinit")
+    shutil.copy(ngspice.pdk_root() / "sky130A" / "libs.tech" / "combined" / "spinit", folder / ".spiceinit")
     (folder / "bench.spice").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=folder,
                             capture_output=True, text=True, timeout=600)

@@ -84,7 +84,12 @@ C {devices/code_shown.sym} 1100 -700 0 0 {name=CONTROL only_toplevel=true
 value="
 .control
 set num_threads=1
-let limit_mv = 50
+* the offset limit from limits.spice; a deck without it is void
+let limit_mv = 0
+let limit_mv = offset_limit_mv
+if limit_mv le 0
+  echo error: no offset_limit_mv from limits.spice
+end
 set level = 0
 
 * amplify phase, then reset phase
@@ -149,3 +154,6 @@ foreach phase amp reset
 end
 .endc
 "}
+C {devices/code_shown.sym} -600 -480 0 0 {name=LIMITS only_toplevel=true
+format="tcleval( @value )"
+value=".include [xschem get current_dirname]/limits.spice"}

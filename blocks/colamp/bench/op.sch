@@ -55,6 +55,12 @@ C {devices/code_shown.sym} 40 -260 0 0 {name=control only_toplevel=false value="
 .param vdd=1.8
 .control
 set num_threads=1
+* the offset limit from limits.spice; a deck without it is void
+let limit_mv = 0
+let limit_mv = offset_limit_mv
+if limit_mv le 0
+  echo error: no offset_limit_mv from limits.spice
+end
 
 * reset phase
 op
@@ -74,8 +80,11 @@ let idd_reset = op1.idd_reset
 let idd_ua = (idd_reset + idd_amplify + abs(idd_reset - idd_amplify)) / 2 * 1e6
 let vds_min_v = op1.vds_min_v
 print idd_ua offset_mv vds_min_v
-if abs(offset_mv) gt 50
+if abs(offset_mv) gt limit_mv
   echo error: amplify-phase output is $&offset_mv mV from vref
 end
 .endc
 "}
+C {devices/code_shown.sym} 900 -200 0 0 {name=LIMITS only_toplevel=true
+format="tcleval( @value )"
+value=".include [xschem get current_dirname]/limits.spice"}

@@ -4,6 +4,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,8 +12,8 @@ from pathlib import Path
 from intoc import colamp_sizing
 
 BENCH = Path("build/bench/predict.spice")
+LIMITS = Path(__file__).with_name("limits.spice")
 INPUT, OUTPUT, CONTROL, REFERENCE = "vpix", "out", "xdut.x", "vref"
-OFFSET_LIMIT_MV = 50
 
 
 class PredictError(Exception):
@@ -32,12 +33,31 @@ def deck_text(bench_path, header_path, cells_path):
         raise PredictError(str(error)) from None
 
 
-def figures(predicted, measured, offset_mv):
+def offset_limit_mv(path=LIMITS):
+    """The operating-point limit from the file that the other benches include."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise PredictError(f"cannot read {path}: {error.strerror}")
+    found = re.findall(r"(?im)^\s*\.csparam\s+offset_limit_mv\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise PredictError(f"{path} needs exactly one .csparam offset_limit_mv, it has {len(found)}")
+    try:
+        limit = float(found[0])
+    except ValueError:
+        raise PredictError(f"{path} gives offset_limit_mv as {found[0]!r}, not a number of mV") from None
+    if not math.isfinite(limit) or limit <= 0:
+        raise PredictError(f"{path} gives offset_limit_mv as {found[0]}, not a positive number of mV")
+    return limit
+
+
+def figures(predicted, measured, offset_mv, limits=LIMITS):
     """The printed figures; the error is absolute, its sign goes out under its own name."""
     if offset_mv is None or not math.isfinite(offset_mv):
         raise PredictError("no operating point of out against vref")
-    if abs(offset_mv) > OFFSET_LIMIT_MV:
-        raise PredictError(f"out - vref is {offset_mv:.2f} mV at the operating point, beyond {OFFSET_LIMIT_MV} mV")
+    limit_mv = offset_limit_mv(limits)
+    if abs(offset_mv) > limit_mv:
+        raise PredictError(f"out - vref is {offset_mv:.2f} mV at the operating point, beyond {limit_mv:g} mV")
     if not predicted or not measured or predicted <= 0 or measured <= 0:
         raise PredictError(f"no bandwidth to compare: intoc {predicted}, ngspice AC {measured}")
     signed = 100 * (predicted / measured - 1)
