@@ -1,6 +1,5 @@
 """`intoc lesson`: the common-source stage of "Poles, zeros and the Miller effect" beside the lesson's figures."""
 
-import os
 import re
 import tempfile
 from dataclasses import dataclass, field
@@ -90,10 +89,6 @@ def error(value, lesson):
     return value / lesson - 1
 
 
-def kit_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
 def case_deck(text, case, vin=None):
     """The embedded deck with the capacitor placed for one case and, given one, vin's DC value."""
     lines = text.splitlines()
@@ -116,11 +111,12 @@ def case_deck(text, case, vin=None):
         del lines[capacitor]
     elif case != "drain":
         raise KeyError(case)
-    return "\n".join(lines).replace("$PDK_ROOT", str(kit_root())) + "\n"
+    return "\n".join(lines).replace("$PDK_ROOT", str(ngspice.pdk_root())) + "\n"
 
 
 def bias_commands(supply):
-    """A DC sweep of vin to the first v(out) = 0.9 V, a fine sweep around it, and the `op` there."""
+    """A DC sweep of vin to the first crossing of OUTPUT_BIAS at the output, a fine sweep around it,
+    and the `op` there."""
     return [
         "version -s",
         f"dc {INPUT} 0 {supply!r} {SWEEP_STEP!r}",
@@ -159,7 +155,7 @@ def settled(output):
 
 
 def find_bias(path, folder, kept=True):
-    """vin for v(out) = 0.9 V, from one ngspice run of the deck at path."""
+    """vin for v(out) = OUTPUT_BIAS, from one ngspice run of the deck at path."""
     deck = netlist.parse(path)
     supply = netlist.si_value(deck.element("vdd").value)
     return read_bias(ngspice.run(deck.deck() + ngspice.control(*bias_commands(supply)), folder, kept=kept))
@@ -196,7 +192,7 @@ def text(result):
     version = f"ngspice {bias.version}"
     lines = ['intoc lesson: the common-source stage of "Poles, zeros and the Miller effect"',
              f"stage {result.deck}: nfet 2/0.15, RD 36 kohm, 100 kohm source, 50 fF load", "",
-             f"{'bias for v(out) = 0.9 V':<28} {'lesson':>8} {version:>11} {'difference':>11}",
+             f"{f'bias for v(out) = {OUTPUT_BIAS:g} V':<28} {'lesson':>8} {version:>11} {'difference':>11}",
              f"{'VIN (V)':<28} {LESSON_BIAS['vin']:>8.4f} {bias.vin:>11.7f} "
              f"{1e3 * (bias.vin - LESSON_BIAS['vin']):>+8.4f} mV",
              f"{'v(out) at VIN (V)':<28} {OUTPUT_BIAS:>8.4f} {bias.output:>11.7f} "

@@ -842,7 +842,8 @@ def _number(value):
 
 
 def _pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
+    from .ngspice import pdk_root
+    return pdk_root().resolve()
 
 
 def parse_text(text: str, folder: Path) -> Netlist:

@@ -7,7 +7,13 @@ import subprocess
 import threading
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+def pdk_root():
+    """The kit root from the environment, read at each call, because tests point PDK_ROOT elsewhere."""
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+PDK_ROOT = pdk_root()
 SPINIT = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "spinit"
 
 # lines that void a run

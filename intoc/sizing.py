@@ -8,11 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from . import lookup, ngspice
-from .lesson import find_bias
+from .lesson import OUTPUT_BIAS, find_bias
 from .stage import analyse_stage, si
 
 BOLTZMANN = 1.380649e-23
-KIT_LIBRARY = ngspice.PDK_ROOT / "sky130A" / "libs.tech" / "combined"
 
 # the specification's corners: process, resistor and capacitor corner
 CORNERS = {"tt": ("tt", "nom", "nom"), "ss": ("ss", "high", "high"), "ff": ("ff", "low", "low")}
@@ -35,10 +34,11 @@ def corner_header(process, resistor="nom", capacitor="nom", temp=27, vdd=1.8):
     pair = f"res_{rescap.get(resistor, resistor)}__cap_{rescap.get(capacitor, capacitor)}"
     parts += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
               f"rescap/{pair}.spice", f"rescap/{pair}__lin.spice"]
+    library = ngspice.pdk_root() / "sky130A" / "libs.tech" / "combined"
     for part in parts:
-        if not (KIT_LIBRARY / part).is_file():
-            raise SizingError(f"the kit has no {KIT_LIBRARY / part}")
-    lines += [f".include {KIT_LIBRARY / part}" for part in parts]
+        if not (library / part).is_file():
+            raise SizingError(f"the kit has no {library / part}")
+    lines += [f".include {library / part}" for part in parts]
     return "\n".join(lines + [f".temp {temp}", f".param vdd={vdd}"]) + "\n"
 
 
@@ -121,7 +121,7 @@ class StageSize:
         return 1 / (2 * math.pi * self.time_constant)
 
 
-SUPPLY, OUTPUT_BIAS = 1.8, 0.9    # the lesson's supply and output bias
+SUPPLY = 1.8                      # the lesson's supply
 WIDTHS = (0.42, 200.0)            # um, the narrowest nfet_01v8 and the widest we offer
 
 

@@ -9,9 +9,10 @@ from pathlib import Path
 import pytest
 
 from intoc.netlist import NetlistError, parse, parse_text, si_value
+from intoc.ngspice import pdk_root
 
 CASES = Path(__file__).resolve().parent / "cases" / "netlist"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = pdk_root()
 KIT_LIBRARY = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 LISTING = re.compile(r"^\s*\d+ : (\S+)(.*)$")
 
