@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan went through one review before any design work, and a second, a third, a fourth and a fifth reading later added cases. Each row gives the failing case, its severity, the fix (or why there is none) and the test or run that covers it. A row whose test belongs to a part that is not built yet says so.
+The architecture document went through one review before any design work, and a second, a third, a fourth and a fifth reading later added cases. Each row gives the failing case, its severity, the fix (or why there is none) and the test or run that covers it. A row whose test belongs to a part that is not built yet says so.
 
-The runs named here are ``signoff run signoff/colamp.toml`` (sign-off, on the schematic until colamp has a layout), ``make study-sizing``, ``make bench`` and the project's tests under ``tests/``.
+The runs named here are ``signoff run signoff/colamp.toml`` (sign-off, on the schematic until colamp has a layout), ``make study-sizing``, ``make bench`` and the project's tests under ``tests/``. Where a figure also stands in the colamp design note or in the intoc manual, a row refers to that section instead of repeating it.
 
 First review
 ------------
@@ -21,7 +21,7 @@ First review
      - In the 3T order the column line rises at the pixel reset, so the output must fall. With ``vref`` at 0.4 V a 125 mV signal clips after a tenth of the range.
      - serious
      - Readout in the 3T order, ``vref`` at 1.35 V, output falling to about 0.35 V, PMOS reset switch at ``x``.
-     - ``step`` bench at every corner and temperature in sign-off. It prints the output at both ends of the step (1.34 to 1.35 V before, 0.34 to 0.36 V after, on the schematic).
+     - ``step`` bench at every corner and temperature in sign-off. It prints the output at both ends of the step (``out_start_v`` and ``out_end_v``, in the design note's section "Sizing").
    * - R2
      - A pfet_01v8 input pair reaches a gm/ID of only 14 to 18, and settling misses at ss.
      - serious
@@ -31,17 +31,17 @@ First review
      - In a plain folded cascode the cascodes share a fixed current, so most of the step is slewed and settling misses, which also hides the half-tail fault.
      - serious
      - Recycling folded cascode with K = 3.
-     - ``step`` bench at every corner (worst 1.61 us at ss, -40 C on the schematic). The ``tail_half`` fault is planted and caught by ``spec:settle/schematic`` (3.29 us at ss, -40 C). After extraction it moves to ``spec:settle`` once colamp has a layout.
+     - ``step`` bench at every corner (the design note's section "Figures on the schematic"). The ``tail_half`` fault is planted and caught by ``spec:settle/schematic`` (3.29 us at ss, -40 C). After extraction it moves to ``spec:settle`` once colamp has a layout.
    * - R4
      - Settling and supply cannot both be met with the folded cascode over the PTAT current's spread.
      - serious
      - Recycling folded cascode at a tail of 5.92 uA (tt), with four bias branches at the reference current of 0.391 uA.
-     - ``op`` and ``step`` benches at every corner: 17.4 uA worst (ff, 85 C) and 1.61 us worst (ss, -40 C) on the schematic. The same rows after extraction wait for the colamp layout.
+     - ``op`` and ``step`` benches at every corner, met on the schematic (the design note's section "Figures on the schematic"). The same rows after extraction wait for the colamp layout.
    * - R5
      - In the amplify phase the summing node has no DC path, so an ``.op`` puts the OTA on a rail and every small-signal figure is taken on a railed OTA.
      - serious
-     - A 1 TH inductor from ``xdut.x`` to ``fb`` in ``op``, ``loop`` and ``noise``. Each prints ``out - vref`` and voids its run beyond 50 mV.
-     - ``tests/test_benches.py``: the ``loop`` and ``noise`` decks without the inductor are void (about -1350 mV), 49 mV passes and 51 mV voids. In sign-off the figure stays within 0.4 mV. The ``predict`` bench carries the same inductor and the same 50 mV limit; ``tests/test_predict.py`` runs it without the inductor (-1350 mV, refused) and holds the limit at 49.9 and 50.1 mV.
+     - A 1 TH inductor from ``xdut.x`` to ``fb`` in ``op``, ``loop`` and ``noise``. Each prints ``out - vref`` and voids its run beyond the limit in ``blocks/colamp/bench/limits.spice`` (the design note's section "Benches").
+     - ``tests/test_benches.py``: the ``loop`` and ``noise`` decks without the inductor are void (about -1350 mV), 49 mV passes and 51 mV voids. In sign-off the figure stays well inside the limit (the design note's section "Benches"). The ``predict`` bench carries the same inductor and reads the same limit. ``tests/test_predict.py`` runs it without the inductor (-1350 mV, refused) and holds the limit at 49.9 and 50.1 mV.
    * - R6
      - intoc stamps BSIM4's transcapacitances as two-terminal capacitors and finds 122.9 MHz where ngspice gives 93.0 MHz.
      - serious
@@ -71,22 +71,22 @@ First review
      - Delta out over delta in is -8 and fails the row's minimum.
      - minor
      - The ``step`` bench prints -(delta out)/(delta in).
-     - ``step.gain`` is 7.950 to 7.979 on the schematic.
+     - ``step.gain`` meets the row on the schematic (the design note's section "Figures on the schematic").
    * - M4
      - A prediction 15% low would print -15 and pass a lone maximum by being negative.
      - minor
      - Print the absolute error, and the signed one under another name.
-     - The ``predict`` bench prints ``bw_error_pct`` as the absolute difference and ``bw_signed_error_pct`` with its sign. ``tests/test_predict.py`` holds both for a prediction 10% high and 10% low. In sign-off on the schematic the error is 0.041 to 0.051% over the nine corner and temperature points.
+     - The ``predict`` bench prints ``bw_error_pct`` as the absolute difference and ``bw_signed_error_pct`` with its sign. ``tests/test_predict.py`` holds both for a prediction 10% high and 10% low. The sign-off figures are in the design note's section "Benches".
    * - M5
      - One ngspice start for each grid point makes the gm/ID build take about 5 minutes.
      - minor
      - One ngspice process for each device and corner.
-     - ``intoc gmid`` runs six processes. ``taskset -c 0,1 build/venv/bin/python -m intoc gmid --jobs 2`` built the six tables in 49.5 s, and the command prints its own time in the CI log.
+     - ``intoc gmid`` runs six processes, and the command prints its own time in the CI log. The time of a build on two cores is in the intoc manual's section "How a table is built".
    * - M6
      - Two 7 um MIM units side by side exceed the column width.
      - minor
      - One stack of units along the column, beside the OTA.
-     - The unit is 7 x 7 um (102.2 fF at tt, ``make study-sizing``). The stack's layout and the ``pitch`` row wait for the colamp layout.
+     - The unit is 7 x 7 um (its capacitance is in the design note's hand calculation). The stack's layout and the ``pitch`` row wait for the colamp layout.
 
 Second review
 -------------
@@ -101,15 +101,15 @@ Second review
      - Fix
      - Covered by
    * - S1
-     - With the 1 TH inductor in G, intoc sees ``x`` shorted to ``out``. The Miller multiplier becomes -1 and the time-constant sum describes the reset connection (about 23 ns) instead of the amplifier (about 155 ns).
+     - With the 1 TH inductor in G, intoc sees ``x`` shorted to ``out``. The Miller multiplier becomes -1 and the time-constant sum describes the reset connection (about 23 ns) instead of the amplifier's CL,eff/(β·Gm).
      - serious
-     - Use the inductor for the operating point only, remove floating nodes by charge conservation, and compute gains, time constants and b1 on the reduced network. Hold colamp's result against CL,eff/(β·Gm), 155 ns at tt in ``doc/colamp.md``.
-     - ``tests/test_intoc_colamp.py`` on the noise bench at tt: ``x`` and the switch's internal drain node are reduced, the inductor is left open, the output node's time constant is 165 ns against 159 ns by hand (``doc/colamp.md``), and the solved bandwidth is 867.9 kHz against 867.5 kHz from ngspice AC. The bias nodes carry 70% of T on that run (see ``doc/intoc.md``).
+     - Use the inductor for the operating point only, remove floating nodes by charge conservation, and compute gains, time constants and b1 on the reduced network. Hold colamp's result against CL,eff/(β·Gm) at tt from the design note's hand calculation (section "Sizing").
+     - ``tests/test_intoc_colamp.py`` on the noise bench at tt: ``x`` and the switch's internal drain node are reduced, the inductor is left open, and the output node's time constant and the solved bandwidth are held against the hand calculation and ngspice AC. The figures, and the bias nodes' share of T on that run, are in the intoc manual's section "Floating nodes".
    * - S2
      - A start-up row that times the rise to 90% of the current's own final value passes when the reference never starts, because the final value is then the leakage.
      - serious
      - Force the dead state, time the rise to a fixed current below the lowest live reference, and run at -40, 27 and 85 C.
-     - The ``startup`` bench at every corner and at -40, 27 and 85 C, with a goal of 1 us on its slowest point (100 ns at ss, -40 C on the schematic). The planted fault ``startup_held_off`` stays below 0.1 uA through the 20 us window and fails the bench's own test at tt. Sign-off takes no goal as the check that catches a fault, so that test stands in. The figures first given here came from a study run with ``uic`` and are withdrawn (T2).
+     - The ``startup`` bench at every corner and at -40, 27 and 85 C, with a goal of 1 us on its slowest point (the times are in the design note's section "Start-up"). The planted fault ``startup_held_off`` stays below 0.1 uA through the 20 us window and fails the bench's own test at tt. Sign-off takes no goal as the check that catches a fault, so that test stands in. The figures first given here came from a study run with ``uic`` and are withdrawn (T2).
    * - S3
      - The ``pitch`` row reads one cell's width, and DRC sees one cell. A 14 um cell whose n-well reaches both edges passes, yet two columns at 15 um pitch leave 1.0 um between n-wells where 1.27 um is required.
      - serious
@@ -126,9 +126,9 @@ Checked and not a fault
    * - Claim
      - What was done
    * - The locked pending list cannot hold a row's ``ROW/schematic`` item.
-     - Sign-off accepts ``colamp:spec:ROW`` rows while colamp has no layout, and judges each ``ROW/schematic`` item on its own. All six are met, so none has a row.
+     - Sign-off accepts ``colamp:spec:ROW`` rows while colamp has no layout, and judges each ``ROW/schematic`` item on its own. All seven are met (the design note's section "Figures on the schematic"), so none has a row.
    * - The reset-phase margin is the thinnest, near 60 deg.
-     - The ``loop`` bench gives 70.0 to 73.2 deg on the schematic. The lvt recycling mirror's pole sits higher than the plan assumed.
+     - The ``loop`` bench puts it well above 60 deg at every point on the schematic (the design note's section "Figures on the schematic"). The lvt recycling mirror's pole sits higher than the architecture document's section "Budgets" assumed.
    * - Charge injection is stored and removed by the double sampling.
      - Not simulated by a bench yet. A reset-edge transient run for the size faults below (not in the repository) gives a pedestal of −4.56 mV at ``out`` at tt, and −2.95 to −6.50 mV from ss, −40 C to ff, 85 C.
 
@@ -149,8 +149,8 @@ One reviewer ran the benches at the corners, at crossings and under the kit's mi
    * - T1
      - The reference sits in every column with 1/2 um devices and 59 mV across its resistor, so the tail's sigma is 14% at tt. At ss, -40 C two of 30 samples settle in 2.05 and 2.17 us, and at ff, 85 C 12 of 100 samples draw more than 20 uA.
      - serious
-     - 4/4 um NMOS units, an 8:1 pair, a 4/16 um PMOS mirror and a tail of 15 units, with the resistor re-centred. Tail sigma 3.2% at tt (Pelgrom hand calculation 3.5%). Settling sized for the tail at -3σ (1.80 us with 13 of 15 units at ss, -40 C).
-     - Locked row ``settle_mismatch``: 30 samples at ss, -40 C, slowest 1.73 us on the schematic. ``tail_mismatch_tt.spice`` and ``tail_mismatch_ss_cold.spice`` in ``make study-sizing`` (3.9% at ss, -40 C). Supply under mismatch at ff, 85 C: 15.9 to 18.7 uA over 100 samples (``signoff sim``), to be kept in the crossing study.
+     - 4/4 um NMOS units, an 8:1 pair, a 4/16 um PMOS mirror and a tail of 15 units, with the resistor re-centred. Settling sized for the tail at -3σ. The tail's sigma and the settling with 13 of 15 units are in the design note's section "Column bias under mismatch".
+     - Locked row ``settle_mismatch``: 30 samples at ss, -40 C, met on the schematic. ``tail_mismatch_tt.spice`` and ``tail_mismatch_ss_cold.spice`` in ``make study-sizing``, and the supply under 100 mismatch samples at ff, 85 C (``signoff sim``), to be kept in the crossing study. The figures of all three are in the design note's section "Column bias under mismatch".
    * - T2
      - The start-up study used ``uic``, which starts every node without an ``.ic`` at 0 V and kicks a reference that should stay dead, so both copies started.
      - serious
@@ -218,7 +218,7 @@ intoc named the bias node ``vbn`` as dominant on colamp and stopped on open-loop
      - The CI budget counted 4 s a start while the change quoted 14 s.
      - serious
      - The 14 s belongs to the per-corner library, which no project deck uses. intoc starts ngspice once an analysis, in pipe mode.
-     - ``tests/test_ngspice_session.py`` counts one ngspice start for an analysis. ``make bench`` gave a median ratio of 1.11 against one AC sweep (five paired runs on a machine that other runs shared, so single ratios spread from 0.87 to 1.17), where the version with three starts gave 3.23 in the same pairing.
+     - ``tests/test_ngspice_session.py`` counts one ngspice start for an analysis. ``make bench`` times one analysis against one AC sweep of the same deck, and its figures are in the intoc manual's section "The check against ngspice".
 
 Fifth reading
 -------------

@@ -3,7 +3,7 @@
 import os
 
 # One BLAS thread: the matrices are small, and spare BLAS threads spin against the ngspice
-# process and the other runs of a busy machine (45 s against 5 s on the colamp noise bench with the machine loaded).
+# process and the other runs of a busy machine.
 for _variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_variable, "1")
 

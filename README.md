@@ -33,7 +33,7 @@ doc/intoc.md is the tool's manual.
 |---|---|
 | `intoc/` | the Python package and its command line |
 | `blocks/colamp/` | xschem schematics and symbols of the column amplifier and its cells |
-| `blocks/colamp/bench/` | the testbenches that sign-off runs (`op`, `step`, `loop`, `noise`, `startup`, and `predict`, which runs intoc) |
+| `blocks/colamp/bench/` | the testbenches that sign-off runs (`op`, `step`, `loop`, `noise`, `startup`, and `predict`, which runs intoc), and `limits.spice` with the operating-point limit that `op`, `loop`, `noise` and `predict` share |
 | `blocks/colamp/layout/` | Magic Tcl layout scripts, one a cell |
 | `blocks/pixel3t/` | the 3T pixel and its column current source, bench parts only |
 | `studies/colamp_sizing/` | ngspice decks behind the design note's hand calculations and the tail's Monte Carlo, run by `make study-sizing` |
@@ -41,8 +41,11 @@ doc/intoc.md is the tool's manual.
 | `studies/lesson/` | the lesson's stage beside its published figures |
 | `studies/sizing/` | intoc's suggested sizing of the column amplifier against the drawn design |
 | `studies/intoc_speed/` | the script behind `make bench` |
+| `studies/gmid/` | the comparison of the gm/ID tables' terminal values with ngspice's raw ones, quoted in the manual |
 | `signoff/` | `colamp.toml`, the locked specification `colamp.limits.toml`, and `pending`, the list of open items |
-| `tests/` | the project's own tests; `tests/cases/` holds inputs that the project writes (`tests/cases/stages/` the stages intoc is tested on), `tests/fixtures/` files from elsewhere |
+| `tests/` | the project's own tests (`test_*.py`) and their shared helpers (`benchtools.py` for the bench decks, `stagetools.py` for the stage cases, `polekinds.py` for the pole kinds under a chosen BLAS kernel) |
+| `tests/cases/` | inputs that the project writes: the stages intoc is tested on (`stages/`), bad netlists (`bad/`), netlists for the reader (`netlist/`) and linear decks with hand figures that run under the benches' control blocks |
+| `tests/faults/` | the planted faults as patches, which sign-off applies |
 | `doc/` | the column amplifier's design note, intoc's manual and the design review table |
 
 Everything under `build/` is generated.

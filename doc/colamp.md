@@ -46,13 +46,13 @@ The bias is a beta multiplier with an 8:1 NMOS pair of 4/4 um units (MB1 one uni
 
 ## Sizing
 
-We started from the plan's budget (It about 5.5 uA, 1.5 uA of bias, Cf = 100 fF) and moved three things after simulation.
+We started from the budget in the architecture document's section Budgets (It about 5.5 uA, 1.5 uA of bias, Cf = 100 fF) and moved three things after simulation.
 
-The recycling mirrors are lvt devices. With standard pfet_01v8 diodes the input devices that feed them are left with 0.146 V of drain-source voltage at a 1.35 V common mode, which starves their gain and the mirror ratio. The lvt diodes drop 0.53 V less and leave 0.645 V (both at tt, from `make study-sizing`, deck `recycling_diode.spice`). The `op` bench prints this voltage at every corner. Its least value is 0.508 V, at ss and -40 C.
+The recycling mirrors are lvt devices. With standard pfet_01v8 diodes the input devices that feed them are left with 0.146 V of drain-source voltage at a 1.35 V common mode, which starves their gain and the mirror ratio. The lvt diodes drop about 0.5 V less and leave 0.645 V (both at tt, from `make study-sizing`, deck `recycling_diode.spice`). The `op` bench prints this voltage at every corner. Its least value is 0.508 V, at ss and -40 C.
 
-`vref` is 1.35 V. The output must swing from `vref` down by 1 V, and it has two NMOS devices below it and two PMOS devices above. At 1.35 V the bottom of the step (0.34 to 0.36 V, the `step` bench's `out_end_v`) still leaves room for the load's cascode and mirror, which run in weak inversion.
+`vref` is 1.35 V. The output must swing from `vref` down by 1 V, and it has two NMOS devices below it and two PMOS devices above. At 1.35 V the bottom of the step (0.34 to 0.36 V, the `step` bench's `out_end_v`, from a start of 1.34 to 1.35 V in `out_start_v`) still leaves room for the load's cascode and mirror, which run in weak inversion.
 
-The tail is 15 units of the reference device, and the resistor sets the reference. Ten segments of 18 um give a reference of 0.391 uA and a tail of 5.92 uA at tt. The segment length trades settling at ss and -40 C against supply current at ff and 85 C, and 18 um leaves a margin on both (see the figures below). The devices are large because the reference sits in every column, so its mismatch is the column's (see the next section).
+The tail is 15 units of the reference device, and the resistor sets the reference. Ten segments of 18 um give a reference of 0.391 uA and a tail of 5.92 uA at tt (`operating_point.spice`). The segment length trades settling at ss and -40 C against supply current at ff and 85 C, and 18 um leaves a margin on both (see the figures below). The devices are large because the reference sits in every column, so its mismatch is the column's (see the next section).
 
 The hand calculation at tt, with the operating point from `make study-sizing` (deck `operating_point.spice`):
 
@@ -84,7 +84,7 @@ The decks `tail_mismatch_tt.spice` and `tail_mismatch_ss_cold.spice` (`make stud
 
 The first line comes from the tt deck run on the netlist before the change. The two estimates agree within a factor of 1.11 now and 1.23 before.
 
-We sized settling for the tail at −3σ. With 13 of the 15 tail units, 13% less current and so more than 3σ below the nominal at ss and −40 C, the `step` bench settles in 1.80 us on the schematic (`signoff sim signoff/colamp.toml step --corner ss --schematic --at temp=-40` on a copy with M0 at 13 units). The locked row `settle_mismatch` runs the `step` bench in 30 mismatch samples at ss and −40 C. The slowest sample settles in 1.73 us.
+We sized settling for the tail at −3σ. With 13 of the 15 tail units, 13% less current and so more than 3σ below the nominal at ss and −40 C, the `step` bench settles in 1.80 us on the schematic (`signoff sim signoff/colamp.toml step --corner ss --schematic --at temp=-40` on a copy with M0 at 13 units). The locked row `settle_mismatch` runs the `step` bench in 30 mismatch samples at ss and −40 C, and its slowest sample is the row's figure in "Figures on the schematic".
 
 The supply current moves with the tail in the other direction. At ff, 85 C (resistors low), 100 mismatch samples of the `op` bench draw 15.9 to 18.7 uA, with a sigma of 0.62 uA around the nominal 17.4 uA (`signoff sim signoff/colamp.toml op --corner ff --schematic --samples 100 --at temp=85`). With the first bias, 12 of 100 samples drew more than 20 uA there.
 
@@ -92,7 +92,9 @@ The supply current moves with the tail in the other direction. At ff, 85 C (resi
 
 A beta multiplier also has a stable state with no current. The start-up branch is a long PMOS (MS1, 0.42/20 um) that pulls `su` high while `vbn` is near ground, so that MS2 pulls the PMOS mirror's gate down. Once the reference runs, MS3 holds `su` low and MS1 carries only a small current.
 
-The `startup` bench forces the dead state through the initial operating point. Its `.ic` lines hold `pg` at `vdd` and `vbn` at ground, and ngspice releases them at t = 0 (no `uic`, which would start every other node at 0 V and kick the reference). The bench reads the reference current as the bias resistor's voltage over the chain's value, which a replica segment gives at the corner and temperature, since device currents are not reachable on an extracted netlist. A run whose reference carries more than 1 nA at release is void. The figure is the time for the reference to rise through 0.1 uA, or the whole 20 us window if it never gets there. The level sits well below the live reference, which the bench prints at the end of the window (0.29 uA at ss, −40 C, the least of the nine points).
+The `startup` bench forces the dead state through the initial operating point. Its `.ic` lines hold `pg` at `vdd` and `vbn` at ground, and ngspice releases them at t = 0 (no `uic`, which would start every other node at 0 V and kick the reference). The bench reads the reference current as the bias resistor's voltage over the chain's value, which a replica segment gives at the corner and temperature, since device currents are not reachable on an extracted netlist. A run whose reference carries more than 1 nA at release is void. The figure is the time for the reference to rise through 0.1 uA, or the whole 20 us window if it never gets there. The level sits well below the live reference, which the bench prints at the end of the window as `iref_live_ua` (0.29 uA at ss, −40 C, the least of the nine points in the sign-off run).
+
+The sign-off run (see "Figures on the schematic") gives these times (`startup.t_us`):
 
 | Corner | −40 C | 27 C | 85 C |
 |---|---|---|---|
@@ -104,7 +106,7 @@ A goal holds the slowest of these to 1 us. A copy with MS2's gate on `vss` (the 
 
 ## Figures on the schematic
 
-All seven binding rows are met on the schematic. The figures come from `signoff run signoff/colamp.toml` (the `ROW/schematic` items, written to `build/signoff/colamp/spec/values.csv`), over tt, ss and ff at -40, 27 and 85 C, and for `settle_mismatch` over 30 mismatch samples at ss and -40 C.
+All seven binding rows that a bench measures are met on the schematic. The eighth, `pitch`, waits for the layout (see "Open points"). The figures come from `signoff run signoff/colamp.toml` of 2026-12-25 (the `ROW/schematic` items, written to `build/signoff/colamp/spec/values.csv`), over tt, ss and ff at -40, 27 and 85 C, and for `settle_mismatch` over 30 mismatch samples at ss and -40 C. The other bench figures in this note come from the same run, from what each bench prints in its run folder under `build/signoff/colamp/spec/`.
 
 | Row | Limit | Worst | Where | Best |
 |---|---|---|---|---|
@@ -117,9 +119,9 @@ All seven binding rows are met on the schematic. The figures come from `signoff 
 | idd | 20 uA at most | 17.4 uA | ff, 85 C | 8.4 uA |
 | noise (stretch) | 150 uV at most | 170 uV, missed at 4 of 9 points | ss, 85 C | 127 uV |
 
-The thinnest margins are supply current (13%) and settling (20%, 13% in the slowest mismatch sample). The reset-phase margin, which the plan expected near 60 deg, is at least 70 deg on the schematic. The loop's unity-gain frequency is 0.78 to 1.17 MHz in the amplify phase and 5.2 to 8.3 MHz in the reset phase.
+The thinnest margins are supply current (13%) and settling (20%, 13% in the slowest mismatch sample). The reset-phase margin, which the architecture document's section Budgets put near 60 deg, is at least 70 deg on the schematic. The loop's unity-gain frequency is 0.78 to 1.17 MHz in the amplify phase and 5.2 to 8.3 MHz in the reset phase.
 
-Noise is three times the plan's 50 uV. In the recycling OTA the noise current of M1b and M2b reaches the output multiplied by K, so those two devices alone give 79 and 82 uV at tt, and the load mirror M7/M8 and the recycling diodes add about 40 uV each. The binding row holds with 32% margin, but the stretch row of 150 uV is missed at 85 C and at ss, 27 C. Lowering it needs more current in the input devices, which the supply row does not allow at this topology.
+Noise is three times the 50 uV of the architecture document's section Budgets. In the recycling OTA the noise current of M1b and M2b reaches the output multiplied by K, so those two devices alone give 78 and 82 uV at tt, 27 C. Each side of the load mirror (M7, M8) adds 41 uV and the recycling diode M4b 38 uV. These are the five largest colamp sources that `noise_sum.py` prints for that point. The binding row holds with 32% margin, but the stretch row of 150 uV is missed at 85 C and at ss, 27 C. Lowering it needs more current in the input devices, which the supply row does not allow at this topology.
 
 ## Benches
 
@@ -132,9 +134,9 @@ Noise is three times the plan's 50 uV. In the recycling OTA the noise current of
 | `noise` | `in_uv`, `pixel_uv`, `total_uv`, `op_amp_mv` | `.noise` in the amplify phase, then `noise_sum.py` |
 | `predict` | `bw_error_pct`, `bw_signed_error_pct`, `bw_intoc_hz`, `bw_ngspice_hz`, `op_amp_mv` | a command bench: `predict.py` runs intoc on the corner's netlist in the amplify phase, from the pixel's supply to `out` |
 
-The `loop`, `noise` and `predict` benches hold the operating point of the amplify phase with a 1 TH inductor from `xdut.x` to `fb`. The open switch has no useful DC conductance, so without it the OTA sits on a rail. Each prints `out − vref` at its operating point and voids its run beyond 50 mV. The tests show all three failing that check when the inductor is removed.
+The `loop`, `noise` and `predict` benches hold the operating point of the amplify phase with a 1 TH inductor from `xdut.x` to `fb`. The open switch has no useful DC conductance, so without it the OTA sits on a rail. Each prints `out − vref` at its operating point and voids its run beyond 50 mV, as `op` does in the amplify phase. The limit stands once, as `.csparam offset_limit_mv=50` in `blocks/colamp/bench/limits.spice`. The `op`, `loop` and `noise` schematics include that file and their control blocks read the vector, while `predict.py` reads the line itself. A deck whose file lacks the limit is void. In the sign-off run `out − vref` lies within 0.33 mV of zero at every point. The tests show the three amplify-phase benches failing the check when the inductor is removed, and `tests/test_bench_limits.py` moves the limit to 30 mV in a copy of the file and shows each of the four voiding just past it.
 
-The `predict` bench is the netlist of `noise.sch` without its analyses (`predict.sch`). Sign-off runs `predict.py` once a corner and temperature. The script puts the corner's header and the cells that sign-off hands it in place of the deck's own models and colamp copies, and runs `intoc analyse --json` on the result (input `vpix`, output `out`, control `xdut.x`, the default mid-band frequency, which is 7.40 to 10.67 kHz over the nine points). intoc's solved bandwidth and ngspice's AC bisection come from the same session and the same operating point. The script reads the figures from the JSON also where intoc exits 1 because the two disagree by more than 0.5%, since the row, not intoc's own check, judges the prediction. The row's figure `bw_error_pct` is the absolute difference in %, and `bw_signed_error_pct` keeps its sign. On the schematic the error is 0.041 to 0.051% over the nine points, and the bandwidth runs from 727 kHz (ss, −40 C) to 1.012 MHz (ff, 85 C), with `out` the dominant node at every point (`signoff sim signoff/colamp.toml predict --schematic`, after the default mid-band replaced 1 kHz; every figure of the earlier run moved by less than 0.01%).
+The `predict` bench is the netlist of `noise.sch` without its analyses (`predict.sch`). Sign-off runs `predict.py` once a corner and temperature. The script puts the corner's header and the cells that sign-off hands it in place of the deck's own models and colamp copies, and runs `intoc analyse --json` on the result (input `vpix`, output `out`, control `xdut.x`, the default mid-band frequency, which is 7.40 to 10.67 kHz over the nine points). intoc's solved bandwidth and ngspice's AC bisection come from the same session and the same operating point. The script reads the figures from the JSON also where intoc exits 1 because the two disagree by more than 0.5%, since the row, not intoc's own check, judges the prediction. The row's figure `bw_error_pct` is the absolute difference in %, and `bw_signed_error_pct` keeps its sign. On the schematic the error is 0.041 to 0.051% over the nine points, and the bandwidth runs from 727 kHz (ss, −40 C) to 1.012 MHz (ff, 85 C), with `out` the dominant node at every point (the sign-off run; `signoff sim signoff/colamp.toml predict --schematic` prints the same).
 
 The noise figure is the root sum of squares of each colamp device's input-referred integral from 1 kHz to 10 MHz, referred to the column line. ngspice's own per-device integrals refer to the `.noise` input source, which is the pixel's supply, and the pixel's gain to the column line falls inside the band. So `noise_sum.py` divides each device's output spectrum by the gain from `in` to `out` at every frequency point and integrates the result. On a linear deck whose answer is 68.5 uV by hand, it gives 68.25 uV, while the output noise divided by the gain gives 25.8 uV (`tests/test_benches.py`).
 
