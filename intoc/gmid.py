@@ -43,18 +43,18 @@ VALUES = ("id", "vds", "vth", "gm", "gds", "gmbs",
 
 def kits():
     """The kits under PDK_ROOT that have the combined sky130 library."""
-    if not ngspice.PDK_ROOT.is_dir():
+    if not ngspice.pdk_root().is_dir():
         return []
-    return sorted(entry.name for entry in ngspice.PDK_ROOT.iterdir() if (entry / COMBINED).is_file())
+    return sorted(entry.name for entry in ngspice.pdk_root().iterdir() if (entry / COMBINED).is_file())
 
 
 def library(kit):
-    path = ngspice.PDK_ROOT / kit / COMBINED
+    path = ngspice.pdk_root() / kit / COMBINED
     if not path.is_file():
         found = kits()
-        have = (f"{ngspice.PDK_ROOT} has {', '.join(found)}" if found
-                else f"no kit under {ngspice.PDK_ROOT} has {COMBINED}")
-        raise GmidError(f"kit {kit} has no {COMBINED} under {ngspice.PDK_ROOT}: {have}")
+        have = (f"{ngspice.pdk_root()} has {', '.join(found)}" if found
+                else f"no kit under {ngspice.pdk_root()} has {COMBINED}")
+        raise GmidError(f"kit {kit} has no {COMBINED} under {ngspice.pdk_root()}: {have}")
     return path
 
 

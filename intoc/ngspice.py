@@ -13,8 +13,8 @@ def pdk_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-PDK_ROOT = pdk_root()
-SPINIT = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "spinit"
+def spinit():
+    return pdk_root() / "sky130A" / "libs.tech" / "combined" / "spinit"
 
 # lines that void a run
 FAILURE = re.compile(
@@ -208,8 +208,8 @@ def prepare(deck, folder):
     check_kit(deck)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if SPINIT.is_file():
-        shutil.copy(SPINIT, folder / ".spiceinit")
+    if spinit().is_file():
+        shutil.copy(spinit(), folder / ".spiceinit")
     (folder / "deck.spice").write_text(deck)
     return folder
 
@@ -220,7 +220,7 @@ def check_kit(deck):
     Without the spinit ngspice reads the kit outside its compatibility mode and stops deep inside
     a kit file, on a line that says nothing about the cause.
     """
-    root = PDK_ROOT.resolve()
+    root = pdk_root().resolve()
     kit = False
     for line in deck.splitlines():
         match = KIT_CARD.match(line.strip())
@@ -231,10 +231,10 @@ def check_kit(deck):
             continue
         kit = True
         if not _readable(path):
-            raise NgspiceError(f"the kit library {path} is missing or unreadable (PDK_ROOT {PDK_ROOT})")
-    if kit and not _readable(SPINIT):
-        raise NgspiceError(f"the kit's spinit {SPINIT} is missing or unreadable, and ngspice needs it "
-                           f"to read the kit's libraries (PDK_ROOT {PDK_ROOT})")
+            raise NgspiceError(f"the kit library {path} is missing or unreadable (PDK_ROOT {pdk_root()})")
+    if kit and not _readable(spinit()):
+        raise NgspiceError(f"the kit's spinit {spinit()} is missing or unreadable, and ngspice needs it "
+                           f"to read the kit's libraries (PDK_ROOT {pdk_root()})")
 
 
 def _readable(path):

@@ -58,7 +58,7 @@ def control(deck):
 
 
 def run_ngspice(deck, folder, check=True):
-    shutil.copy(ngspice.pdk_root() / "sky130A" / "libs.tech" / "combined" / "spinit", folder / ".spiceinit")
+    shutil.copy(ngspice.spinit(), folder / ".spiceinit")
     (folder / "bench.spice").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=folder,
                             capture_output=True, text=True, timeout=600)

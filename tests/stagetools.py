@@ -13,7 +13,7 @@ from intoc.netlist import si_value
 
 ROOT = Path(__file__).resolve().parents[1]
 STAGES = ROOT / "tests" / "cases" / "stages"
-KIT = ngspice.PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+KIT = ngspice.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 OPTIONS = {"--input": "input_source", "--output": "output", "--control": "control",
            "--source-resistance": "source_resistance", "--load": "load", "--mid-band": "mid_band"}
 NUMBERS = {"source_resistance", "load", "mid_band"}

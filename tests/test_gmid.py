@@ -12,7 +12,7 @@ from intoc import cli, gmid, lookup, ngspice
 from stagetools import ROOT
 
 TABLES = ROOT / "build" / "gmid"
-KIT = ngspice.PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+KIT = ngspice.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 GEOMETRY = "w=10 l={length} nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58"
 WIDTH = 10.0
 FREQUENCY = 1e6

@@ -169,7 +169,7 @@ def test_garbled_number(kind, token, read, model):
 
 
 UNNAMED = "* bare name\nvin in 0 dc 0\nr1 in out rpoly l=10u w=1u\nc1 out 0 1n\n"
-KIT = f".lib {ngspice.PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+KIT = f".lib {ngspice.pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
 
 
 def test_bare_name_without_a_definition():

@@ -7,7 +7,7 @@ from intoc import network, ngspice, oppoint
 from stagetools import ROOT, analysed, gate_capacitance
 
 LESSON_LIMIT = 0.02
-KIT = ngspice.PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+KIT = ngspice.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 def test_lesson_stage_without_cf_against_ngspice():

@@ -28,7 +28,7 @@ def report(tmp_path_factory):
 def printed(tmp_path_factory):
     """ngspice alone on the same deck: one op and a print of the input device."""
     folder = tmp_path_factory.mktemp("ngspice")
-    shutil.copy(ngspice.SPINIT, folder / ".spiceinit")
+    shutil.copy(ngspice.spinit(), folder / ".spiceinit")
     deck = netlist.parse(CASE).deck() + ngspice.control(
         "op", "set numdgt=12", "print " + " ".join(f"@{DEVICE}[{name}]" for name in QUANTITIES),
         "print all")

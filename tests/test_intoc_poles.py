@@ -108,7 +108,7 @@ def test_kinds_survive_rounding(name):
 
 def test_rounding_splits_four_sections_past_the_complex_limit():
     """The draws of test_kinds_survive_rounding split the four-fold pole by about 1e-5, with imaginary
-    parts above the complex limit, as the plan's 8e-6 on an AVX-512 host; grouped, they stay one real group."""
+    parts above the complex limit, as the 8e-6 measured on an AVX-512 host (the architecture document's section Definitions); grouped, they stay one real group."""
     generator = np.random.default_rng(20261225)
     spread, imaginary = [], []
     for draw in range(20):

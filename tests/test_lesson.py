@@ -12,7 +12,7 @@ from intoc import analysis, cli, lesson, netlist, ngspice, oppoint
 from stagetools import ROOT, gate_capacitance
 
 AGAINST_NGSPICE = 0.02
-KIT = ngspice.PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+KIT = ngspice.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 RSIG, RD, CF, CL = 100e3, 36e3, 20e-15, 50e-15
 
 # the lesson's own reading of its stage ("Why a capacitor across a gain looks larger")

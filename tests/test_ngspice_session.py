@@ -95,12 +95,12 @@ def test_batch_folder_named_only_where_kept(tmp_path):
 def test_kit_library_checked_before_ngspice(tmp_path, monkeypatch):
     """A kit card whose file is gone, and a spinit that is no file, each stop the run unstarted."""
     monkeypatch.setattr(ngspice.subprocess, "Popen", None)
-    missing = ngspice.PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "nowhere.lib.spice"
+    missing = ngspice.pdk_root() / "sky130A" / "libs.tech" / "combined" / "nowhere.lib.spice"
     with pytest.raises(ngspice.NgspiceError, match=f"the kit library {missing} is missing or unreadable"):
         ngspice.Session(f"* kit\n.lib {missing} tt\n" + LOW_PASS, tmp_path)
 
-    library = ngspice.PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    monkeypatch.setattr(ngspice, "SPINIT", tmp_path)
+    library = ngspice.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    monkeypatch.setattr(ngspice, "spinit", lambda: tmp_path)
     with pytest.raises(ngspice.NgspiceError, match=f"the kit's spinit {tmp_path} is missing or unreadable"):
         ngspice.Session(f"* kit\n.lib {library} tt\n" + LOW_PASS, tmp_path / "run")
     assert not (tmp_path / "run").exists()

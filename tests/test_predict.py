@@ -14,7 +14,7 @@ from intoc import colamp_sizing, ngspice, sizing
 PREDICT = ROOT / "blocks" / "colamp" / "bench" / "predict.py"
 BENCH = ROOT / "build" / "bench" / "predict.spice"
 CELLS = ROOT / "build" / "netlist" / "colamp.spice"
-KIT = ngspice.PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+KIT = ngspice.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 def load_predict():
