@@ -252,7 +252,7 @@ On 15 three-stage amplifiers from a public benchmark, intoc stopped on 12 on its
    * - V4
      - Refusing ``m=`` on every subcircuit instance refuses every xschem netlist of a kit circuit, since xschem writes ``mult=1 m=1`` on each kit device.
      - serious
-     - An ``m=`` other than 1 on an instance of a subcircuit that the deck defines itself is a netlist error that names the instance and its line. The value is evaluated with the deck's parameters, so ``m={mm}`` counts, and a value that intoc cannot evaluate is refused too. Kit devices keep their ``m=``, which ngspice applies to them.
+     - An ``m=`` other than 1 on an instance of a subcircuit that the deck defines itself is a netlist error that names the instance and its line. The value is evaluated with the deck's parameters, so ``m={mm}`` counts, and a value that intoc cannot evaluate is refused too. Kit devices keep their ``m=``, which ngspice applies to them. ``tests/test_intoc_errors.py`` refuses ``tests/cases/bad/subcircuit_m2.spice`` through the command line, and ``tests/test_netlist.py`` holds 1 and 1.000001 either side and ``mult=15 m=15`` on a kit device.
      - ``tests/test_intoc_errors.py``: ``tests/cases/bad/subcircuit_m2.spice`` exits 2 with one line that names ``xa`` at line 12, and so does ``m={mm}`` with ``.param mm=2``. The same instance with m=1 and the stage written as two instances (``tests/cases/two_halves.spice``, 102.5 MHz and a gain of 5.944) analyse and match ngspice AC, where ngspice alone reads 98.5 MHz and 3.78 for the one instance with m=2. ``tests/test_netlist.py`` holds 1 and 1.000001 either side, values from ``.param`` and from an enclosing subcircuit's parameters, and ``mult=15 m=15`` on a kit device inside a subcircuit.
    * - V5
      - Participation checked by a 1% step fails on close poles: two equal nodes 0.2% apart take 0.500 each, while a 1% step reads 0.909 and 0.090.
