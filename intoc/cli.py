@@ -85,6 +85,14 @@ def refuse(error):
     return 2
 
 
+def show(arguments, module, result):
+    """A result as the module's JSON or its text."""
+    if arguments.json:
+        print(json.dumps(module.as_dict(result), indent=1))
+    else:
+        sys.stdout.write(module.text(result))
+
+
 def analyse_command(arguments):
     """0 when intoc's network matches ngspice AC, 1 when it does not, 2 on an error."""
     try:
@@ -99,10 +107,7 @@ def analyse_command(arguments):
     except stage.ERRORS as error:
         return refuse(error)
 
-    if arguments.json:
-        print(json.dumps(stage.as_dict(report), indent=1))
-    else:
-        sys.stdout.write(stage.text(report))
+    show(arguments, stage, report)
     if report.agreement["verdict"] != "match":
         print(f"intoc: {stage.agreement_line(report.agreement, 'the network')}", file=sys.stderr)
         return 1
@@ -115,10 +120,7 @@ def paper_command(arguments):
         result = paper.run(arguments.deck, arguments.keep)
     except stage.ERRORS as error:
         return refuse(error)
-    if arguments.json:
-        print(json.dumps(paper.as_dict(result), indent=1))
-    else:
-        sys.stdout.write(paper.text(result))
+    show(arguments, paper, result)
     return 1 if result.misses else 0
 
 
@@ -128,10 +130,7 @@ def lesson_command(arguments):
         result = lesson.run(arguments.keep)
     except stage.ERRORS as error:
         return refuse(error)
-    if arguments.json:
-        print(json.dumps(lesson.as_dict(result), indent=1))
-    else:
-        sys.stdout.write(lesson.text(result))
+    show(arguments, lesson, result)
     return 0
 
 

@@ -1,8 +1,10 @@
 """The colamp bench decks, the test cases edited under them, and ngspice runs, for the bench tests."""
 
+import importlib.util
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from intoc import ngspice
@@ -10,6 +12,15 @@ from intoc import ngspice
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BENCH_DECKS = ROOT / "build" / "bench"
+
+
+def load_script(path):
+    """A bench's Python script as a module, with no bytecode left under blocks/."""
+    sys.dont_write_bytecode = True
+    spec = importlib.util.spec_from_file_location(Path(path).stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def bench_decks(benches):

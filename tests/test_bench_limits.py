@@ -1,12 +1,11 @@
 """The operating-point limit of blocks/colamp/bench/limits.spice, as the benches and predict.py read it."""
 
-import importlib.util
 import re
 from pathlib import Path
 
 import pytest
 
-from benchtools import ROOT, errors, figures, linear_deck, run_ngspice
+from benchtools import ROOT, errors, figures, linear_deck, load_script, run_ngspice
 
 LIMITS = ROOT / "blocks" / "colamp" / "bench" / "limits.spice"
 PREDICT = ROOT / "blocks" / "colamp" / "bench" / "predict.py"
@@ -18,14 +17,7 @@ LINEAR = {"op": ("op_linear.spice", "offset_mv"),
           "noise": ("noise_linear.spice", "op_amp_mv")}
 
 
-def load_predict():
-    spec = importlib.util.spec_from_file_location("predict", PREDICT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-predict = load_predict()
+predict = load_script(PREDICT)
 
 
 def limits_file(folder, text):

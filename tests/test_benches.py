@@ -1,6 +1,5 @@
 """Checks of the colamp loop and noise benches and of noise_sum.py."""
 
-import importlib.util
 import math
 import os
 import subprocess
@@ -8,7 +7,7 @@ import sys
 
 import pytest
 
-from benchtools import ROOT, errors, figures, linear_deck, run_ngspice
+from benchtools import ROOT, errors, figures, linear_deck, load_script, run_ngspice
 
 NOISE_SUM = ROOT / "blocks" / "colamp" / "bench" / "noise_sum.py"
 
@@ -19,16 +18,7 @@ LINEAR_IN_UV = 68.50
 LINEAR_PIXEL_UV = 12.87
 
 
-def load_noise_sum():
-    # no bytecode, so the test leaves nothing under blocks/
-    sys.dont_write_bytecode = True
-    spec = importlib.util.spec_from_file_location("noise_sum", NOISE_SUM)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-noise_sum = load_noise_sum()
+noise_sum = load_script(NOISE_SUM)
 
 
 # running the benches

@@ -1,6 +1,5 @@
 """The predict bench: its deck, its figures, and one run at tt against a plain AC sweep."""
 
-import importlib.util
 import math
 import os
 import subprocess
@@ -8,7 +7,7 @@ import sys
 
 import pytest
 
-from benchtools import ROOT, run_ngspice
+from benchtools import ROOT, load_script, run_ngspice
 from intoc import colamp_sizing, ngspice, sizing
 
 PREDICT = ROOT / "blocks" / "colamp" / "bench" / "predict.py"
@@ -17,14 +16,7 @@ CELLS = ROOT / "build" / "netlist" / "colamp.spice"
 KIT = ngspice.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
-def load_predict():
-    spec = importlib.util.spec_from_file_location("predict", PREDICT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-predict = load_predict()
+predict = load_script(PREDICT)
 
 SMALL_BENCH = """** sch_path: predict.sch
 xdut in out out vref rst vdd GND colamp
