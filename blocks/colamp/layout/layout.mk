@@ -12,5 +12,8 @@ $(BUILD)/mag/%.mag $(BUILD)/gds/%.gds: blocks/colamp/layout/%.tcl
 	$(MAGIC) $< < /dev/null
 	test -s $(BUILD)/mag/$*.mag && test -s $(BUILD)/gds/$*.gds
 
-# the array places the built column
-$(BUILD)/mag/colamp_ota_x3.mag $(BUILD)/gds/colamp_ota_x3.gds: $(BUILD)/mag/colamp_ota.mag
+# three columns of a built cell at the array pitch
+$(BUILD)/mag/%_x3.mag $(BUILD)/gds/%_x3.gds: blocks/colamp/layout/colamp_x3.tcl $(BUILD)/mag/%.mag
+	rm -f $(BUILD)/mag/$*_x3.mag $(BUILD)/gds/$*_x3.gds
+	COLUMN=$* $(MAGIC) $< < /dev/null
+	test -s $(BUILD)/mag/$*_x3.mag && test -s $(BUILD)/gds/$*_x3.gds

@@ -1,7 +1,8 @@
-# three colamp_ota columns at the array pitch, to check the spacing between neighbours
+# three columns of one cell at the array pitch, to check the spacing between neighbours
+# The Makefile names the cell in COLUMN.
 
-set cell colamp_ota_x3
-set column colamp_ota
+set column $env(COLUMN)
+set cell ${column}_x3
 set columns 3
 set pitch 15.0
 
@@ -49,7 +50,7 @@ foreach port $ports {
 
 # array
 # The cell is created empty rather than loaded, because a stale
-# colamp_ota_x3.mag beside the column would be read and placed on again.
+# array .mag beside the column would be read and placed on again.
 
 cellname create $cell
 load $cell
