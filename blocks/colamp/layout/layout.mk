@@ -3,7 +3,9 @@
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(BUILD)/mag/colamp_ota.mag $(BUILD)/gds/colamp_ota.gds \
-	$(BUILD)/mag/colamp_ota_x3.mag $(BUILD)/gds/colamp_ota_x3.gds
+	$(BUILD)/mag/colamp_ota_x3.mag $(BUILD)/gds/colamp_ota_x3.gds \
+	$(BUILD)/mag/colamp_switch.mag $(BUILD)/gds/colamp_switch.gds \
+	$(BUILD)/mag/colamp_switch_x3.mag $(BUILD)/gds/colamp_switch_x3.gds
 
 # Magic exits 0 even when the script stops on an error, so the outputs are
 # removed first and must exist afterwards.

@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {three colamp_switch columns, as tiled at the array pitch} -480 -340 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -480 -280 0 1 {name=p1 lab=x1}
+C {devices/iopin.sym} -480 -250 0 1 {name=p2 lab=fb1}
+C {devices/ipin.sym} -440 -220 0 0 {name=p3 lab=rst1}
+C {devices/iopin.sym} -480 -190 0 1 {name=p4 lab=x2}
+C {devices/iopin.sym} -480 -160 0 1 {name=p5 lab=fb2}
+C {devices/ipin.sym} -440 -130 0 0 {name=p6 lab=rst2}
+C {devices/iopin.sym} -480 -100 0 1 {name=p7 lab=x3}
+C {devices/iopin.sym} -480 -70 0 1 {name=p8 lab=fb3}
+C {devices/ipin.sym} -440 -40 0 0 {name=p9 lab=rst3}
+C {devices/iopin.sym} -480 -10 0 1 {name=p10 lab=vdd}
+C {devices/iopin.sym} -480 20 0 1 {name=p11 lab=vss}
+C {colamp/colamp_switch.sym} 0 0 0 0 {name=x1}
+C {devices/lab_pin.sym} -80 0 0 0 {name=l1 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 80 0 0 1 {name=l2 sig_type=std_logic lab=fb1}
+C {devices/lab_pin.sym} -40 60 3 0 {name=l3 sig_type=std_logic lab=rst1}
+C {devices/lab_pin.sym} 0 -60 1 0 {name=l4 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 60 3 0 {name=l5 sig_type=std_logic lab=vss}
+C {colamp/colamp_switch.sym} 400 0 0 0 {name=x2}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l6 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 480 0 0 1 {name=l7 sig_type=std_logic lab=fb2}
+C {devices/lab_pin.sym} 360 60 3 0 {name=l8 sig_type=std_logic lab=rst2}
+C {devices/lab_pin.sym} 400 -60 1 0 {name=l9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 60 3 0 {name=l10 sig_type=std_logic lab=vss}
+C {colamp/colamp_switch.sym} 800 0 0 0 {name=x3}
+C {devices/lab_pin.sym} 720 0 0 0 {name=l11 sig_type=std_logic lab=x3}
+C {devices/lab_pin.sym} 880 0 0 1 {name=l12 sig_type=std_logic lab=fb3}
+C {devices/lab_pin.sym} 760 60 3 0 {name=l13 sig_type=std_logic lab=rst3}
+C {devices/lab_pin.sym} 800 -60 1 0 {name=l14 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 60 3 0 {name=l15 sig_type=std_logic lab=vss}
