@@ -144,7 +144,19 @@ The pixel's column step is not proportional to the photocurrent, because the fol
 
 ## Layout
 
-Only `colamp_ota` is drawn so far (`blocks/colamp/layout/colamp_ota.tcl`). It is 14.36 x 63.70 um. The tail fills the bottom of the cell as 5 rows of 3 fingers of 4/4 um. The NMOS devices sit inside a p-tap ring tied to `vss`, and the PMOS devices inside an n-tap ring tied to `vdd`, whose n-well stays inside the cell's side edges. The input quad is one row in the order M1a, M2b, M2a, M1b, and every matched pair sits side by side with the same orientation. Six vertical met3 tracks carry the folding nodes, the recycling diodes' nodes, the mirror gate and `out`. It is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and carries 118.1 fF of extracted wiring capacitance (all from `signoff run`). Most of the rise from the first layout's 100.8 fF is on the tail's own nets (`vbn`, `s`).
+`colamp_ota` (`blocks/colamp/layout/colamp_ota.tcl`) is 14.36 x 63.70 um. The tail fills the bottom of the cell as 5 rows of 3 fingers of 4/4 um. The NMOS devices sit inside a p-tap ring tied to `vss`, and the PMOS devices inside an n-tap ring tied to `vdd`, whose n-well stays inside the cell's side edges. The input quad is one row in the order M1a, M2b, M2a, M1b, and every matched pair sits side by side with the same orientation. Six vertical met3 tracks carry the folding nodes, the recycling diodes' nodes, the mirror gate and `out`. It is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and carries 118.1 fF of extracted wiring capacitance (all from `signoff run`). Most of the rise from the first layout's 100.8 fF is on the tail's own nets (`vbn`, `s`).
+
+The reset switch `colamp_switch` (`blocks/colamp/layout/colamp_switch.tcl`) is 6.17 x 3.37 um. The inverter's NMOS sits in a p-tap ring at the left, and MP and MS share an n-tap ring to its right, with MS at the far end. `rst` and `rstb` cross the rings on met2. MS has its gate contact on top, where `rstb` arrives over the `fb` side, and its diffusion contacts carry metal only under one via each, so `x` and `fb` face each other only on li. A vertical met2 or met3 wire reaches `x` from the top edge and `fb` and `rst` from the bottom edge. As in the OTA, the p-tap ring's implant reaches 0.125 um past the left edge. The wiring capacitance at `x` in the extracted netlist (`signoff extract signoff/colamp.toml colamp_switch`) is:
+
+| From `x` to | Wiring capacitance |
+|---|---|
+| `fb` | 0.081 fF |
+| `rstb` | 0.031 fF |
+| `rst` | none extracted |
+| `vdd` | 0.170 fF |
+| `vss` | 0.020 fF |
+
+The 0.081 fF across Cf costs about 0.07% of gain. `colamp_switch_x3` places three copies at 15 um pitch. Both cells are clean in DRC and match in LVS.
 
 ## Open points
 
