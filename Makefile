@@ -15,7 +15,7 @@ SCHEMATICS := $(wildcard blocks/*/*.sch blocks/*/*.sym)
 VENV := $(BUILD)/venv
 PYTHON ?= $(VENV)/bin/python
 
-.PHONY: all run test pytest netlists benches layout signoff study-sizing study-paper bench lesson size clean
+.PHONY: all run test pytest netlists benches layout across signoff study-sizing study-paper bench lesson size clean
 
 all: netlists benches layout
 
@@ -23,12 +23,17 @@ all: netlists benches layout
 run: $(VENV)/installed
 	$(PYTHON) -m intoc paper
 
-test: all pytest
+test: all pytest across
 	@echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending
 	signoff run signoff/colamp.toml
 
 pytest: netlists benches $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
+
+# wiring capacitance across Cf in the extracted capacitor stack
+across: $(BUILD)/mag/colamp_caps.mag $(BUILD)/netlist/colamp_caps.spice
+	signoff extract signoff/colamp.toml colamp_caps
+	python3 blocks/colamp/layout/across.py $(BUILD)/extracted/colamp_caps.spice x fb --max 1.0
 
 # the startup fault runs its test with the venv's Python
 signoff: all $(VENV)/installed
