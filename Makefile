@@ -8,7 +8,7 @@ BUILD := build
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc
 
-CELLS := colamp colamp_ota colamp_ota_x3 colamp_bias colamp_caps colamp_caps_x3 colamp_switch colamp_switch_x3
+CELLS := colamp colamp_ota colamp_ota_x3 colamp_bias colamp_bias_x3 colamp_caps colamp_caps_x3 colamp_switch colamp_switch_x3
 BENCHES := op step loop noise startup predict offset
 SCHEMATICS := $(wildcard blocks/*/*.sch blocks/*/*.sym)
 

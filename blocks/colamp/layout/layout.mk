@@ -4,6 +4,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: $(BUILD)/mag/colamp_ota.mag $(BUILD)/gds/colamp_ota.gds \
 	$(BUILD)/mag/colamp_ota_x3.mag $(BUILD)/gds/colamp_ota_x3.gds \
+	$(BUILD)/mag/colamp_bias.mag $(BUILD)/gds/colamp_bias.gds \
+	$(BUILD)/mag/colamp_bias_x3.mag $(BUILD)/gds/colamp_bias_x3.gds \
 	$(BUILD)/mag/colamp_caps.mag $(BUILD)/gds/colamp_caps.gds \
 	$(BUILD)/mag/colamp_caps_x3.mag $(BUILD)/gds/colamp_caps_x3.gds \
 	$(BUILD)/mag/colamp_switch.mag $(BUILD)/gds/colamp_switch.gds \

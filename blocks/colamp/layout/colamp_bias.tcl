@@ -1,0 +1,684 @@
+# colamp_bias layout, drawn from nothing with the sky130 device generators
+
+# schematic devices (w is the total width over all fingers)
+set sizes {
+    MB1  nfet_01v8  4     4   1  1
+    MB2  nfet_01v8  4     4   1  8
+    MB3  pfet_01v8  4     16  1  1
+    MB4  pfet_01v8  4     16  1  1
+    MS1  pfet_01v8  0.42  20  1  1
+    MS2  nfet_01v8  0.42  1   1  1
+    MS3  nfet_01v8  1     2   1  1
+    MC1  pfet_01v8  2     8   1  1
+    MC2  nfet_01v8  1     2   1  1
+    MC3  nfet_01v8  1     8   1  1
+    MC4  nfet_01v8  4     4   1  1
+    MC5  pfet_01v8  1     2   1  1
+    MC6  pfet_01v8  1     8   1  1
+}
+
+# generated pieces: the device of every finger, row by row, then rows,
+# gate contacts (top, bottom) and whether the piece is turned
+# A turned piece is rotated a quarter turn clockwise, so its channel
+# length runs up the column, contact 0 is at the top and the top gate
+# contact is on the right.
+set pieces {
+    MB2_bottom  {MB2 MB2 MB2 MB2}  2  1 1  0
+    MB1_MC4     {MC4 MB1}          1  1 1  0
+    MB2_top     {MB2 MB2 MB2 MB2}  2  1 1  0
+    MC3         MC3                1  1 0  1
+    MC2         MC2                1  1 0  1
+    MS3         MS3                1  1 0  1
+    MS2         MS2                1  0 1  0
+    MB3         MB3                1  1 0  1
+    MB4         MB4                1  1 0  1
+    MS1         MS1                1  1 0  1
+    MC1         MC1                1  1 0  1
+    MC6         MC6                1  1 0  1
+    MC5         MC5                1  0 1  1
+}
+
+# ten res_high_po segments of the schematic's R1 to R10
+# The generator draws each segment's body 0.16 um short of l between two
+# contact heads of 2.16 um with a met1 pad on each, 0.48 um from its
+# neighbour.
+set resistor(model) res_high_po_0p35
+set resistor(w) 0.35
+set resistor(l) 18
+set resistor(count) 10
+set resistor(spacing) 0.48
+set resistor(head) 2.16
+
+set cell colamp_bias
+set ports {
+    vbn  output signal
+    vcp  output signal
+    vcn  output signal
+    vdd  inout  power
+    vss  inout  ground
+}
+
+# Columns repeat at 15 um. The p-tap ring may be at most 14.37 um wide,
+# which keeps the p+ implants of neighbours 0.38 um apart, and the n-well
+# at most 13.73 um, which keeps neighbouring wells 1.27 um apart.
+set column_pitch 15.0
+set max_ring [expr {$column_pitch - 0.38 - 2 * 0.125}]
+set max_well [expr {$column_pitch - 1.27}]
+
+set ring_width 0.33
+set ring_gap 0.27
+set resistor_gap 0.48
+set piece_gap 0.3
+
+# The resistor implant keeps other poly 0.66 um and n+ diffusion 0.785 um
+# from a segment's body, so the NMOS beside the segments face them with
+# the end of their gate.
+set resistor_side 0.66
+
+# device records
+
+foreach {name model w l nf m} $sizes {
+    set schematic($name) [list $model [expr {double($w) / $nf}] [expr {double($l)}] \
+        [expr {$nf * $m}]]
+    set drawn($name) 0
+}
+foreach {name fingers rows top bottom turn} $pieces {
+    set models {}
+    foreach finger $fingers {
+        lassign $schematic($finger) model w l
+        lappend models [list $model $w $l]
+        incr drawn($finger)
+    }
+    if {[llength [lsort -unique $models]] != 1} {
+        error "$name: fingers $fingers differ in model or size"
+    }
+    if {[llength $fingers] % $rows != 0} {
+        error "$name: [llength $fingers] fingers do not fill $rows rows"
+    }
+    if {$rows > 1 && !($top && $bottom)} {
+        error "$name: shared gate contacts need both top and bottom contacts"
+    }
+    lassign [lindex $models 0] model w l
+    set device($name,model) $model
+    set device($name,w) $w
+    set device($name,l) $l
+    set device($name,fingers) [expr {[llength $fingers] / $rows}]
+    set device($name,rows) $rows
+    set device($name,top) $top
+    set device($name,bottom) $bottom
+    set device($name,turn) $turn
+    if {[string match pfet* $model]} {
+        set device($name,margin) 0.18
+        set device($name,reach) 0.32
+    } else {
+        set device($name,margin) 0.0
+        set device($name,reach) 0.275
+    }
+}
+foreach name [array names schematic] {
+    set count [lindex $schematic($name) 3]
+    if {$drawn($name) != $count} {
+        error "$name: schematic has $count fingers, layout draws $drawn($name)"
+    }
+}
+
+# generator geometry
+# The outline of a pfet includes its n-well margin. Gate contact centres
+# sit "reach" beyond the diffusion, and diffusion contacts 0.145 beyond
+# the gate. "along" runs with the fingers and "across" over the diffusion
+# width, on x and y for an upright piece and on y and x for a turned one.
+
+proc extent {name side} {
+    global device
+    set contact $device($name,$side)
+    set reach $device($name,reach)
+    if {$device($name,margin) > 0} {
+        return [expr {($contact ? $reach : 0.13) + 0.18}]
+    }
+    return [expr {$contact ? $reach + 0.165 : 0.13}]
+}
+
+proc pitch {name} {
+    global device
+    return [expr {$device($name,w) + 2 * $device($name,reach)}]
+}
+
+proc span {name} {
+    global device
+    return [expr {$device($name,fingers) * ($device($name,l) + 0.29) + 0.29 \
+        + 2 * $device($name,margin)}]
+}
+
+proc depth {name} {
+    global device
+    return [expr {[extent $name bottom] + ($device($name,rows) - 1) * [pitch $name] \
+        + $device($name,w) + [extent $name top]}]
+}
+
+proc right {name} {
+    global device
+    return [expr {$device($name,x) + ($device($name,turn) ? [depth $name] : [span $name])}]
+}
+
+proc top {name} {
+    global device
+    return [expr {$device($name,y) + ($device($name,turn) ? [span $name] : [depth $name])}]
+}
+
+proc along {name u} {
+    global device
+    if {$device($name,turn)} {
+        return [expr {$device($name,y) + [span $name] - $u}]
+    }
+    return [expr {$device($name,x) + $u}]
+}
+
+proc across {name v} {
+    global device
+    if {$device($name,turn)} {
+        return [expr {$device($name,x) + $v}]
+    }
+    return [expr {$device($name,y) + $v}]
+}
+
+# a rectangle given along and across a piece, as x0 y0 x1 y1
+proc frame {name a0 c0 a1 c1} {
+    global device
+    if {$device($name,turn)} {
+        return [list $c0 $a0 $c1 $a1]
+    }
+    return [list $a0 $c0 $a1 $c1]
+}
+
+proc contact_at {name k} {
+    global device
+    return [along $name [expr {$device($name,margin) + 0.145 + $k * ($device($name,l) + 0.29)}]]
+}
+
+proc gate_at {name j} {
+    global device
+    return [along $name [expr {$device($name,margin) + 0.29 + $device($name,l) / 2.0 \
+        + $j * ($device($name,l) + 0.29)}]]
+}
+
+proc diff_low {name {row 0}} {
+    return [across $name [expr {[extent $name bottom] + $row * [pitch $name]}]]
+}
+
+proc diff_high {name {row 0}} {
+    global device
+    return [expr {[diff_low $name $row] + $device($name,w)}]
+}
+
+proc diff_middle {name {row 0}} {
+    return [expr {([diff_low $name $row] + [diff_high $name $row]) / 2.0}]
+}
+
+# gate contact level 0 is below row 0, level n above row n-1
+proc gate_level {name level} {
+    global device
+    if {$level == 0} {
+        return [expr {[diff_low $name] - $device($name,reach)}]
+    }
+    return [expr {[diff_high $name [expr {$level - 1}]] + $device($name,reach)}]
+}
+
+# met1 over every gate contact of one level
+proc gate_bar {name level} {
+    global device
+    set half [expr {($device($name,l) - 0.04) / 2.0}]
+    set first [gate_at $name 0]
+    set last [gate_at $name [expr {$device($name,fingers) - 1}]]
+    set c [gate_level $name $level]
+    return [frame $name [expr {min($first, $last) - $half}] [expr {$c - 0.115}] \
+        [expr {max($first, $last) + $half}] [expr {$c + 0.115}]]
+}
+
+# drawing helpers, in microns
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [format %.3f [expr {min($x0, $x1)}]] [format %.3f [expr {min($y0, $y1)}]] \
+        [format %.3f [expr {max($x0, $x1)}]] [format %.3f [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc bar {layer x0 x1 y} {
+    rect $layer $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+}
+
+proc column {layer x y0 y1} {
+    rect $layer [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
+}
+
+proc track {x y0 y1} {
+    rect m3 [expr {$x - 0.17}] [expr {min($y0, $y1) - 0.17}] \
+        [expr {$x + 0.17}] [expr {max($y0, $y1) + 0.17}]
+}
+
+# A via area already holds the cut enclosure. The metal on each side needs
+# 0.03 more (0.045 for met2 on via2) at two opposite edges, given here as
+# v (along y) or h (along x).
+proc patch {layer x y half extra along} {
+    if {$along eq "v"} {
+        rect $layer [expr {$x - $half}] [expr {$y - $half - $extra}] \
+            [expr {$x + $half}] [expr {$y + $half + $extra}]
+    } else {
+        rect $layer [expr {$x - $half - $extra}] [expr {$y - $half}] \
+            [expr {$x + $half + $extra}] [expr {$y + $half}]
+    }
+}
+
+proc via1 {x y {lower v} {upper h}} {
+    patch m1 $x $y 0.13 0.03 $lower
+    patch m2 $x $y 0.13 0.03 $upper
+    patch via1 $x $y 0.13 0 h
+}
+
+proc via2 {x y {lower h}} {
+    patch m2 $x $y 0.14 0.045 $lower
+    patch m3 $x $y 0.17 0 h
+    patch via2 $x $y 0.14 0 h
+}
+
+proc via_stack {x y {lower v}} {
+    via1 $x $y $lower v
+    via2 $x $y v
+}
+
+# Tap ring. The cuts stop short of the corners, so tap and li run on
+# past the ends of every contact strip.
+proc ring {tap contact x0 y0 x1 y1} {
+    global ring_width
+    set sides [list \
+        [list $x0 $y0 $x1 [expr {$y0 + $ring_width}] h] \
+        [list $x0 [expr {$y1 - $ring_width}] $x1 $y1 h] \
+        [list $x0 $y0 [expr {$x0 + $ring_width}] $y1 v] \
+        [list [expr {$x1 - $ring_width}] $y0 $x1 $y1 v]]
+    foreach side $sides {
+        lassign $side sx0 sy0 sx1 sy1 along
+        foreach layer [list $tap li m1] {
+            rect $layer $sx0 $sy0 $sx1 $sy1
+        }
+        if {$along eq "h"} {
+            set y [expr {($sy0 + $sy1) / 2.0}]
+            set cut [list [expr {$sx0 + 0.4}] [expr {$y - 0.085}] \
+                [expr {$sx1 - 0.4}] [expr {$y + 0.085}]]
+        } else {
+            set x [expr {($sx0 + $sx1) / 2.0}]
+            set cut [list [expr {$x - 0.085}] [expr {$sy0 + 0.4}] \
+                [expr {$x + 0.085}] [expr {$sy1 - 0.4}]]
+        }
+        rect $contact {*}$cut
+        rect mcon {*}$cut
+    }
+}
+
+# Stop if a generated cell is drawn other than the geometry above expects.
+proc check_drawn {name expected} {
+    select cell $name
+    set drawn [box values]
+    select clear
+    foreach value $drawn edge $expected {
+        if {abs($value - $edge) > 0.003} {
+            error "$name drawn at $drawn, expected $expected"
+        }
+    }
+}
+
+# Place one generated piece with its outline's lower left at x, y.
+proc place {name x y} {
+    global device
+    set device($name,x) $x
+    set device($name,y) $y
+    box values [format %.3f $x] [format %.3f $y] [format %.3f $x] [format %.3f $y]
+    magic::gencell sky130::sky130_fd_pr__$device($name,model) $name \
+        w $device($name,w) l $device($name,l) nf $device($name,fingers) \
+        m $device($name,rows) topc $device($name,top) botc $device($name,bottom) \
+        poverlap [expr {$device($name,rows) > 1}] guard 0
+    if {$device($name,turn)} {
+        select cell $name
+        clockwise 90
+        select clear
+    }
+    check_drawn $name [list $x $y [right $name] [top $name]]
+}
+
+# resistor segments side by side, segment 0 on the left
+
+proc segment_x {k} {
+    global resistor
+    return [expr {$resistor(x) + $resistor(w) / 2.0 + $k * ($resistor(w) + $resistor(spacing))}]
+}
+
+# middle of the met1 pad on the top or bottom head
+proc segment_end {end} {
+    global resistor
+    set middle [expr {$resistor(head) / 2.0}]
+    if {$end eq "top"} {
+        return [expr {$resistor(y) + $resistor(height) - $middle}]
+    }
+    return [expr {$resistor(y) + $middle}]
+}
+
+# empty cell
+
+set root [pwd]
+load $cell
+box values 0 0 0 0
+units microns
+
+# NMOS and resistors inside one p-tap ring
+
+set cell_width $max_ring
+set center [expr {$cell_width / 2.0}]
+set inner [expr {$ring_width + $ring_gap}]
+
+set resistor(x) [expr {$ring_width + $resistor_gap}]
+set resistor(y) [expr {$ring_width + $resistor_gap}]
+set resistor(width) [expr {$resistor(count) * $resistor(w) \
+    + ($resistor(count) - 1) * $resistor(spacing)}]
+set resistor(height) [expr {$resistor(l) - 0.16 + 2 * $resistor(head)}]
+box values $resistor(x) $resistor(y) $resistor(x) $resistor(y)
+magic::gencell sky130::sky130_fd_pr__$resistor(model) resistors \
+    w $resistor(w) l $resistor(l) nx $resistor(count) m 1 guard 0
+check_drawn resistors [list $resistor(x) $resistor(y) \
+    [expr {$resistor(x) + $resistor(width)}] [expr {$resistor(y) + $resistor(height)}]]
+
+# small NMOS beside the resistors: MC3 under MC2, MS3 under MS2
+set zone_left [expr {$resistor(x) + $resistor(width) + $resistor_side}]
+set zone_right [expr {$cell_width - $inner}]
+place MC3 $zone_left $inner
+place MC2 $zone_left [expr {[top MC3] + 0.5}]
+place MS3 [expr {$zone_right - [depth MS3]}] $inner
+place MS2 [expr {$zone_right - [span MS2]}] [expr {[top MS3] + 0.5}]
+
+# reference array: two MB2 rows below and two above MC4 and MB1, with MB1
+# (the second finger of its row) on the centre line
+set array_bottom [expr {$resistor(y) + $resistor(height) + $resistor_gap}]
+set finger [expr {$device(MB1_MC4,l) + 0.29}]
+place MB2_bottom [expr {$center - [span MB2_bottom] / 2.0}] $array_bottom
+place MB1_MC4 [expr {$center - 0.29 - $device(MB1_MC4,l) / 2.0 - $finger}] \
+    [expr {[top MB2_bottom] + $piece_gap}]
+place MB2_top [expr {$center - [span MB2_top] / 2.0}] [expr {[top MB1_MC4] + $piece_gap}]
+
+if {$device(MB1_MC4,x) < $inner - 0.001} {
+    error "MB1_MC4 starts at $device(MB1_MC4,x), inside the ring gap"
+}
+set nmos_top [expr {[top MB2_top] + $ring_gap + $ring_width}]
+
+# PMOS: MB3, MB4 and MS1 at the top, MC6, MC5 and MC1 below them
+
+set well_bottom [expr {$nmos_top + 0.5}]
+set pmos_floor [expr {$well_bottom + 0.18 + $ring_width + $ring_gap}]
+set pmos_width [expr {[depth MB3] + [depth MB4] + [depth MS1] + 2 * $piece_gap}]
+set pmos_left [expr {$center - $pmos_width / 2.0}]
+
+place MC6 $pmos_left $pmos_floor
+place MC5 [expr {[right MC6] + $piece_gap}] [expr {[top MC6] - [span MC5]}]
+
+set y [expr {[top MC6] + 0.5}]
+place MB3 $pmos_left $y
+place MB4 [expr {[right MB3] + $piece_gap}] $y
+place MS1 [expr {[right MB4] + $piece_gap}] [expr {[top MB3] - [span MS1]}]
+place MC1 [expr {[right MB4] - [depth MC1]}] $pmos_floor
+
+# outline and rings
+
+set nring_left [expr {$pmos_left - $ring_gap - $ring_width}]
+set nring_right [expr {[right MS1] + $ring_gap + $ring_width}]
+set nring_bottom [expr {$well_bottom + 0.18}]
+set pmos_top [expr {[top MB3] + $ring_gap + $ring_width}]
+set cell_height [expr {$pmos_top + 0.18}]
+set well_width [expr {$nring_right - $nring_left + 0.36}]
+if {$well_width > $max_well + 0.001} {
+    error "n-well is [format %.2f $well_width] um wide, over $max_well um"
+}
+foreach name {MC1 MC5} {
+    if {[right $name] > $device(MS1,x) - $piece_gap + 0.001 && [top $name] > $device(MS1,y)} {
+        error "$name runs into MS1"
+    }
+}
+
+ring psd psc 0 0 $cell_width $nmos_top
+ring nsd nsc $nring_left $nring_bottom $nring_right $pmos_top
+rect nwell [expr {$nring_left - 0.18}] $well_bottom [expr {$nring_right + 0.18}] $cell_height
+
+# met3 tracks from the NMOS to the PMOS
+
+set track(vcp) [expr {([gate_level MC6 1] + [gate_level MC5 0]) / 2.0}]
+set track(pg) $center
+set track(vcn) [diff_middle MC2]
+set track(vbn) [expr {[diff_high MC1] - 0.25}]
+set track(su) [diff_middle MS1]
+set order [lsort -real -stride 2 -index 1 [array get track]]
+foreach {a xa} [lrange $order 0 end-2] {b xb} [lrange $order 2 end] {
+    if {$xb - $xa < 0.64} {
+        error "tracks $a and $b are only [format %.3f [expr {$xb - $xa}]] um apart"
+    }
+}
+foreach {net name} {vcn MC1 vbn MB4} {
+    if {$track($net) < [diff_low $name] + 0.2 - 0.001 || $track($net) > [diff_high $name] - 0.2 + 0.001} {
+        error "track $net at $track($net) misses the contacts of $name"
+    }
+}
+
+# resistor chain: R1 on the right, joined alternately at the bottom and top
+# R1 takes rs at its top and R10 returns to vss at its top.
+
+set last [expr {$resistor(count) - 1}]
+for {set k 0} {$k < $last} {incr k} {
+    set y [segment_end [expr {($last - $k) % 2 ? "bottom" : "top"}]]
+    rect m1 [expr {[segment_x $k] - 0.125}] [expr {$y - 0.3}] \
+        [expr {[segment_x [expr {$k + 1}]] + 0.125}] [expr {$y + 0.3}]
+}
+set head_y [segment_end top]
+rect m1 [expr {$ring_width / 2.0}] [expr {$head_y - 0.3}] [expr {[segment_x 0] + 0.125}] \
+    [expr {$head_y + 0.3}]
+
+# MB2 rows: sources on contacts 0 and 2 joined by a met2 bar, drains out
+# to the pg track, and a met2 trunk down the right-hand sources to R1
+
+set offset [expr {$device(MB2_top,w) / 4.0}]
+set rs_bars {}
+foreach name {MB2_bottom MB2_top} {
+    for {set row 0} {$row < $device($name,rows)} {incr row} {
+        set middle [diff_middle $name $row]
+        set y [expr {$middle + $offset}]
+        via1 [contact_at $name 0] $y
+        via1 [contact_at $name 2] $y
+        bar m2 [expr {[contact_at $name 0] - 0.16}] [expr {[contact_at $name 2] + 0.16}] $y
+        lappend rs_bars $y
+        via_stack [contact_at $name 1] [expr {$middle - $offset}]
+    }
+}
+set trunk_x [contact_at MB2_top 2]
+column m2 $trunk_x [lindex $rs_bars 0] [lindex $rs_bars end]
+set x [segment_x $last]
+via1 $x $head_y v v
+column m2 $x $head_y [lindex $rs_bars 0]
+
+# gates: every level on met1, the facing levels of neighbouring pieces merged
+
+foreach name {MB2_bottom MB1_MC4 MB2_top} {
+    for {set level 0} {$level <= $device($name,rows)} {incr level} {
+        rect m1 {*}[gate_bar $name $level]
+    }
+}
+foreach {lower upper} {MB2_bottom MB1_MC4 MB1_MC4 MB2_top} {
+    lassign [gate_bar $lower $device($lower,rows)] x0 y0 x1 -
+    lassign [gate_bar $upper 0] u0 - u1 y1
+    rect m1 [expr {max($x0, $u0)}] $y0 [expr {min($x1, $u1)}] $y1
+}
+
+# MB1 is diode connected: its drain runs up into the gate bar above
+set x [contact_at MB1_MC4 2]
+lassign [gate_bar MB1_MC4 1] x0 y0 x1 y1
+rect m1 $x0 $y0 [expr {$x + 0.115}] $y1
+rect m1 [expr {$x - 0.115}] [diff_high MB1_MC4] [expr {$x + 0.115}] $y1
+lassign [gate_bar MB2_top 0] - y0 - y1
+via_stack $track(vbn) [expr {($y0 + $y1) / 2.0}] h
+
+# MC4 and MB1 share their source, which goes out to the left side of the ring
+set middle [diff_middle MB1_MC4]
+set y [expr {$middle + $offset}]
+via1 [contact_at MB1_MC4 1] $y
+via1 [expr {$ring_width / 2.0}] $y v h
+bar m2 [expr {$ring_width / 2.0 - 0.16}] [expr {[contact_at MB1_MC4 1] + 0.16}] $y
+set y [expr {$middle - $offset}]
+via1 [contact_at MB1_MC4 0] $y
+bar m2 [expr {[contact_at MB1_MC4 0] - 0.16}] [expr {$track(vcp) + 0.16}] $y
+via2 $track(vcp) $y
+set vcp_low $y
+
+# small NMOS
+
+# MC3 and MC2: the shared nc node and the gates joined in met1, MC2 a diode
+set x [diff_middle MC3]
+rect m1 [expr {$x - 0.15}] [contact_at MC3 0] [expr {$x + 0.15}] [contact_at MC2 1]
+set x [gate_level MC3 1]
+rect m1 [expr {$x - 0.115}] [lindex [gate_bar MC3 1] 1] [expr {$x + 0.115}] \
+    [lindex [gate_bar MC2 1] 3]
+set y [contact_at MC2 0]
+rect m1 [diff_middle MC2] [expr {$y - 0.115}] [expr {$x + 0.115}] [expr {$y + 0.115}]
+rect m1 [expr {$x - 0.115}] [lindex [gate_bar MC2 1] 3] [expr {$x + 0.115}] $y
+via_stack $track(vcn) $y h
+set vcn_low $y
+
+# sources to the bottom of the ring
+foreach name {MC3 MS3} {
+    set x [diff_middle $name]
+    rect m1 [expr {$x - 0.15}] [expr {$ring_width / 2.0}] [expr {$x + 0.15}] [contact_at $name 1]
+}
+
+# MS3 drain (su) up into MS2's gate, MS3 gate out to the vbn track
+set x [diff_middle MS3]
+lassign [gate_bar MS2 0] x0 y0 x1 y1
+rect m1 [expr {$x - 0.15}] [contact_at MS3 0] [expr {$x + 0.15}] $y1
+set y [contact_at MS3 0]
+via1 [expr {[diff_low MS3] + 0.2}] $y h h
+bar m2 [expr {$track(su) - 0.16}] [expr {[diff_low MS3] + 0.36}] $y
+via2 $track(su) $y
+set su_low $y
+
+set x [gate_level MS3 1]
+set y [gate_at MS3 0]
+via1 $x $y v h
+bar m2 [expr {$track(vbn) - 0.16}] [expr {$x + 0.16}] $y
+via2 $track(vbn) $y
+set vbn_low $y
+
+# MS2: source to the right side of the ring, drain out to the pg track
+set y [diff_middle MS2]
+rect m1 [contact_at MS2 1] [expr {$y - 0.15}] [expr {$cell_width - $ring_width / 2.0}] \
+    [expr {$y + 0.15}]
+via1 [contact_at MS2 0] $y
+bar m2 [expr {$track(pg) - 0.16}] [expr {[contact_at MS2 0] + 0.16}] $y
+via2 $track(pg) $y
+set pg_low $y
+
+# PMOS mirror: MB3 a diode, its gate bar joined to MB4's across MB4's channel
+
+set y [contact_at MB3 1]
+set x [gate_level MB3 1]
+rect m1 [diff_middle MB3] [expr {$y - 0.115}] [expr {$x + 0.115}] [expr {$y + 0.115}]
+rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [lindex [gate_bar MB3 1] 1]
+set pg_high [gate_at MB4 0]
+rect m1 $x [expr {$pg_high - 0.3}] [gate_level MB4 1] [expr {$pg_high + 0.3}]
+via_stack $track(pg) $pg_high h
+
+# MC1 gate straight up into MB4's gate contact
+set x [gate_level MC1 1]
+if {abs($x - [gate_level MB4 1]) > 0.001} {
+    error "MC1 and MB4 gate contacts are not in line"
+}
+rect m1 [expr {$x - 0.115}] [lindex [gate_bar MC1 1] 3] [expr {$x + 0.115}] \
+    [lindex [gate_bar MB4 1] 1]
+
+# vcn from MC1's drain, vbn onto MB4's drain and across to MS1's gate
+via_stack $track(vcn) [contact_at MC1 0] h
+set vcn_high [contact_at MC1 0]
+set y [contact_at MB4 1]
+via_stack $track(vbn) $y h
+via1 [gate_level MS1 1] $y v h
+bar m2 [expr {$track(vbn) - 0.16}] [expr {[gate_level MS1 1] + 0.16}] $y
+set vbn_high $y
+
+# su onto MS1's drain
+set y [contact_at MS1 1]
+via_stack $track(su) $y h
+set su_high $y
+
+# MC6 and MC5: gates joined between them, MC5 a diode, pc over met2
+set y [gate_at MC5 0]
+rect m1 [gate_level MC6 1] [expr {$y - 0.3}] [gate_level MC5 0] [expr {$y + 0.3}]
+via_stack $track(vcp) $y h
+set vcp_high $y
+set x [gate_level MC5 0]
+set y [contact_at MC5 1]
+rect m1 [expr {$x - 0.115}] [expr {$y - 0.115}] [diff_middle MC5] [expr {$y + 0.115}]
+rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [lindex [gate_bar MC5 0] 1]
+set y [contact_at MC6 0]
+via1 [diff_middle MC6] $y h h
+via1 [diff_middle MC5] [contact_at MC5 0] h h
+rect m2 [expr {[diff_middle MC6] - 0.16}] [expr {$y - 0.15}] [expr {[diff_middle MC5] + 0.16}] \
+    [expr {$y + 0.15}]
+
+# vdd: sources to the top and bottom of the n-tap ring
+foreach name {MB3 MB4 MS1} {
+    set x [diff_middle $name]
+    rect m1 [expr {$x - 0.15}] [contact_at $name 0] [expr {$x + 0.15}] \
+        [expr {$pmos_top - $ring_width / 2.0}]
+}
+foreach name {MC6 MC1} {
+    set x [diff_middle $name]
+    rect m1 [expr {$x - 0.15}] [expr {$nring_bottom + $ring_width / 2.0}] [expr {$x + 0.15}] \
+        [contact_at $name 1]
+}
+
+# tracks
+# Each track is a straight met3 column with nothing else on met3 above or
+# below it, so a wire from either edge of the cell reaches it.
+
+track $track(vcp) $vcp_low $vcp_high
+track $track(pg) $pg_low $pg_high
+track $track(vcn) $vcn_low $vcn_high
+track $track(vbn) $vbn_low $vbn_high
+track $track(su) $su_low $su_high
+
+# ports, in schematic order
+
+foreach net {vbn vcp vcn} {
+    set pin($net) [list m3 [expr {$track($net) - 0.17}] [expr {$nmos_top}] \
+        [expr {$track($net) + 0.17}] [expr {$well_bottom}]]
+}
+set pin(vdd) [list m1 $nring_left [expr {$pmos_top - $ring_width}] $nring_right $pmos_top]
+set pin(vss) [list m1 0 0 $cell_width $ring_width]
+set index 1
+foreach {name direction use} $ports {
+    lassign $pin($name) layer x0 y0 x1 y1
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make $index
+    port class $direction
+    port use $use
+    incr index
+}
+
+# full DRC, then save
+
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+set errors [drc list count total]
+puts "$cell: [format %.2f $cell_width] x [format %.2f $cell_height] um, $errors DRC errors"
+foreach {rule boxes} [drc listall why] {
+    puts "  $rule ([llength $boxes])"
+}
+
+file mkdir $root/build/mag $root/build/gds
+cd $root/build/mag
+writeall force $cell {*}[cellname list children $cell]
+cd $root
+gds write $root/build/gds/$cell.gds
+quit -noprompt
