@@ -54,11 +54,7 @@ set margin 1.0
 
 # drawing helpers, in microns
 
-proc rect {layer x0 y0 x1 y1} {
-    box values [format %.3f [expr {min($x0, $x1)}]] [format %.3f [expr {min($y0, $y1)}]] \
-        [format %.3f [expr {max($x0, $x1)}]] [format %.3f [expr {max($y0, $y1)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc hbar {layer x0 x1 y width} {
     rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
@@ -74,24 +70,15 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# Place one generated unit with its lower left at x, y, and stop if the
-# generator drew it other than the geometry above expects.
-proc place {name x y} {
+# Place one generated unit with its lower left at x, y.
+proc place_unit {name x y} {
     global unit unit_w unit_l coverage unit_width unit_height
     set unit($name,x) $x
     set unit($name,y) $y
     box values [format %.3f $x] [format %.3f $y] [format %.3f $x] [format %.3f $y]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name \
         w $unit_w l $unit_l nx 1 ny 1 ccov $coverage
-    select cell $name
-    set drawn [box values]
-    select clear
-    set expected [list $x $y [expr {$x + $unit_width}] [expr {$y + $unit_height}]]
-    foreach value $drawn edge $expected {
-        if {abs($value - $edge) > 0.003} {
-            error "$name drawn at $drawn, expected $expected"
-        }
-    }
+    check_drawn $name [list $x $y [expr {$x + $unit_width}] [expr {$y + $unit_height}]]
 }
 
 proc middle {name} {
@@ -120,7 +107,7 @@ set left [expr {$spine_x + $wire / 2.0 + $channel}]
 set names {}
 set y $margin
 foreach {name net} $stack {
-    place $name $left $y
+    place_unit $name $left $y
     set plate($name) $net
     lappend names $name
     set y [expr {$y + $unit_height + $unit_gap}]

@@ -58,219 +58,10 @@ set max_width 15.0
 set ring_width 0.33
 set ring_gap 0.27
 
-# device records
+# shared drawing procedures, and the device records
 
-set rowinfo [dict create]
-foreach {name rows top bottom} $drawing {
-    dict set rowinfo $name [list $rows $top $bottom]
-}
-foreach {name model w l nf m} $sizes {
-    lassign [dict get $rowinfo $name] rows top bottom
-    set total [expr {$nf * $m}]
-    if {$total % $rows != 0} {
-        error "$name: $total fingers do not fill $rows rows"
-    }
-    if {$rows > 1 && !($top && $bottom)} {
-        error "$name: shared gate contacts need both top and bottom contacts"
-    }
-    set device($name,model) $model
-    set device($name,w) [expr {double($w) / $nf}]
-    set device($name,l) [expr {double($l)}]
-    set device($name,fingers) [expr {$total / $rows}]
-    set device($name,rows) $rows
-    set device($name,top) $top
-    set device($name,bottom) $bottom
-    if {[string match pfet* $model]} {
-        set device($name,margin) 0.18
-        set device($name,reach) 0.32
-    } else {
-        set device($name,margin) 0.0
-        set device($name,reach) 0.275
-    }
-}
-
-# generator geometry
-# The outline of a pfet includes its n-well margin. Gate contact centres
-# sit "reach" beyond the diffusion, and diffusion contacts 0.145 beyond
-# the gate.
-
-proc extent {name side} {
-    global device
-    set contact $device($name,$side)
-    set reach $device($name,reach)
-    if {$device($name,margin) > 0} {
-        return [expr {($contact ? $reach : 0.13) + 0.18}]
-    }
-    return [expr {$contact ? $reach + 0.165 : 0.13}]
-}
-
-proc pitch {name} {
-    global device
-    return [expr {$device($name,w) + 2 * $device($name,reach)}]
-}
-
-proc width {name} {
-    global device
-    return [expr {$device($name,fingers) * ($device($name,l) + 0.29) + 0.29 \
-        + 2 * $device($name,margin)}]
-}
-
-proc height {name} {
-    global device
-    return [expr {[extent $name bottom] + ($device($name,rows) - 1) * [pitch $name] \
-        + $device($name,w) + [extent $name top]}]
-}
-
-proc right {name} {
-    global device
-    return [expr {$device($name,x) + [width $name]}]
-}
-
-proc top {name} {
-    global device
-    return [expr {$device($name,y) + [height $name]}]
-}
-
-proc contact_x {name k} {
-    global device
-    return [expr {$device($name,x) + $device($name,margin) + 0.145 \
-        + $k * ($device($name,l) + 0.29)}]
-}
-
-proc gate_x {name j} {
-    global device
-    return [expr {$device($name,x) + $device($name,margin) + 0.29 \
-        + $device($name,l) / 2.0 + $j * ($device($name,l) + 0.29)}]
-}
-
-proc diff_bottom {name {row 0}} {
-    global device
-    return [expr {$device($name,y) + [extent $name bottom] + $row * [pitch $name]}]
-}
-
-proc diff_top {name {row 0}} {
-    global device
-    return [expr {[diff_bottom $name $row] + $device($name,w)}]
-}
-
-proc diff_middle {name {row 0}} {
-    return [expr {([diff_bottom $name $row] + [diff_top $name $row]) / 2.0}]
-}
-
-# gate contact level 0 is below row 0, level n above row n-1
-proc gate_y {name level} {
-    global device
-    if {$level == 0} {
-        return [expr {[diff_bottom $name] - $device($name,reach)}]
-    }
-    return [expr {[diff_top $name [expr {$level - 1}]] + $device($name,reach)}]
-}
-
-# met1 over every gate contact of one level
-proc gate_bar {name level} {
-    global device
-    set half [expr {($device($name,l) - 0.04) / 2.0}]
-    set last [expr {$device($name,fingers) - 1}]
-    set y [gate_y $name $level]
-    return [list [expr {[gate_x $name 0] - $half}] [expr {$y - 0.115}] \
-        [expr {[gate_x $name $last] + $half}] [expr {$y + 0.115}]]
-}
-
-# drawing helpers, in microns
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [format %.3f [expr {min($x0, $x1)}]] [format %.3f [expr {min($y0, $y1)}]] \
-        [format %.3f [expr {max($x0, $x1)}]] [format %.3f [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc bar {layer x0 x1 y} {
-    rect $layer $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
-}
-
-proc track {x y0 y1} {
-    rect m3 [expr {$x - 0.17}] [expr {min($y0, $y1) - 0.17}] \
-        [expr {$x + 0.17}] [expr {max($y0, $y1) + 0.17}]
-}
-
-# A via area already holds the cut enclosure. The metal on each side needs
-# 0.03 more (0.045 for met2 on via2) at two opposite edges, given here as
-# v (along y) or h (along x).
-proc patch {layer x y half extra along} {
-    if {$along eq "v"} {
-        rect $layer [expr {$x - $half}] [expr {$y - $half - $extra}] \
-            [expr {$x + $half}] [expr {$y + $half + $extra}]
-    } else {
-        rect $layer [expr {$x - $half - $extra}] [expr {$y - $half}] \
-            [expr {$x + $half + $extra}] [expr {$y + $half}]
-    }
-}
-
-proc via1 {x y {lower v} {upper h}} {
-    patch m1 $x $y 0.13 0.03 $lower
-    patch m2 $x $y 0.13 0.03 $upper
-    patch via1 $x $y 0.13 0 h
-}
-
-proc via2 {x y {lower h}} {
-    patch m2 $x $y 0.14 0.045 $lower
-    patch m3 $x $y 0.17 0 h
-    patch via2 $x $y 0.14 0 h
-}
-
-proc via_stack {x y} {
-    via1 $x $y v v
-    via2 $x $y v
-}
-
-# Tap ring. The cuts stop short of the corners, so tap and li run on
-# past the ends of every contact strip.
-proc ring {tap contact x0 y0 x1 y1} {
-    global ring_width
-    set sides [list \
-        [list $x0 $y0 $x1 [expr {$y0 + $ring_width}] h] \
-        [list $x0 [expr {$y1 - $ring_width}] $x1 $y1 h] \
-        [list $x0 $y0 [expr {$x0 + $ring_width}] $y1 v] \
-        [list [expr {$x1 - $ring_width}] $y0 $x1 $y1 v]]
-    foreach side $sides {
-        lassign $side sx0 sy0 sx1 sy1 along
-        foreach layer [list $tap li m1] {
-            rect $layer $sx0 $sy0 $sx1 $sy1
-        }
-        if {$along eq "h"} {
-            set y [expr {($sy0 + $sy1) / 2.0}]
-            set cut [list [expr {$sx0 + 0.4}] [expr {$y - 0.085}] \
-                [expr {$sx1 - 0.4}] [expr {$y + 0.085}]]
-        } else {
-            set x [expr {($sx0 + $sx1) / 2.0}]
-            set cut [list [expr {$x - 0.085}] [expr {$sy0 + 0.4}] \
-                [expr {$x + 0.085}] [expr {$sy1 - 0.4}]]
-        }
-        rect $contact {*}$cut
-        rect mcon {*}$cut
-    }
-}
-
-# Place one generated device with its outline's lower left at x, y, and
-# stop if the generator drew it other than the geometry above expects.
-proc place {name x y} {
-    global device
-    set device($name,x) $x
-    set device($name,y) $y
-    box values [format %.3f $x] [format %.3f $y] [format %.3f $x] [format %.3f $y]
-    magic::gencell sky130::sky130_fd_pr__$device($name,model) $name \
-        w $device($name,w) l $device($name,l) nf $device($name,fingers) \
-        m $device($name,rows) topc $device($name,top) botc $device($name,bottom) \
-        poverlap [expr {$device($name,rows) > 1}] guard 0
-    select cell $name
-    set drawn [box values]
-    select clear
-    foreach value $drawn expected [list $x $y [right $name] [top $name]] {
-        if {abs($value - $expected) > 0.003} {
-            error "$name drawn at $drawn, expected $x $y [right $name] [top $name]"
-        }
-    }
-}
+source [file join [file dirname [info script]] draw.tcl]
+records $sizes [upright_pieces $sizes $drawing]
 
 # empty cell
 
@@ -286,24 +77,24 @@ place M0 $m0_corner $m0_corner
 
 set input_gap 0.4
 set center [expr {($m0_corner + [right M0]) / 2.0}]
-set row_width [expr {4 * [width M1a] + 3 * $input_gap}]
+set row_width [expr {4 * [span M1a] + 3 * $input_gap}]
 set stack_left [expr {$center - $row_width / 2.0}]
 set floor [expr {[top M0] + 0.2}]
 
 set y [expr {$floor + $ring_width + 0.5 - [extent M7 bottom]}]
-place M7 [expr {$center - 0.3 - [width M7]}] $y
+place M7 [expr {$center - 0.3 - [span M7]}] $y
 place M8 [expr {$center + 0.3}] $y
 
 # M9 and M10 sources stand right above the M7 and M8 drains
-set y [expr {[diff_top M7] + 1.5 - [extent M9 bottom]}]
-place M9 [expr {[contact_x M7 1] - 0.145}] $y
-place M10 [expr {[contact_x M8 1] - 0.145}] $y
+set y [expr {[diff_high M7] + 1.5 - [extent M9 bottom]}]
+place M9 [expr {[contact_at M7 1] - 0.145}] $y
+place M10 [expr {[contact_at M8 1] - 0.145}] $y
 
 set y [expr {[top M9] + 1.0}]
 set x $stack_left
 foreach name {M1a M2b M2a M1b} {
     place $name $x $y
-    set x [expr {$x + [width $name] + $input_gap}]
+    set x [expr {$x + [span $name] + $input_gap}]
 }
 
 # PMOS: rows above on the same centre line
@@ -313,15 +104,15 @@ set well_bottom [expr {$nmos_top + 0.5}]
 set inner [expr {$well_bottom + 0.18 + $ring_width}]
 
 set y [expr {$inner + 0.75 - [extent M5 bottom]}]
-place M5 [expr {$center - 0.5 - [width M5]}] $y
+place M5 [expr {$center - 0.5 - [span M5]}] $y
 place M6 [expr {$center + 0.5}] $y
 
-set y [expr {[diff_top M5] + 0.8 - [extent M4b bottom]}]
-place M4b [expr {$center - 0.3 - [width M4b]}] $y
+set y [expr {[diff_high M5] + 0.8 - [extent M4b bottom]}]
+place M4b [expr {$center - 0.3 - [span M4b]}] $y
 place M3b [expr {$center + 0.3}] $y
 
-set y [expr {[diff_top M4b] + 1.4 - [extent M4a bottom]}]
-place M4a [expr {$center - 0.2 - [width M4a]}] $y
+set y [expr {[diff_high M4b] + 1.4 - [extent M4a bottom]}]
+place M4a [expr {$center - 0.2 - [span M4a]}] $y
 place M3a [expr {$center + 0.2}] $y
 
 # outline and rings
@@ -359,12 +150,12 @@ set right_ring [expr {$nring_right - $ring_width / 2.0}]
 
 # met3 tracks between the halves
 
-set track(fl) [contact_x M1a 1]
-set track(pl) [contact_x M2b 1]
-set track(fr) [contact_x M2a 1]
-set track(pr) [contact_x M1b 1]
-set track(ml) [contact_x M9 1]
-set track(out) [contact_x M10 1]
+set track(fl) [contact_at M1a 1]
+set track(pl) [contact_at M2b 1]
+set track(fr) [contact_at M2a 1]
+set track(pr) [contact_at M1b 1]
+set track(ml) [contact_at M9 1]
+set track(out) [contact_at M10 1]
 set order [lsort -real -stride 2 -index 1 [array get track]]
 foreach {a xa} [lrange $order 0 end-2] {b xb} [lrange $order 2 end] {
     if {$xb - $xa < 0.64} {
@@ -377,18 +168,18 @@ foreach {a xa} [lrange $order 0 end-2] {b xb} [lrange $order 2 end] {
 # joined by met2 bars above and below the row's middle.
 
 set offset [expr {$device(M0,w) / 4.0}]
-set trunk_x [contact_x M0 3]
+set trunk_x [contact_at M0 3]
 for {set row 0} {$row < $device(M0,rows)} {incr row} {
     set middle [diff_middle M0 $row]
     rect m1 [expr {$ring_width / 2.0}] [expr {$middle - 0.2}] \
-        [expr {[contact_x M0 0] + 0.115}] [expr {$middle + 0.2}]
+        [expr {[contact_at M0 0] + 0.115}] [expr {$middle + 0.2}]
     set bars [list {0 2} [expr {$middle + $offset}] {1 3} [expr {$middle - $offset}]]
     foreach {contacts y} $bars {
         foreach k $contacts {
-            via1 [contact_x M0 $k] $y
+            via1 [contact_at M0 $k] $y
         }
-        bar m2 [expr {[contact_x M0 [lindex $contacts 0]] - 0.16}] \
-            [expr {[contact_x M0 [lindex $contacts end]] + 0.16}] $y
+        bar m2 [expr {[contact_at M0 [lindex $contacts 0]] - 0.16}] \
+            [expr {[contact_at M0 [lindex $contacts end]] + 0.16}] $y
     }
 }
 set pin(vbn) [list m1 {*}[gate_bar M0 0]]
@@ -400,16 +191,16 @@ rect m1 [expr {$ring_width / 2.0}] $floor [expr {$cell_width - $ring_width / 2.0
 
 # input quad: sources to the tail trunk, drains out to the tracks
 
-set source_y [expr {[diff_bottom M1a] + 0.4}]
-set drain_y [expr {[diff_top M1a] - 0.4}]
-bar m2 [expr {[contact_x M1a 1] - 0.16}] [expr {$trunk_x + 0.15}] $source_y
+set source_y [expr {[diff_low M1a] + 0.4}]
+set drain_y [expr {[diff_high M1a] - 0.4}]
+bar m2 [expr {[contact_at M1a 1] - 0.16}] [expr {$trunk_x + 0.15}] $source_y
 rect m2 [expr {$trunk_x - 0.15}] [expr {[diff_middle M0 0] - $offset - 0.15}] \
     [expr {$trunk_x + 0.15}] $source_y
 foreach {name net} {M1a fl M2b pl M2a fr M1b pr} {
-    via1 [contact_x $name 1] $source_y
-    bar m2 [expr {[contact_x $name 0] - 0.16}] [expr {[contact_x $name 2] + 0.16}] $drain_y
-    via1 [contact_x $name 0] $drain_y
-    via1 [contact_x $name 2] $drain_y
+    via1 [contact_at $name 1] $source_y
+    bar m2 [expr {[contact_at $name 0] - 0.16}] [expr {[contact_at $name 2] + 0.16}] $drain_y
+    via1 [contact_at $name 0] $drain_y
+    via1 [contact_at $name 2] $drain_y
     via2 $track($net) $drain_y
 }
 
@@ -419,9 +210,9 @@ set pin(inn) [list m1 $x0 $y0 $x1 $y1]
 rect {*}$pin(inn)
 rect m1 {*}[gate_bar M1a 0]
 rect m1 {*}[gate_bar M1b 0]
-set y [gate_y M1a 0]
-set x0 [gate_x M1a 0]
-set x1 [gate_x M1b [expr {$device(M1b,fingers) - 1}]]
+set y [gate_level M1a 0]
+set x0 [gate_at M1a 0]
+set x1 [gate_at M1b [expr {$device(M1b,fingers) - 1}]]
 via1 $x0 $y h h
 via1 $x1 $y h h
 bar m2 [expr {$x0 - 0.16}] [expr {$x1 + 0.16}] $y
@@ -432,8 +223,8 @@ set pin(inp) [list m2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]]
 lassign [gate_bar M7 1] x0 y0
 lassign [gate_bar M8 1] - - x1 y1
 rect m1 $x0 $y0 $x1 $y1
-set x [contact_x M9 1]
-rect m1 [expr {$x - 0.115}] [expr {$y1 - 0.05}] [expr {$x + 0.115}] [diff_bottom M9]
+set x [contact_at M9 1]
+rect m1 [expr {$x - 0.115}] [expr {$y1 - 0.05}] [expr {$x + 0.115}] [diff_low M9]
 
 lassign [gate_bar M9 1] x0 y0
 lassign [gate_bar M10 1] - - x1 y1
@@ -441,33 +232,33 @@ set pin(vcn) [list m1 $x0 $y0 $x1 $y1]
 rect {*}$pin(vcn)
 
 foreach {lower upper} {M7 M9 M8 M10} {
-    set x [contact_x $lower 1]
-    set y0 [expr {[diff_top $lower] - 0.4}]
-    set y1 [expr {[diff_bottom $upper] + 0.4}]
+    set x [contact_at $lower 1]
+    set y0 [expr {[diff_high $lower] - 0.4}]
+    set y1 [expr {[diff_low $upper] + 0.4}]
     via1 $x $y0 v v
     via1 $x $y1 v v
     rect m2 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
-    set x [contact_x $lower 0]
-    rect m1 [expr {$x - 0.115}] $floor [expr {$x + 0.115}] [diff_bottom $lower]
+    set x [contact_at $lower 0]
+    rect m1 [expr {$x - 0.115}] $floor [expr {$x + 0.115}] [diff_low $lower]
 }
 
-set cascode_y [expr {[diff_top M9] - 0.5}]
+set cascode_y [expr {[diff_high M9] - 0.5}]
 via_stack $track(ml) $cascode_y
 via_stack $track(out) $cascode_y
 
 # PMOS cascodes
 
-set low [expr {[diff_bottom M5] + 1.0}]
-set high [expr {[diff_bottom M5] + 3.0}]
+set low [expr {[diff_low M5] + 1.0}]
+set high [expr {[diff_low M5] + 3.0}]
 foreach {name source drain} {M5 fl ml M6 fr out} {
     foreach {k net y} [list 0 $source $low 1 $drain $high] {
-        set x [contact_x $name $k]
+        set x [contact_at $name $k]
         via1 $x $y
         bar m2 [expr {min($x, $track($net)) - 0.16}] [expr {max($x, $track($net)) + 0.16}] $y
         via2 $track($net) $y
     }
 }
-set pin(out) [list m2 [contact_x M6 1] [expr {$high - 0.15}] $track(out) [expr {$high + 0.15}]]
+set pin(out) [list m2 [contact_at M6 1] [expr {$high - 0.15}] $track(out) [expr {$high + 0.15}]]
 set folded_y $high
 
 lassign [gate_bar M5 0] x0 y0
@@ -485,8 +276,8 @@ foreach {diode mirror net} {M4b M4a pl M3b M3a pr} {
     set y0 [lindex $upper 1]
     set y1 [lindex $lower 3]
     rect m1 $x0 $y0 $x1 $y1
-    set x [contact_x $diode 1]
-    rect m1 [expr {$x - 0.115}] [diff_top $diode] [expr {$x + 0.115}] $y0
+    set x [contact_at $diode 1]
+    rect m1 [expr {$x - 0.115}] [diff_high $diode] [expr {$x + 0.115}] $y0
     set plate($net) [expr {($y0 + $y1) / 2.0}]
     via_stack $track($net) $plate($net)
 }
@@ -496,7 +287,7 @@ foreach {diode mirror net} {M4b M4a pl M3b M3a pr} {
 proc supply_bar {name contacts y ring_x} {
     set xs [list $ring_x]
     foreach k $contacts {
-        set x [contact_x $name $k]
+        set x [contact_at $name $k]
         via1 $x $y
         lappend xs $x
     }
@@ -504,18 +295,18 @@ proc supply_bar {name contacts y ring_x} {
     bar m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] $y
 }
 
-set y [expr {[diff_bottom M4b] + 2.0}]
+set y [expr {[diff_low M4b] + 2.0}]
 supply_bar M4b {0 2} $y $left_ring
 supply_bar M3b {0 2} $y $right_ring
 
 foreach row {0 1} {
-    set low [expr {[diff_bottom M4a $row] + 1.0}]
-    set high [expr {[diff_bottom M4a $row] + 3.0}]
+    set low [expr {[diff_low M4a $row] + 1.0}]
+    set high [expr {[diff_low M4a $row] + 3.0}]
     supply_bar M4a {0 2} $low $left_ring
     supply_bar M3a {0 2} $low $right_ring
     foreach {name net} {M4a fl M3a fr} {
-        set x0 [contact_x $name 1]
-        set x1 [contact_x $name 3]
+        set x0 [contact_at $name 1]
+        set x1 [contact_at $name 3]
         via1 $x0 $high
         via1 $x1 $high
         bar m2 [expr {min($x0, $track($net)) - 0.16}] [expr {max($x1, $track($net)) + 0.16}] $high

@@ -12,8 +12,9 @@ layout: $(BUILD)/mag/colamp_ota.mag $(BUILD)/gds/colamp_ota.gds \
 	$(BUILD)/mag/colamp_switch_x3.mag $(BUILD)/gds/colamp_switch_x3.gds
 
 # Magic exits 0 even when the script stops on an error, so the outputs are
-# removed first and must exist afterwards.
-$(BUILD)/mag/%.mag $(BUILD)/gds/%.gds: blocks/colamp/layout/%.tcl
+# removed first and must exist afterwards. The cell's script comes first,
+# since Magic runs only $<.
+$(BUILD)/mag/%.mag $(BUILD)/gds/%.gds: blocks/colamp/layout/%.tcl blocks/colamp/layout/draw.tcl
 	rm -f $(BUILD)/mag/$*.mag $(BUILD)/gds/$*.gds
 	$(MAGIC) $< < /dev/null
 	test -s $(BUILD)/mag/$*.mag && test -s $(BUILD)/gds/$*.gds
