@@ -61,7 +61,7 @@ First review
      - The offset bench printed a sigma under a name the locked row does not read.
      - minor
      - Print ``vos_mv`` once a sample and let sign-off compute the sigma.
-     - Comes with the ``offset`` bench, not built yet.
+     - The ``offset`` bench prints ``vos_mv`` once a sample, and sign-off gives the ``offset_sigma`` row 3.20 mV over 30 samples at tt (the design note's section "Offset"). ``tests/test_offset.py`` moves the figure by a planted 5 mV of either sign.
    * - M2
      - At 10 ohm the source-referred gain is within 1% of 182, so the source-gain fault is not caught there.
      - minor
@@ -86,7 +86,7 @@ First review
      - Two 7 um MIM units side by side exceed the column width.
      - minor
      - One stack of units along the column, beside the OTA.
-     - The unit is 7 x 7 um (its capacitance is in the design note's hand calculation). The stack's layout and the ``pitch`` row wait for the colamp layout.
+     - ``colamp_caps`` is one stack of eleven 7 x 7 um units, 14.44 x 95.40 um, clean in DRC and LVS, and so is its three-column array at 15 um pitch (the design note's section "Layout"). The ``pitch`` row waits for the top cell.
 
 Second review
 -------------
@@ -114,7 +114,7 @@ Second review
      - The ``pitch`` row reads one cell's width, and DRC sees one cell. A 14 um cell whose n-well reaches both edges passes, yet two columns at 15 um pitch leave 1.0 um between n-wells where 1.27 um is required.
      - serious
      - Check the column between neighbours. Every well, ring and implant stays far enough inside the side edges that the cell repeats at 15 um.
-     - For the OTA, ``colamp_ota_x3`` (three columns at 15 um pitch) runs through DRC and LVS in sign-off, clean, with 1.39 um between n-wells. The same array of whole columns waits for the colamp layout, and ``colamp:spec:pitch`` stays pending until then.
+     - Each drawn cell has a three-column array at 15 um pitch (``colamp_ota_x3``, ``colamp_bias_x3``, ``colamp_caps_x3``, ``colamp_switch_x3``) that runs through DRC and LVS in sign-off, clean. The OTA leaves 1.39 um between n-wells and the bias 1.99 um. The same array of whole columns waits for the top cell, and ``colamp:spec:pitch`` stays pending until then.
 
 Checked and not a fault
 -----------------------
@@ -169,13 +169,13 @@ One reviewer ran the benches at the corners, at crossings and under the kit's mi
      - The crossing study, not built yet (``study:crossings`` in the pending list).
    * - t2
      - Offset sigma is about 2.9 mV, so the 2 mV stretch row will print unmet.
-     - Comes with the ``offset`` bench, not built yet. The ``op`` bench's ``offset_mv`` under 100 samples at ff, 85 C has a sigma of 2.95 mV.
+     - The ``offset`` bench gives 3.20 mV over 30 samples at tt, and 3.26 and 3.12 mV at ss and ff (the design note's section "Offset"), so the row prints unmet.
    * - t3
      - The reset-phase margin needs the 2 pF load (60.7 deg with 1 pF, 50.6 deg with 0.5 pF).
      - The datasheet must state a minimum load. It is not written yet (``views:datasheet``).
    * - t4
      - Each fF from ``x`` to ``out`` costs about 0.84% of gain.
-     - Cf at the OTA end of the capacitor stack, and the extracted ``x``-to-``fb`` capacitance printed. Comes with the colamp layout.
+     - Cf sits at the OTA end of the capacitor stack. ``make across`` prints the extracted ``x``-to-``fb`` wiring of ``colamp_caps``, 0.968 fF, and fails above 1 fF (``tests/test_across.py`` holds the limit from both sides). The switch adds 0.081 fF across Cf. The whole column's figure waits for the top cell.
    * - t5
      - The summing node is never exactly floating, so a structural test in intoc misses it.
      - A cluster of nodes tied by resistor-like conductances floats when its capacitance over its DC conductance exceeds 10 ms. ``tests/test_intoc_analysis.py`` holds the limit from both sides and the summing node floating together with a node behind 536 ohm.
@@ -276,10 +276,10 @@ Random draws of one-device size faults (W/4, L×4 or W×4 on one device of the c
      - Verdict
    * - M1a L×4 (0.5 to 2 um)
      - ``op.offset_mv`` −0.24 to −6.05 mV at tt and −0.33 to −7.12 mV at ff, 85 C. ``idd`` 17.37 to 19.30 uA at ff, 85 C, and 5 of 30 mismatch samples there above 20 uA (none clean). Offset sigma at tt 3.20 to 3.36 mV.
-     - Miss. The planned ``offset`` bench should catch it, but only with a bound on the mean offset at the corners. The locked ``offset_sigma`` row judges the spread, which hardly moves, and ``idd`` is run without mismatch. Listed until that bench and its bound exist.
+     - Miss. The ``offset`` bench now exists, but it would catch this only with a bound on the mean offset at the corners, and no row has one. The locked ``offset_sigma`` row judges the spread, which hardly moves, and ``idd`` is run without mismatch. Listed until such a bound exists.
    * - M2a L×4 (0.5 to 2 um)
      - ``op.offset_mv`` −0.24 to +5.37 mV at tt and −0.33 to +6.15 mV at ff, 85 C. ``idd`` 19.29 uA at ff, 85 C, 4 of 30 mismatch samples above 20 uA. Worst noise 170.4 to 181.2 uV.
-     - Miss, as M1a. Listed until the ``offset`` bench and a bound on its mean exist.
+     - Miss, as M1a. Listed until a bound on the mean offset exists.
    * - MN L×4 (0.15 to 0.6 um)
      - No spec figure moved by more than 0.05%. The switch turns on 5.38 to 5.74 ns after the ``rst`` edge starts at tt. The reset-phase return to 1 mV of ``vref`` moves by under 1 ns (242 ns at tt).
      - Harmless. MN only discharges the gate of the small switch, still within a nanosecond, while the reset phase lasts microseconds.

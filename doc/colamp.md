@@ -118,10 +118,23 @@ All seven binding rows that a bench measures are met on the schematic. The eight
 | noise | 250 uV at most | 170 uV | ss, 85 C | 127 uV |
 | idd | 20 uA at most | 17.4 uA | ff, 85 C | 8.4 uA |
 | noise (stretch) | 150 uV at most | 170 uV, missed at 4 of 9 points | ss, 85 C | 127 uV |
+| offset sigma (stretch) | 2 mV at most | 3.20 mV, missed | tt, 30 samples | |
 
 The thinnest margins are supply current (13%) and settling (20%, 13% in the slowest mismatch sample). The reset-phase margin, which the architecture document's section Budgets put near 60 deg, is at least 70 deg on the schematic. The loop's unity-gain frequency is 0.78 to 1.17 MHz in the amplify phase and 5.2 to 8.3 MHz in the reset phase.
 
 Noise is three times the 50 uV of the architecture document's section Budgets. In the recycling OTA the noise current of M1b and M2b reaches the output multiplied by K, so those two devices alone give 78 and 82 uV at tt, 27 C. Each side of the load mirror (M7, M8) adds 41 uV and the recycling diode M4b 38 uV. These are the five largest colamp sources that `noise_sum.py` prints for that point. The binding row holds with 32% margin, but the stretch row of 150 uV is missed at 85 C and at ss, 27 C. Lowering it needs more current in the input devices, which the supply row does not allow at this topology.
+
+## Offset
+
+In the reset phase the OTA is a follower, so `out − vref` at the end of that phase is its input-referred offset. The `offset` bench takes it at the settled operating point of the reset phase and prints it as `vos_mv`. Without mismatch it is −0.24 mV at tt. Sign-off draws 30 mismatch samples with fixed seeds at tt, 27 C for the `offset_sigma` row, and `signoff sim signoff/colamp.toml offset --schematic --samples 30 --corner CORNER` draws the same seeds at the other corners:
+
+| Corner | Sigma of 30 samples | Range |
+|---|---|---|
+| tt, 27 C | 3.20 mV | −7.35 to +7.07 mV |
+| ss, 27 C | 3.26 mV | −7.47 to +7.07 mV |
+| ff, 27 C | 3.12 mV | −7.20 to +7.05 mV |
+
+The stretch row of 2 mV is missed by about 60%, at every corner. `tests/test_offset.py` puts a source of +5 and −5 mV in series with the OTA's `vref` input and finds the figure moved by the same amount and sign, within 0.05 mV.
 
 ## Benches
 
@@ -132,6 +145,7 @@ Noise is three times the 50 uV of the architecture document's section Budgets. I
 | `startup` | `t_us`, `iref_release_na` | forced dead state, time for the reference to pass 0.1 uA (see Start-up) |
 | `loop` | `pm_amp_deg`, `pm_reset_deg`, unity-gain frequencies, `op_amp_mv` | Tian probe between `out` and `fb`, two AC runs a phase |
 | `noise` | `in_uv`, `pixel_uv`, `total_uv`, `op_amp_mv` | `.noise` in the amplify phase, then `noise_sum.py` |
+| `offset` | `vos_mv` | `out − vref` at the settled operating point of the reset phase, once a mismatch sample. Sign-off takes the sigma of 30 samples. |
 | `predict` | `bw_error_pct`, `bw_signed_error_pct`, `bw_intoc_hz`, `bw_ngspice_hz`, `op_amp_mv` | a command bench: `predict.py` runs intoc on the corner's netlist in the amplify phase, from the pixel's supply to `out` |
 
 The `loop`, `noise` and `predict` benches hold the operating point of the amplify phase with a 1 TH inductor from `xdut.x` to `fb`. The open switch has no useful DC conductance, so without it the OTA sits on a rail. Each prints `out − vref` at its operating point and voids its run beyond 50 mV, as `op` does in the amplify phase. The limit stands once, as `.csparam offset_limit_mv=50` in `blocks/colamp/bench/limits.spice`. The `op`, `loop` and `noise` schematics include that file and their control blocks read the vector, while `predict.py` reads the line itself. A deck whose file lacks the limit is void. In the sign-off run `out − vref` lies within 0.33 mV of zero at every point. The tests show the three amplify-phase benches failing the check when the inductor is removed, and `tests/test_bench_limits.py` moves the limit to 30 mV in a copy of the file and shows each of the four voiding just past it.
@@ -144,9 +158,36 @@ The pixel's column step is not proportional to the photocurrent, because the fol
 
 ## Layout
 
-`colamp_ota` (`blocks/colamp/layout/colamp_ota.tcl`) is 14.36 x 63.70 um. The tail fills the bottom of the cell as 5 rows of 3 fingers of 4/4 um. The NMOS devices sit inside a p-tap ring tied to `vss`, and the PMOS devices inside an n-tap ring tied to `vdd`, whose n-well stays inside the cell's side edges. The input quad is one row in the order M1a, M2b, M2a, M1b, and every matched pair sits side by side with the same orientation. Six vertical met3 tracks carry the folding nodes, the recycling diodes' nodes, the mirror gate and `out`. It is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and carries 118.1 fF of extracted wiring capacitance (all from `signoff run`). Most of the rise from the first layout's 100.8 fF is on the tail's own nets (`vbn`, `s`).
+Each cell is drawn by its own Magic script in `blocks/colamp/layout/`, from the kit's device generators, with the drawing procedures that the scripts share in `draw.tcl`. `make layout` writes the cells to `build/mag` and `build/gds`. The NMOS devices of every cell sit inside a p-tap ring tied to `vss`, and the PMOS devices inside an n-tap ring tied to `vdd`. Signals cross a ring on met2 or higher. Every well, ring and implant stays far enough inside the side edges that the cell repeats at 15 um, and a three-column array of each cell at 15 um pitch (`CELL_x3`, drawn by `colamp_x3.tcl`) runs through DRC and LVS beside the cell itself. The top cell `colamp`, which stacks these four cells in one column, is not drawn yet.
 
-The reset switch `colamp_switch` (`blocks/colamp/layout/colamp_switch.tcl`) is 6.17 x 3.37 um. The inverter's NMOS sits in a p-tap ring at the left, and MP and MS share an n-tap ring to its right, with MS at the far end. `rst` and `rstb` cross the rings on met2. MS has its gate contact on top, where `rstb` arrives over the `fb` side, and its diffusion contacts carry metal only under one via each, so `x` and `fb` face each other only on li. A vertical met2 or met3 wire reaches `x` from the top edge and `fb` and `rst` from the bottom edge. As in the OTA, the p-tap ring's implant reaches 0.125 um past the left edge. The wiring capacitance at `x` in the extracted netlist (`signoff extract signoff/colamp.toml colamp_switch`) is:
+The figures below come from `signoff run signoff/colamp.toml` of 2026-12-25. DRC means the kit's KLayout deck and Magic's full rules, LVS is netgen with pins and device sizes, and the wiring is the capacitance of Magic's extraction.
+
+| Cell | Width x height (um) | DRC | LVS | Extracted wiring | Array at 15 um pitch |
+|---|---|---|---|---|---|
+| `colamp_ota` | 14.36 x 63.70 | clean | 15 devices, 8 ports match | 118.1 fF | clean in DRC and LVS |
+| `colamp_bias` | 14.37 x 76.83 | clean | 23 devices, 5 ports match | 135.0 fF | clean in DRC and LVS |
+| `colamp_caps` | 14.44 x 95.40 | clean | 3 devices, 4 ports match | 51.8 fF | clean in DRC and LVS |
+| `colamp_switch` | 6.17 x 3.37 | clean | 3 devices, 5 ports match | 5.4 fF | clean in DRC and LVS |
+
+As in the OTA, the p-tap ring's implant of the bias and the switch reaches 0.125 um past the left edge, which the arrays show to be harmless.
+
+### OTA
+
+The tail fills the bottom of `colamp_ota` as 5 rows of 3 fingers of 4/4 um. The input quad is one row in the order M1a, M2b, M2a, M1b, and every matched pair sits side by side with the same orientation. Six vertical met3 tracks carry the folding nodes, the recycling diodes' nodes, the mirror gate and `out`. Most of the rise from the first layout's 100.8 fF of wiring is on the tail's own nets (`vbn`, `s`).
+
+### Bias
+
+The p-tap ring fills the lower 48.4 um of `colamp_bias` and is 14.37 um wide, the most that the pitch allows. The ten resistor segments stand side by side along the column, joined alternately at their ends, with R10 on the left and R1 (at `rs`) on the right. Beside them sit MC3 under MC2 and MS3 under MS2, whose gate ends face the resistors because the resistor's implant needs 0.66 um to poly. Above them the ten 4/4 um NMOS units form five rows of two, all upright with the same gate contacts: two rows of MB2, then MC4 beside MB1 with MB1 on the cell's centre line, then two more rows of MB2, so that MB2's centroid falls on MB1. The n-well above holds MC6 and MC5 on the left and MC1 on the right, and above them MB3 and MB4 side by side in the same orientation, with the long start-up PMOS MS1 beside them. Every device longer than the cell is wide (L of 8, 16 and 20 um, and the 18 um segments) runs along the column. Five straight met3 columns carry `vcp`, `pg`, `vcn`, `vbn` and `su` across the rings. The outputs `vbn`, `vcp` and `vcn` are labelled on their columns between the rings, and no other met3 shares those columns, so a met3 wire from either edge reaches them.
+
+### Capacitors
+
+`colamp_caps` is one stack of eleven 7 x 7 um cap_mim_m3_1 units at 8.6 um pitch. From the bottom, which faces the OTA, it holds a dummy, Cf, the eight Cin units and a second dummy. The top plates (`x`) are joined up a metal4 spine in the left channel, and `x` and `fb` leave on metal4 at the bottom edge, `in` at the top edge. A metal3 and metal4 strip on `vss` runs the full height of the left edge. Without it the array showed 0.65 fF from one column's `x` to the next column's `fb`, and with it the array extracts no capacitance between columns.
+
+`make across` extracts the stack and prints the wiring capacitance from `x` to `fb` outside Cf (`blocks/colamp/layout/across.py`), and fails above 1 fF. Each fF there costs about 0.84% of gain. It prints 0.968 fF. Magic counts the metal4 over a unit's top plate as wiring to the metal3 bottom plate below, which capm screens in silicon. So each unit draws its top-plate contact as one column of cuts at its left edge (`ccov` of 5), which leaves about 0.9 fF of this in each unit, where the generator's full contact left 4.9 fF. Only about 0.07 fF of the 0.968 fF is routing. Each Cin unit carries the same share to `in` (8.18 fF for the eight), so Cin/Cf holds. The other wiring at `x` is 3.25 fF to `vss` and 2.01 fF to the substrate, which only lowers the feedback factor.
+
+### Reset switch
+
+The inverter's NMOS in `colamp_switch` sits in a p-tap ring at the left, and MP and MS share an n-tap ring to its right, with MS at the far end. `rst` and `rstb` cross the rings on met2. MS has its gate contact on top, where `rstb` arrives over the `fb` side, and its diffusion contacts carry metal only under one via each, so `x` and `fb` face each other only on li. A vertical met2 or met3 wire reaches `x` from the top edge and `fb` and `rst` from the bottom edge. The wiring capacitance at `x` in the extracted netlist (`signoff extract signoff/colamp.toml colamp_switch`) is:
 
 | From `x` to | Wiring capacitance |
 |---|---|
@@ -156,10 +197,8 @@ The reset switch `colamp_switch` (`blocks/colamp/layout/colamp_switch.tcl`) is 6
 | `vdd` | 0.170 fF |
 | `vss` | 0.020 fF |
 
-The 0.081 fF across Cf costs about 0.07% of gain. `colamp_switch_x3` places three copies at 15 um pitch. Both cells are clean in DRC and match in LVS.
+The 0.081 fF across Cf costs about 0.07% of gain.
 
 ## Open points
 
-The pitch row needs the whole column. For the OTA, `colamp_ota_x3` places three copies at 15 um pitch, and sign-off runs DRC and LVS on it, clean. The full column, with its capacitor stack and the bias cell, must keep every well, ring and implant far enough from its side edges to repeat at 15 um in the same way.
-
-The bias cell is not drawn yet. Its NMOS pair (nine 4/4 um units) and its PMOS mirror (two 4/16 um devices) alone hold 272 um² of gate area, beside the resistor.
+The top cell is not drawn yet, so every row is judged on the schematic and the `pitch` row has no figure. It will stack the OTA, the bias, the switch and the capacitor stack in one column, with Cf next to the OTA, and its own three-column array replaces the leaf arrays in sign-off. Three of the bias's met3 columns (`vbn`, `vcn`, `vcp`) lie within 0.4 um of OTA met3 tracks, so the top cell must route those outputs around the OTA's tracks or enter the OTA's gate bars where its met3 is clear.
