@@ -169,7 +169,7 @@ The figures below come from `signoff run signoff/colamp.toml` of 2026-12-25. DRC
 | `colamp_caps` | 14.44 x 95.40 | clean | 3 devices, 4 ports match | 51.8 fF | clean in DRC and LVS |
 | `colamp_switch` | 6.17 x 3.37 | clean | 3 devices, 5 ports match | 5.4 fF | clean in DRC and LVS |
 
-As in the OTA, the p-tap ring's implant of the bias and the switch reaches 0.125 um past the left edge, which the arrays show to be harmless.
+The sizes are the drawn outlines. The p+ implant around a p-tap ring reaches 0.125 um beyond it, so in the GDS the OTA spans 14.61 um across, the bias 14.62 um and the switch 6.30 um, each within one 15 um column, and the arrays show that neighbours keep their spacing.
 
 ### OTA
 
