@@ -31,9 +31,9 @@ pytest: netlists benches $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # wiring capacitance across Cf in the extracted capacitor stack
-across: $(BUILD)/mag/colamp_caps.mag $(BUILD)/netlist/colamp_caps.spice
+across: $(BUILD)/mag/colamp_caps.mag $(BUILD)/netlist/colamp_caps.spice $(VENV)/installed
 	signoff extract signoff/colamp.toml colamp_caps
-	python3 blocks/colamp/layout/across.py $(BUILD)/extracted/colamp_caps.spice x fb --max 1.0
+	$(PYTHON) blocks/colamp/layout/across.py $(BUILD)/extracted/colamp_caps.spice x fb --max 1.0
 
 # the startup fault runs its test with the venv's Python
 signoff: all $(VENV)/installed

@@ -2,12 +2,9 @@
 """Wiring capacitance between two nets of an extracted netlist, in fF."""
 
 import argparse
-import re
 import sys
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
-          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?")
+from intoc.netlist import si_value
 
 # how many of an element's first fields are nets
 TERMINALS = {"c": 2, "r": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2, "f": 2, "h": 2,
@@ -16,14 +13,6 @@ TERMINALS = {"c": 2, "r": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2, "f": 2, "h"
 
 class NetlistError(Exception):
     pass
-
-
-def value(text):
-    match = NUMBER.fullmatch(text.lower())
-    if not match:
-        raise ValueError(text)
-    number, scale = match.groups()
-    return float(number) * SCALES.get(scale, 1.0)
 
 
 def logical_lines(text):
@@ -70,7 +59,7 @@ def read(path):
             if len(fields) != 4:
                 raise NetlistError(f"line {number}: a capacitor needs two nets and a value: {line}")
             try:
-                farads = value(fields[3])
+                farads = si_value(fields[3])
             except ValueError:
                 raise NetlistError(f"line {number}: no value in {line}") from None
             capacitors.append((fields[1], fields[2], farads))

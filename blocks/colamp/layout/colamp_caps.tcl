@@ -92,6 +92,29 @@ proc strip_x {name edges} {
     return [list [expr {$unit($name,x) + $x0}] [expr {$unit($name,x) + $x1}]]
 }
 
+# units of the stack whose bottom plate is on one of the nets
+proc units_on {nets} {
+    global names plate
+    set found {}
+    foreach name $names {
+        if {$plate($name) in $nets} {
+            lappend found $name
+        }
+    }
+    return $found
+}
+
+# metal4 down one cut strip of a run of units, from the first to the last; its x span
+proc join_strips {units strip strip_y} {
+    global unit
+    set low [lindex $units 0]
+    set high [lindex $units end]
+    lassign [strip_x $low $strip] x0 x1
+    rect m4 $x0 [expr {$unit($low,y) + [lindex $strip_y 0]}] \
+        $x1 [expr {$unit($high,y) + [lindex $strip_y 1]}]
+    return [list $x0 $x1]
+}
+
 # empty cell
 
 set root [pwd]
@@ -121,17 +144,7 @@ set last [lindex $names end]
 # The spine lands on Cin1 rather than on Cf, so that the only x metal over
 # the fb plate is the short join from Cf's strip up to Cin1's.
 
-set plates {}
-foreach name $names {
-    if {$plate($name) ne "vss"} {
-        lappend plates $name
-    }
-}
-set low [lindex $plates 0]
-set high [lindex $plates end]
-lassign [strip_x $low $top_strip] x0 x1
-rect m4 $x0 [expr {$unit($low,y) + [lindex $top_strip_y 0]}] \
-    $x1 [expr {$unit($high,y) + [lindex $top_strip_y 1]}]
+lassign [join_strips [units_on {fb in}] $top_strip $top_strip_y] x0 x1
 set tap Cin1
 hbar m4 [expr {$spine_x - $wire / 2.0}] $x1 [middle $tap] $wire
 vbar m4 $spine_x 0 [expr {[middle $tap] + $wire / 2.0}] $wire
@@ -170,17 +183,9 @@ lassign [strip_x Cf $bottom_strip] x0
 hbar m4 $x0 [expr {$track_x + $wire / 2.0}] [middle Cf] $wire
 vbar m4 $track_x 0 [expr {[middle Cf] + $wire / 2.0}] $wire
 
-set inputs {}
-foreach name $names {
-    if {$plate($name) eq "in"} {
-        lappend inputs $name
-    }
-}
-set low [lindex $inputs 0]
+set inputs [units_on in]
 set high [lindex $inputs end]
-lassign [strip_x $low $bottom_strip] x0 x1
-rect m4 $x0 [expr {$unit($low,y) + [lindex $bottom_strip_y 0]}] \
-    $x1 [expr {$unit($high,y) + [lindex $bottom_strip_y 1]}]
+lassign [join_strips $inputs $bottom_strip $bottom_strip_y] x0 x1
 hbar m4 $x0 [expr {$track_x + $wire / 2.0}] [middle $high] $wire
 vbar m4 $track_x [expr {[middle $high] - $wire / 2.0}] $cell_height $wire
 
@@ -192,32 +197,9 @@ set pin(fb) [list m4 [expr {$track_x - $wire / 2.0}] 0 [expr {$track_x + $wire /
 set pin(in) [list m4 [expr {$track_x - $wire / 2.0}] [expr {$cell_height - $wire}] \
     [expr {$track_x + $wire / 2.0}] $cell_height]
 set pin(vss) [list m4 0 0 $wire $wire]
-set index 1
-foreach {name direction use} $ports {
-    lassign $pin($name) layer x0 y0 x1 y1
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make $index
-    port class $direction
-    port use $use
-    incr index
-}
+make_ports $ports
 
-# full DRC, then save
+# check and save
 
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-puts "$cell: [format %.2f $cell_width] x [format %.2f $cell_height] um, $errors DRC errors"
-foreach {rule boxes} [drc listall why] {
-    puts "  $rule ([llength $boxes])"
-}
-
-file mkdir $root/build/mag $root/build/gds
-cd $root/build/mag
-writeall force $cell {*}[cellname list children $cell]
-cd $root
-gds write $root/build/gds/$cell.gds
+finish $cell $cell_width $cell_height $root
 quit -noprompt

@@ -326,32 +326,9 @@ track $track(out) $cascode_y $folded_y
 
 set pin(vdd) [list m1 $nring_left [expr {$pmos_top - $ring_width}] $nring_right $pmos_top]
 set pin(vss) [list m1 0 0 $cell_width $ring_width]
-set index 1
-foreach {name direction use} $ports {
-    lassign $pin($name) layer x0 y0 x1 y1
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make $index
-    port class $direction
-    port use $use
-    incr index
-}
+make_ports $ports
 
-# full DRC, then save
+# check and save
 
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-puts "$cell: [format %.2f $cell_width] x [format %.2f $cell_height] um, $errors DRC errors"
-foreach {rule boxes} [drc listall why] {
-    puts "  $rule ([llength $boxes])"
-}
-
-file mkdir $root/build/mag $root/build/gds
-cd $root/build/mag
-writeall force $cell {*}[cellname list children $cell]
-cd $root
-gds write $root/build/gds/$cell.gds
+finish $cell $cell_width $cell_height $root
 quit -noprompt

@@ -286,3 +286,38 @@ proc place {name x y args} {
     }
     check_drawn $name [list $x $y [right $name] [top $name]]
 }
+
+# Label the pins of the caller's pin array as ports, in the order of the
+# port table (name, class, use).
+proc make_ports {ports} {
+    upvar 1 pin pin
+    set index 1
+    foreach {name direction use} $ports {
+        lassign $pin($name) layer x0 y0 x1 y1
+        rect $layer $x0 $y0 $x1 $y1
+        label $name c $layer
+        port make $index
+        port class $direction
+        port use $use
+        incr index
+    }
+}
+
+# full DRC, then the cell and its generated children into build/mag and the GDS into build/gds
+proc finish {cell width height root} {
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    puts "$cell: [format %.2f $width] x [format %.2f $height] um, $errors DRC errors"
+    foreach {rule boxes} [drc listall why] {
+        puts "  $rule ([llength $boxes])"
+    }
+
+    file mkdir $root/build/mag $root/build/gds
+    cd $root/build/mag
+    writeall force $cell {*}[cellname list children $cell]
+    cd $root
+    gds write $root/build/gds/$cell.gds
+}
