@@ -8,7 +8,7 @@ BUILD := build
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc
 
-CELLS := colamp colamp_ota colamp_ota_x3 colamp_bias colamp_bias_x3 colamp_caps colamp_caps_x3 colamp_switch colamp_switch_x3
+CELLS := colamp colamp_x3 colamp_ota colamp_bias colamp_bias_x3 colamp_caps colamp_caps_x3 colamp_switch colamp_switch_x3
 BENCHES := op step loop noise startup predict offset
 SCHEMATICS := $(wildcard blocks/*/*.sch blocks/*/*.sym)
 
@@ -27,7 +27,7 @@ test: all pytest across
 	@echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending
 	signoff run signoff/colamp.toml
 
-pytest: netlists benches $(VENV)/installed
+pytest: netlists benches layout $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # wiring capacitance across Cf in the extracted capacitor stack

@@ -13,12 +13,26 @@ LAYOUT = ROOT / "blocks" / "colamp" / "layout"
 GRID = 0.005
 
 
+BUILT = ROOT / "build" / "mag"
+LEAVES = ("colamp_bias", "colamp_ota", "colamp_switch", "colamp_caps")
+
+
 def draw(folder, cell, changes=()):
-    """Run a cell's script, with lines replaced, in a copy of the layout folder; the output and the .mag."""
+    """Run a cell's script, with lines replaced, in a copy of the layout folder; the output and the .mag.
+
+    The top cell reads the leaf cells that the build drew, so those are copied for it.
+    """
     scripts = folder / "blocks" / "colamp" / "layout"
     scripts.mkdir(parents=True)
     for script in LAYOUT.glob("*.tcl"):
         shutil.copy(script, scripts)
+    if cell == "colamp":
+        missing = [leaf for leaf in LEAVES if not (BUILT / f"{leaf}.mag").is_file()]
+        assert not missing, f"no built layout of {', '.join(missing)}; make layout first"
+        (folder / "build" / "mag").mkdir(parents=True)
+        for built in BUILT.glob("*.mag"):
+            if built.stem != "colamp" and not built.stem.endswith("_x3"):
+                shutil.copy(built, folder / "build" / "mag")
     path = scripts / f"{cell}.tcl"
     text = path.read_text()
     for old, new in changes:
@@ -41,7 +55,7 @@ def drawn_width(output, cell):
     return float(match.group(1))
 
 
-@pytest.mark.parametrize("cell", ["colamp_ota", "colamp_caps", "colamp_switch"])
+@pytest.mark.parametrize("cell", ["colamp_ota", "colamp_caps", "colamp_switch", "colamp"])
 def test_width_limit(tmp_path, cell):
     output, mag = draw(tmp_path / "clean", cell)
     assert mag.is_file()

@@ -64,12 +64,6 @@ proc vbar {layer x y0 y1 width} {
     rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
 }
 
-# The via area holds the cut and its metal3 enclosure, and metal4 needs 0.005 more.
-proc via3 {x y} {
-    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
 # Place one generated unit with its lower left at x, y.
 proc place_unit {name x y} {
     global unit unit_w unit_l coverage unit_width unit_height

@@ -228,6 +228,14 @@ proc via_stack {x y {lower v}} {
     via2 $x $y v
 }
 
+# The via area holds the cut and its metal3 enclosure, metal3 needs 0.03
+# more at two opposite edges, and metal4 0.005 more all round.
+proc via3 {x y {lower v}} {
+    patch m3 $x $y 0.16 0.03 $lower
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 # Tap ring. The cuts stop short of the corners, so tap and li run on
 # past the ends of every contact strip.
 proc ring {tap contact x0 y0 x1 y1} {
@@ -304,7 +312,9 @@ proc make_ports {ports} {
 }
 
 # full DRC, then the cell and its generated children into build/mag and the GDS into build/gds
-proc finish {cell width height root} {
+# A cell built from other layout scripts' cells passes children 0, so that
+# only the cell itself is written.
+proc finish {cell width height root {children 1}} {
     select top cell
     drc style drc(full)
     drc check
@@ -317,7 +327,11 @@ proc finish {cell width height root} {
 
     file mkdir $root/build/mag $root/build/gds
     cd $root/build/mag
-    writeall force $cell {*}[cellname list children $cell]
+    if {$children} {
+        writeall force $cell {*}[cellname list children $cell]
+    } else {
+        save $cell
+    }
     cd $root
     gds write $root/build/gds/$cell.gds
 }

@@ -2,8 +2,9 @@
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/mag/colamp_ota.mag $(BUILD)/gds/colamp_ota.gds \
-	$(BUILD)/mag/colamp_ota_x3.mag $(BUILD)/gds/colamp_ota_x3.gds \
+layout: $(BUILD)/mag/colamp.mag $(BUILD)/gds/colamp.gds \
+	$(BUILD)/mag/colamp_x3.mag $(BUILD)/gds/colamp_x3.gds \
+	$(BUILD)/mag/colamp_ota.mag $(BUILD)/gds/colamp_ota.gds \
 	$(BUILD)/mag/colamp_bias.mag $(BUILD)/gds/colamp_bias.gds \
 	$(BUILD)/mag/colamp_bias_x3.mag $(BUILD)/gds/colamp_bias_x3.gds \
 	$(BUILD)/mag/colamp_caps.mag $(BUILD)/gds/colamp_caps.gds \
@@ -24,3 +25,7 @@ $(BUILD)/mag/%_x3.mag $(BUILD)/gds/%_x3.gds: blocks/colamp/layout/colamp_x3.tcl 
 	rm -f $(BUILD)/mag/$*_x3.mag $(BUILD)/gds/$*_x3.gds
 	COLUMN=$* $(MAGIC) $< < /dev/null
 	test -s $(BUILD)/mag/$*_x3.mag && test -s $(BUILD)/gds/$*_x3.gds
+
+# the whole column reads the built cells
+$(BUILD)/mag/colamp.mag $(BUILD)/gds/colamp.gds: \
+	$(foreach cell,colamp_bias colamp_ota colamp_switch colamp_caps,$(BUILD)/mag/$(cell).mag)
