@@ -3,7 +3,7 @@ Design review
 
 The architecture document went through one review before any design work, and a second, a third, a fourth and a fifth reading later added cases. Each row gives the failing case, its severity, the fix (or why there is none) and the test or run that covers it. A row whose test belongs to a part that is not built yet says so.
 
-The runs named here are ``signoff run signoff/colamp.toml`` (sign-off, on the schematic until colamp has a layout), ``make study-sizing``, ``make bench`` and the project's tests under ``tests/``. Where a figure also stands in the colamp design note or in the intoc manual, a row refers to that section instead of repeating it.
+The runs named here are ``signoff run signoff/colamp.toml`` (sign-off, on the extracted column since the top cell was drawn, and on the schematic before), ``make study-sizing``, ``make bench`` and the project's tests under ``tests/``. Where a figure also stands in the colamp design note or in the intoc manual, a row refers to that section instead of repeating it.
 
 First review
 ------------
@@ -21,7 +21,7 @@ First review
      - In the 3T order the column line rises at the pixel reset, so the output must fall. With ``vref`` at 0.4 V a 125 mV signal clips after a tenth of the range.
      - serious
      - Readout in the 3T order, ``vref`` at 1.35 V, output falling to about 0.35 V, PMOS reset switch at ``x``.
-     - ``step`` bench at every corner and temperature in sign-off. It prints the output at both ends of the step (``out_start_v`` and ``out_end_v``, in the design note's section "Sizing").
+     - ``step`` bench at every corner and temperature in sign-off, on the extracted column. It prints the output at both ends of the step (``out_start_v`` and ``out_end_v``, in the design note's section "Figures after extraction").
    * - R2
      - A pfet_01v8 input pair reaches a gm/ID of only 14 to 18, and settling misses at ss.
      - serious
@@ -31,12 +31,12 @@ First review
      - In a plain folded cascode the cascodes share a fixed current, so most of the step is slewed and settling misses, which also hides the half-tail fault.
      - serious
      - Recycling folded cascode with K = 3.
-     - ``step`` bench at every corner (the design note's section "Figures on the schematic"). The ``tail_half`` fault is planted and caught by ``spec:settle/schematic`` (3.29 us at ss, -40 C). After extraction it moves to ``spec:settle`` once colamp has a layout.
+     - ``step`` bench at every corner after extraction (the design note's section "Figures after extraction"). The ``tail_half`` fault patches the OTA's schematic and layout script, and sign-off catches it by ``spec:settle`` on the extracted column (3.41 us at ss, -40 C, all nine points outside). Before the top cell it was caught by ``spec:settle/schematic`` (3.29 us).
    * - R4
      - Settling and supply cannot both be met with the folded cascode over the PTAT current's spread.
      - serious
      - Recycling folded cascode at a tail of 5.92 uA (tt), with four bias branches at the reference current of 0.391 uA.
-     - ``op`` and ``step`` benches at every corner, met on the schematic (the design note's section "Figures on the schematic"). The same rows after extraction wait for the colamp layout.
+     - ``op`` and ``step`` benches at every corner, met after extraction: 17.45 uA at ff, 85 C and 1.657 us at ss, -40 C (the design note's section "Figures after extraction").
    * - R5
      - In the amplify phase the summing node has no DC path, so an ``.op`` puts the OTA on a rail and every small-signal figure is taken on a railed OTA.
      - serious
@@ -61,7 +61,7 @@ First review
      - The offset bench printed a sigma under a name the locked row does not read.
      - minor
      - Print ``vos_mv`` once a sample and let sign-off compute the sigma.
-     - The ``offset`` bench prints ``vos_mv`` once a sample, and sign-off gives the ``offset_sigma`` row 3.20 mV over 30 samples at tt (the design note's section "Offset"). ``tests/test_offset.py`` moves the figure by a planted 5 mV of either sign.
+     - The ``offset`` bench prints ``vos_mv`` once a sample, and sign-off gives the ``offset_sigma`` row 3.42 mV over 30 samples at tt on the extracted column (the design note's section "Offset"). ``tests/test_offset.py`` moves the figure by a planted 5 mV of either sign.
    * - M2
      - At 10 ohm the source-referred gain is within 1% of 182, so the source-gain fault is not caught there.
      - minor
@@ -71,7 +71,7 @@ First review
      - Delta out over delta in is -8 and fails the row's minimum.
      - minor
      - The ``step`` bench prints -(delta out)/(delta in).
-     - ``step.gain`` meets the row on the schematic (the design note's section "Figures on the schematic").
+     - ``step.gain`` meets the row after extraction, 7.942 to 7.971 (the design note's section "Figures after extraction").
    * - M4
      - A prediction 15% low would print -15 and pass a lone maximum by being negative.
      - minor
@@ -86,7 +86,7 @@ First review
      - Two 7 um MIM units side by side exceed the column width.
      - minor
      - One stack of units along the column, beside the OTA.
-     - ``colamp_caps`` is one stack of eleven 7 x 7 um units, 14.44 x 95.40 um, clean in DRC and LVS, and so is its three-column array at 15 um pitch (the design note's section "Layout"). The ``pitch`` row waits for the top cell.
+     - ``colamp_caps`` is one stack of eleven 7 x 7 um units, 14.44 x 95.40 um, clean in DRC and LVS, and so is its three-column array at 15 um pitch (the design note's section "Layout"). The whole column puts it above the switch and the OTA, and the ``pitch`` row reads 14.62 um.
 
 Second review
 -------------
@@ -114,7 +114,7 @@ Second review
      - The ``pitch`` row reads one cell's width, and DRC sees one cell. A 14 um cell whose n-well reaches both edges passes, yet two columns at 15 um pitch leave 1.0 um between n-wells where 1.27 um is required.
      - serious
      - Check the column between neighbours. Every well, ring and implant stays far enough inside the side edges that the cell repeats at 15 um.
-     - Each drawn cell has a three-column array at 15 um pitch (``colamp_ota_x3``, ``colamp_bias_x3``, ``colamp_caps_x3``, ``colamp_switch_x3``) that runs through DRC and LVS in sign-off, clean. The OTA leaves 1.39 um between n-wells and the bias 1.99 um. The same array of whole columns waits for the top cell, and ``colamp:spec:pitch`` stays pending until then.
+     - ``colamp_x3``, three whole columns at 15 um pitch, runs through DRC and LVS in sign-off, clean (132 devices, 17 ports), in place of the OTA's own array. The bias, capacitor and switch cells keep their arrays. The OTA leaves 1.39 um between n-wells and the bias 1.99 um. The ``pitch`` row reads 14.62 um from the column's GDS.
 
 Checked and not a fault
 -----------------------
@@ -126,9 +126,9 @@ Checked and not a fault
    * - Claim
      - What was done
    * - The locked pending list cannot hold a row's ``ROW/schematic`` item.
-     - Sign-off accepts ``colamp:spec:ROW`` rows while colamp has no layout, and judges each ``ROW/schematic`` item on its own. All seven are met (the design note's section "Figures on the schematic"), so none has a row.
+     - Sign-off accepted ``colamp:spec:ROW`` rows while colamp had no layout, and judged each ``ROW/schematic`` item on its own. All seven were met on the schematic, and with the top cell drawn every binding row is met after extraction (the design note's section "Figures after extraction"), so none has a row.
    * - The reset-phase margin is the thinnest, near 60 deg.
-     - The ``loop`` bench puts it well above 60 deg at every point on the schematic (the design note's section "Figures on the schematic"). The lvt recycling mirror's pole sits higher than the architecture document's section "Budgets" assumed.
+     - The ``loop`` bench puts it at 68.7 deg or more at every point after extraction, and 70.3 deg on the schematic (the design note's section "Figures after extraction"). The lvt recycling mirror's pole sits higher than the architecture document's section "Budgets" assumed.
    * - Charge injection is stored and removed by the double sampling.
      - Not simulated by a bench yet. A reset-edge transient run for the size faults below (not in the repository) gives a pedestal of −4.56 mV at ``out`` at tt, and −2.95 to −6.50 mV from ss, −40 C to ff, 85 C.
 
@@ -150,7 +150,7 @@ One reviewer ran the benches at the corners, at crossings and under the kit's mi
      - The reference sits in every column with 1/2 um devices and 59 mV across its resistor, so the tail's sigma is 14% at tt. At ss, -40 C two of 30 samples settle in 2.05 and 2.17 us, and at ff, 85 C 12 of 100 samples draw more than 20 uA.
      - serious
      - 4/4 um NMOS units, an 8:1 pair, a 4/16 um PMOS mirror and a tail of 15 units, with the resistor re-centred. Settling sized for the tail at -3σ. The tail's sigma and the settling with 13 of 15 units are in the design note's section "Column bias under mismatch".
-     - Locked row ``settle_mismatch``: 30 samples at ss, -40 C, met on the schematic. ``tail_mismatch_tt.spice`` and ``tail_mismatch_ss_cold.spice`` in ``make study-sizing``, and the supply under 100 mismatch samples at ff, 85 C (``signoff sim``), to be kept in the crossing study. The figures of all three are in the design note's section "Column bias under mismatch".
+     - Locked row ``settle_mismatch``: 30 samples at ss, -40 C, met after extraction with the slowest at 1.887 us (mean 1.663 us, sigma 0.110 us). ``tail_mismatch_tt.spice`` and ``tail_mismatch_ss_cold.spice`` in ``make study-sizing``, and the supply under 100 mismatch samples at ff, 85 C (``signoff sim``), to be kept in the crossing study. The figures of all three are in the design note's section "Column bias under mismatch".
    * - T2
      - The start-up study used ``uic``, which starts every node without an ``.ic`` at 0 V and kicks a reference that should stay dead, so both copies started.
      - serious
@@ -169,13 +169,13 @@ One reviewer ran the benches at the corners, at crossings and under the kit's mi
      - The crossing study, not built yet (``study:crossings`` in the pending list).
    * - t2
      - Offset sigma is about 2.9 mV, so the 2 mV stretch row will print unmet.
-     - The ``offset`` bench gives 3.20 mV over 30 samples at tt, and 3.26 and 3.12 mV at ss and ff (the design note's section "Offset"), so the row prints unmet.
+     - The ``offset`` bench gives 3.42 mV over 30 samples at tt on the extracted column, and 3.47 and 3.35 mV at ss and ff (the design note's section "Offset"), so the row prints unmet.
    * - t3
      - The reset-phase margin needs the 2 pF load (60.7 deg with 1 pF, 50.6 deg with 0.5 pF).
      - The datasheet must state a minimum load. It is not written yet (``views:datasheet``).
    * - t4
      - Each fF from ``x`` to ``out`` costs about 0.84% of gain.
-     - Cf sits at the OTA end of the capacitor stack. ``make across`` prints the extracted ``x``-to-``fb`` wiring of ``colamp_caps``, 0.968 fF, and fails above 1 fF (``tests/test_across.py`` holds the limit from both sides). The switch adds 0.081 fF across Cf. The whole column's figure waits for the top cell.
+     - Cf sits at the OTA end of the capacitor stack, and the switch between the stack and the OTA. ``make across`` prints the extracted ``x``-to-``fb`` wiring of ``colamp_caps``, 0.968 fF, and fails above 1 fF (``tests/test_across.py`` holds the limit from both sides). The whole extracted column has 1.064 fF across Cf and 0.060 fF from ``x`` to ``out``, over the budget's 1 fF. About 0.9 fF of it lies inside the Cf unit and is matched in every Cin unit, and the gain row holds with 7.942 at ff, 85 C (the design note's section "Column").
    * - t5
      - The summing node is never exactly floating, so a structural test in intoc misses it.
      - A cluster of nodes tied by resistor-like conductances floats when its capacitance over its DC conductance exceeds 10 ms. ``tests/test_intoc_analysis.py`` holds the limit from both sides and the summing node floating together with a node behind 536 ohm.

@@ -2,7 +2,7 @@
 
 intoc is a sizing tool for analog stages on SKY130. It tells the designer which node of a stage owns its bandwidth. The repository also holds the block that proves it, `colamp`, a capacitive-feedback column amplifier for a CMOS image sensor, driven by a 3T pixel source follower into a 2 pF column line.
 
-The tool's analysis core is in `intoc/`: `intoc analyse` takes a netlist, its input source and output node, and prints every node's time constant, the Miller estimate, the time-constant sum, the poles with their weights, the delay estimate, the dominant node and the bandwidth, each beside ngspice AC, and exits with status 1 where its network and ngspice AC disagree by more than 0.5%. It starts ngspice once for an analysis. `intoc paper` rebuilds the common-emitter stage of the essay "The node the bandwidth belongs to" and prints its figures beside the essay's, and `intoc lesson` does the same for the SKY130 stage of the lesson "Poles, zeros and the Miller effect". `intoc gmid` builds gm/ID tables of the kit's nfet_01v8 and pfet_01v8 at tt, ss and ff, and `intoc size` suggests a sizing from them for a common-source stage or for the column amplifier and re-analyses the sized netlist. The repository also builds the column amplifier's schematics, testbenches and the layouts of its OTA, bias, capacitor stack and reset switch, and signs them off with the machine's `signoff` command.
+The tool's analysis core is in `intoc/`: `intoc analyse` takes a netlist, its input source and output node, and prints every node's time constant, the Miller estimate, the time-constant sum, the poles with their weights, the delay estimate, the dominant node and the bandwidth, each beside ngspice AC, and exits with status 1 where its network and ngspice AC disagree by more than 0.5%. It starts ngspice once for an analysis. `intoc paper` rebuilds the common-emitter stage of the essay "The node the bandwidth belongs to" and prints its figures beside the essay's, and `intoc lesson` does the same for the SKY130 stage of the lesson "Poles, zeros and the Miller effect". `intoc gmid` builds gm/ID tables of the kit's nfet_01v8 and pfet_01v8 at tt, ss and ff, and `intoc size` suggests a sizing from them for a common-source stage or for the column amplifier and re-analyses the sized netlist. The repository also builds the column amplifier's schematics, testbenches and layouts (the whole column, `colamp`, and its OTA, bias, capacitor stack and reset switch), and signs them off with the machine's `signoff` command on the extracted column.
 
 ```
 build/venv/bin/intoc analyse tests/cases/stages/lesson_drain.spice --input vin --output out --control g
@@ -35,7 +35,7 @@ doc/intoc.md is the tool's manual.
 | `intoc/` | the Python package and its command line |
 | `blocks/colamp/` | xschem schematics and symbols of the column amplifier and its cells |
 | `blocks/colamp/bench/` | the testbenches that sign-off runs (`op`, `step`, `loop`, `noise`, `startup`, `offset`, and `predict`, which runs intoc), and `limits.spice` with the operating-point limit that `op`, `loop`, `noise` and `predict` share |
-| `blocks/colamp/layout/` | Magic Tcl layout scripts, one a cell, the procedures they share (`draw.tcl`), the three-column array of any cell (`colamp_x3.tcl`), and `across.py`, which reads the capacitance across Cf from the extracted stack |
+| `blocks/colamp/layout/` | Magic Tcl layout scripts, one a cell (`colamp.tcl` places the other cells in one column and wires them), the procedures they share (`draw.tcl`), the three-column array of any cell (`colamp_x3.tcl`), and `across.py`, which reads the capacitance between two nets of an extracted netlist |
 | `blocks/pixel3t/` | the 3T pixel and its column current source, bench parts only |
 | `studies/colamp_sizing/` | ngspice decks behind the design note's hand calculations and the tail's Monte Carlo, run by `make study-sizing` |
 | `studies/paper/` | the essay stage's parameter set and figures, the script behind `make study-paper` and the parameter search |

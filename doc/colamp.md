@@ -84,7 +84,7 @@ The decks `tail_mismatch_tt.spice` and `tail_mismatch_ss_cold.spice` (`make stud
 
 The first line comes from the tt deck run on the netlist before the change. The two estimates agree within a factor of 1.11 now and 1.23 before.
 
-We sized settling for the tail at −3σ. With 13 of the 15 tail units, 13% less current and so more than 3σ below the nominal at ss and −40 C, the `step` bench settles in 1.80 us on the schematic (`signoff sim signoff/colamp.toml step --corner ss --schematic --at temp=-40` on a copy with M0 at 13 units). The locked row `settle_mismatch` runs the `step` bench in 30 mismatch samples at ss and −40 C, and its slowest sample is the row's figure in "Figures on the schematic".
+We sized settling for the tail at −3σ. With 13 of the 15 tail units, 13% less current and so more than 3σ below the nominal at ss and −40 C, the `step` bench settles in 1.80 us on the schematic (`signoff sim signoff/colamp.toml step --corner ss --schematic --at temp=-40` on a copy with M0 at 13 units). The locked row `settle_mismatch` runs the `step` bench in 30 mismatch samples at ss and −40 C, and its slowest sample is the row's figure in "Figures after extraction".
 
 The supply current moves with the tail in the other direction. At ff, 85 C (resistors low), 100 mismatch samples of the `op` bench draw 15.9 to 18.7 uA, with a sigma of 0.62 uA around the nominal 17.4 uA (`signoff sim signoff/colamp.toml op --corner ff --schematic --samples 100 --at temp=85`). With the first bias, 12 of 100 samples drew more than 20 uA there.
 
@@ -94,47 +94,50 @@ A beta multiplier also has a stable state with no current. The start-up branch i
 
 The `startup` bench forces the dead state through the initial operating point. Its `.ic` lines hold `pg` at `vdd` and `vbn` at ground, and ngspice releases them at t = 0 (no `uic`, which would start every other node at 0 V and kick the reference). The bench reads the reference current as the bias resistor's voltage over the chain's value, which a replica segment gives at the corner and temperature, since device currents are not reachable on an extracted netlist. A run whose reference carries more than 1 nA at release is void. The figure is the time for the reference to rise through 0.1 uA, or the whole 20 us window if it never gets there. The level sits well below the live reference, which the bench prints at the end of the window as `iref_live_ua` (0.29 uA at ss, −40 C, the least of the nine points in the sign-off run).
 
-The sign-off run (see "Figures on the schematic") gives these times (`startup.t_us`):
+The extracted sign-off run (see "Figures after extraction") gives these times (`startup.t_us`), with the schematic's in parentheses:
 
 | Corner | −40 C | 27 C | 85 C |
 |---|---|---|---|
-| tt | 87 ns | 63 ns | 52 ns |
-| ss | 100 ns | 76 ns | 62 ns |
-| ff | 75 ns | 51 ns | 43 ns |
+| tt | 82 ns (87) | 55 ns (63) | 50 ns (52) |
+| ss | 97 ns (100) | 70 ns (76) | 60 ns (62) |
+| ff | 68 ns (75) | 42 ns (51) | 42 ns (43) |
 
 A goal holds the slowest of these to 1 us. A copy with MS2's gate on `vss` (the planted fault `startup_held_off`) stays below 0.1 uA through the 20 us window, and the bench prints the window. The same copy also stays dead after a 1 ms supply ramp at tt, with 17 pA in the reference (`startup_power_up.spice`).
 
-## Figures on the schematic
+## Figures after extraction
 
-All seven binding rows that a bench measures are met on the schematic. The eighth, `pitch`, waits for the layout (see "Open points"). The figures come from `signoff run signoff/colamp.toml` of 2026-12-25 (the `ROW/schematic` items, written to `build/signoff/colamp/spec/values.csv`), over tt, ss and ff at -40, 27 and 85 C, and for `settle_mismatch` over 30 mismatch samples at ss and -40 C. The other bench figures in this note come from the same run, from what each bench prints in its run folder under `build/signoff/colamp/spec/`.
+Every binding row is met on the extracted netlist of the whole column. The figures come from `signoff run signoff/colamp.toml` of 2026-12-25 on commit 33c56fa, over tt, ss and ff at -40, 27 and 85 C, and for `settle_mismatch` over 30 mismatch samples at ss and -40 C. Sign-off simulates Magic's extraction of `colamp` with its wiring capacitance (`parasitics = "c"`), and writes the figures to `build/signoff/colamp/spec/values.csv`. The schematic figures beside them come from the sign-off run of 2026-12-25 on commit 452cd3e, before the top cell existed, when sign-off judged each row's `ROW/schematic` item. The other bench figures in this note come from the extracted run, from what each bench prints in its run folder under `build/signoff/colamp/spec/`.
 
-| Row | Limit | Worst | Where | Best |
-|---|---|---|---|---|
-| gain | 7.76 to 8.24 | 7.953 | ff, 85 C | 7.979 |
-| settle | 2 us at most | 1.61 us | ss, -40 C | 1.11 us |
-| settle_mismatch | 2 us at most | 1.73 us | ss, -40 C, sample 9 | 1.47 us |
-| pm_amplify | 60 deg at least | 91.8 deg | ff, -40 C | 93.6 deg |
-| pm_reset | 60 deg at least | 70.3 deg | ff, 85 C | 74.0 deg |
-| noise | 250 uV at most | 170 uV | ss, 85 C | 127 uV |
-| idd | 20 uA at most | 17.4 uA | ff, 85 C | 8.4 uA |
-| noise (stretch) | 150 uV at most | 170 uV, missed at 4 of 9 points | ss, 85 C | 127 uV |
-| offset sigma (stretch) | 2 mV at most | 3.20 mV, missed | tt, 30 samples | |
+| Row | Limit | Extracted, worst | Where | Extracted, best | Schematic, worst | Where |
+|---|---|---|---|---|---|---|
+| gain | 7.76 to 8.24 | 7.942 | ff, 85 C | 7.971 | 7.953 | ff, 85 C |
+| settle | 2 us at most | 1.657 us | ss, -40 C | 1.131 us | 1.608 us | ss, -40 C |
+| settle_mismatch | 2 us at most | 1.887 us | ss, -40 C, sample 20 | 1.438 us | 1.734 us | ss, -40 C, sample 9 |
+| pm_amplify | 60 deg at least | 91.4 deg | ff, -40 C | 93.2 deg | 91.8 deg | ff, -40 C |
+| pm_reset | 60 deg at least | 68.7 deg | ff, 85 C | 72.4 deg | 70.3 deg | ff, 85 C |
+| noise | 250 uV at most | 173 uV | ss, 85 C | 130 uV | 170 uV | ss, 85 C |
+| idd | 20 uA at most | 17.45 uA | ff, 85 C | 8.37 uA | 17.37 uA | ff, 85 C |
+| pitch | 15 um at most | 14.62 um | the GDS's bounding box | | | |
+| noise (stretch) | 150 uV at most | 173 uV, missed at 5 of 9 points | ss, 85 C | 130 uV | 170 uV, missed at 4 | ss, 85 C |
+| offset sigma (stretch) | 2 mV at most | 3.42 mV, missed | tt, 30 samples | | 3.20 mV | tt, 30 samples |
 
-The thinnest margins are supply current (13%) and settling (20%, 13% in the slowest mismatch sample). The reset-phase margin, which the architecture document's section Budgets put near 60 deg, is at least 70 deg on the schematic. The loop's unity-gain frequency is 0.78 to 1.17 MHz in the amplify phase and 5.2 to 8.3 MHz in the reset phase.
+Extraction costs 3% of settling time at the slow corner and 1.6 deg of reset-phase margin, and moves the other rows by under 1%. The wiring at `out`, `fb` and `x` adds load and lowers the feedback factor. The mismatch samples are not the same draws on the two netlists, because sign-off numbers the extracted devices afresh, so the slowest sample is sample 20 here and sample 9 on the schematic. Over the 30 extracted samples settling has a mean of 1.663 us and a sigma of 0.110 us, so the mean plus three sigma is 1.99 us. That is the thinnest margin of the column, and a change that slows the column by a few per cent at ss, -40 C must be checked against it. Supply current keeps 13% of margin.
 
-Noise is three times the 50 uV of the architecture document's section Budgets. In the recycling OTA the noise current of M1b and M2b reaches the output multiplied by K, so those two devices alone give 78 and 82 uV at tt, 27 C. Each side of the load mirror (M7, M8) adds 41 uV and the recycling diode M4b 38 uV. These are the five largest colamp sources that `noise_sum.py` prints for that point. The binding row holds with 32% margin, but the stretch row of 150 uV is missed at 85 C and at ss, 27 C. Lowering it needs more current in the input devices, which the supply row does not allow at this topology.
+The loop's unity-gain frequency after extraction is 0.75 to 1.13 MHz in the amplify phase and 5.0 to 8.1 MHz in the reset phase. The input devices that feed the recycling diodes keep at least 0.508 V of drain-source voltage (`op.vds_min_v` at ss, -40 C). The step runs from `out_start_v` of 1.346 to 1.353 V down to `out_end_v` of 0.350 to 0.359 V.
+
+Noise is three times the 50 uV of the architecture document's section Budgets. In the recycling OTA the noise current of M1b and M2b reaches the output multiplied by K, so those two devices alone give 78 and 82 uV at tt, 27 C on the schematic. Each side of the load mirror (M7, M8) adds 41 uV and the recycling diode M4b 38 uV. These are the five largest colamp sources that `noise_sum.py` prints for that point. The binding row holds with 31% margin, but the stretch row of 150 uV is missed at 85 C and at 27 C except at ff. Lowering it needs more current in the input devices, which the supply row does not allow at this topology.
 
 ## Offset
 
-In the reset phase the OTA is a follower, so `out − vref` at the end of that phase is its input-referred offset. The `offset` bench takes it at the settled operating point of the reset phase and prints it as `vos_mv`. Without mismatch it is −0.24 mV at tt. Sign-off draws 30 mismatch samples with fixed seeds at tt, 27 C for the `offset_sigma` row, and `signoff sim signoff/colamp.toml offset --schematic --samples 30 --corner CORNER` draws the same seeds at the other corners:
+In the reset phase the OTA is a follower, so `out − vref` at the end of that phase is its input-referred offset. The `offset` bench takes it at the settled operating point of the reset phase and prints it as `vos_mv`. Without mismatch it is −0.24 mV at tt. Sign-off draws 30 mismatch samples with fixed seeds at tt, 27 C for the `offset_sigma` row, and `signoff sim signoff/colamp.toml offset --samples 30 --corner CORNER` draws the same seeds at the other corners, on the extracted column. The schematic's figures (with `--schematic`, before the top cell existed) are beside them. The two netlists number their devices differently, so the draws differ.
 
-| Corner | Sigma of 30 samples | Range |
-|---|---|---|
-| tt, 27 C | 3.20 mV | −7.35 to +7.07 mV |
-| ss, 27 C | 3.26 mV | −7.47 to +7.07 mV |
-| ff, 27 C | 3.12 mV | −7.20 to +7.05 mV |
+| Corner | Sigma, extracted | Range, extracted | Sigma, schematic | Range, schematic |
+|---|---|---|---|---|
+| tt, 27 C | 3.42 mV | −8.51 to +7.76 mV | 3.20 mV | −7.35 to +7.07 mV |
+| ss, 27 C | 3.47 mV | −8.62 to +7.89 mV | 3.26 mV | −7.47 to +7.07 mV |
+| ff, 27 C | 3.35 mV | −8.34 to +7.58 mV | 3.12 mV | −7.20 to +7.05 mV |
 
-The stretch row of 2 mV is missed by about 60%, at every corner. `tests/test_offset.py` puts a source of +5 and −5 mV in series with the OTA's `vref` input and finds the figure moved by the same amount and sign, within 0.05 mV.
+The stretch row of 2 mV is missed by about 70%, at every corner. `tests/test_offset.py` puts a source of +5 and −5 mV in series with the OTA's `vref` input and finds the figure moved by the same amount and sign, within 0.05 mV.
 
 ## Benches
 
@@ -158,18 +161,59 @@ The pixel's column step is not proportional to the photocurrent, because the fol
 
 ## Layout
 
-Each cell is drawn by its own Magic script in `blocks/colamp/layout/`, from the kit's device generators, with the drawing procedures that the scripts share in `draw.tcl`. `make layout` writes the cells to `build/mag` and `build/gds`. The NMOS devices of every cell sit inside a p-tap ring tied to `vss`, and the PMOS devices inside an n-tap ring tied to `vdd`. Signals cross a ring on met2 or higher. Every well, ring and implant stays far enough inside the side edges that the cell repeats at 15 um, and a three-column array of each cell at 15 um pitch (`CELL_x3`, drawn by `colamp_x3.tcl`) runs through DRC and LVS beside the cell itself. The top cell `colamp`, which stacks these four cells in one column, is not drawn yet.
+Each cell is drawn by its own Magic script in `blocks/colamp/layout/`, from the kit's device generators, with the drawing procedures that the scripts share in `draw.tcl`. `make layout` writes the cells to `build/mag` and `build/gds`. The NMOS devices of every cell sit inside a p-tap ring tied to `vss`, and the PMOS devices inside an n-tap ring tied to `vdd`. Signals cross a ring on met2 or higher. Every well, ring and implant stays far enough inside the side edges that the cell repeats at 15 um. The top cell `colamp` stacks the four cells in one column, and a three-column array of it at 15 um pitch (`colamp_x3`, drawn by `colamp_x3.tcl`) runs through DRC and LVS beside it. The bias, capacitor and switch cells keep their own arrays too.
 
-The figures below come from `signoff run signoff/colamp.toml` of 2026-12-25. DRC means the kit's KLayout deck and Magic's full rules, LVS is netgen with pins and device sizes, and the wiring is the capacitance of Magic's extraction.
+The figures below come from the extracted sign-off run (see "Figures after extraction"). DRC means the kit's KLayout deck and Magic's full rules, LVS is netgen with pins and device sizes, and the wiring is the capacitance of Magic's extraction.
 
 | Cell | Width x height (um) | DRC | LVS | Extracted wiring | Array at 15 um pitch |
 |---|---|---|---|---|---|
-| `colamp_ota` | 14.36 x 63.70 | clean | 15 devices, 8 ports match | 118.1 fF | clean in DRC and LVS |
+| `colamp` | 14.44 x 244.20 | clean | 44 devices, 7 ports match | 396.7 fF | clean in DRC and LVS, 132 devices |
+| `colamp_ota` | 14.36 x 63.70 | clean | 15 devices, 8 ports match | 118.1 fF | in the column's array |
 | `colamp_bias` | 14.37 x 76.83 | clean | 23 devices, 5 ports match | 135.0 fF | clean in DRC and LVS |
 | `colamp_caps` | 14.44 x 95.40 | clean | 3 devices, 4 ports match | 51.8 fF | clean in DRC and LVS |
 | `colamp_switch` | 6.17 x 3.37 | clean | 3 devices, 5 ports match | 5.4 fF | clean in DRC and LVS |
 
-The sizes are the drawn outlines. The p+ implant around a p-tap ring reaches 0.125 um beyond it, so in the GDS the OTA spans 14.61 um across, the bias 14.62 um and the switch 6.30 um, each within one 15 um column, and the arrays show that neighbours keep their spacing.
+The sizes are the drawn outlines. The p+ implant around a p-tap ring reaches 0.125 um beyond it, so in the GDS the OTA spans 14.61 um across, the bias and the whole column 14.62 um and the switch 6.30 um. The `pitch` row reads the 14.62 um of the column's GDS.
+
+### Column
+
+`colamp.tcl` places the built cells at the left edge, as in the arrays, and draws only the wiring between them. The cells are placed bottom up:
+
+| Cell | Instance | Lower left (um) | Gap below (um) |
+|---|---|---|---|
+| `colamp_bias` | `xbias` | 0, 0 | |
+| `colamp_ota` | `xota` | 0, 77.83 | 1.0 |
+| `colamp_switch` | `xsw` | 0, 144.03 | 2.5 |
+| `colamp_caps` | `xcaps` | 0, 148.80 | 1.4 |
+
+Cf and the switch face the OTA, so `x` stays short. It runs from the stack down its own metal4 spine, passes the switch (which it enters from above on metal3) and ends on metal2 below the input pair, where a metal1 spur rises onto the `inn` gate bar. The spur drops below the bar because the `inp` bar lies over it on metal2. The gap between the OTA and the switch keeps their n-wells 2.5 um apart and carries the `fb` and `rst` wires to the switch.
+
+Every pin but `in` leaves at the bottom edge on a metal4 line, so that the sampling capacitors below the column join `out` and `fb` there. The signal lines run up the right side over the bias and the OTA. `out`, `fb` and `rst` keep clear of the bias's metal3 columns, while `vref`, a quiet line, partly covers the start-up node's column (`su`). `vdd` and `vss` run up the left side onto the top of each n-tap ring and the left side of each p-tap ring. The `vss` line continues the stack's shield. The bias's `vbn`, `vcn` and `vcp` columns carry on up on metal3 into the OTA. `vbn` drops onto the tail's gate bar, `vcn` jogs under the output track onto its bar between the NMOS cascodes, and `vcp` jogs below the input pair and rises between the `pl` and `ml` tracks onto its bar between the PMOS cascodes. The inner nets `x`, `vbn`, `vcn` and `vcp` are labelled in the top cell, so a bench reaches them by name.
+
+| Pin | Layer | Edge | x (um) |
+|---|---|---|---|
+| in | met4 | top | 13.94 to 14.44 |
+| out | met4 | bottom | 13.05 to 13.55 |
+| fb | met4 | bottom | 13.94 to 14.44 |
+| vref | met4 | bottom | 12.20 to 12.70 |
+| rst | met4 | bottom | 11.35 to 11.85 |
+| vdd | met4 | bottom | 2.50 to 3.00 |
+| vss | met4 | bottom | 0.00 to 0.50 |
+
+The wiring capacitance at `x` in the extracted column (`blocks/colamp/layout/across.py` on `build/signoff/colamp/netlists/colamp.spice` of the same run):
+
+| From `x` to | Wiring capacitance | Of which in `colamp_caps` |
+|---|---|---|
+| `fb` | 1.064 fF | 0.968 fF |
+| `in` | 8.180 fF | 8.18 fF |
+| `out` | 0.060 fF | |
+| `vss` | 10.23 fF | 5.26 fF, with the substrate |
+| `vdd` | 2.98 fF | |
+| `vref` | 0.42 fF | |
+| tail node `s` | 0.88 fF | |
+| `rst` | 0.09 fF | |
+
+Across Cf the switch adds 0.081 fF and the top cell's wiring about 0.015 fF to the stack's 0.968 fF. The whole column's 1.064 fF is over the 1 fF that the architecture document's section Budgets allows across Cf, and `make across` still holds only the stack to that limit. About 0.9 fF of it sits inside the Cf unit, where Magic counts the metal4 over the top plate against the bottom plate, and every Cin unit carries the same share to `in`, so the ratio is kept. The part that is not in a unit (about 0.17 fF) costs about 0.15% of gain, and the extracted gain sits 0.14% below the schematic's at ff, 85 C.
 
 ### OTA
 
@@ -201,4 +245,4 @@ The 0.081 fF across Cf costs about 0.07% of gain.
 
 ## Open points
 
-The top cell is not drawn yet, so every row is judged on the schematic and the `pitch` row has no figure. It will stack the OTA, the bias, the switch and the capacitor stack in one column, with Cf next to the OTA, and its own three-column array replaces the leaf arrays in sign-off. Three of the bias's met3 columns (`vbn`, `vcn`, `vcp`) lie within 0.4 um of OTA met3 tracks, so the top cell must route those outputs around the OTA's tracks or enter the OTA's gate bars where its met3 is clear.
+The settling margin under mismatch is the thinnest of the column (1.887 us of 2 us in the slowest sample, see "Figures after extraction"). The wiring across Cf in the whole column (1.064 fF) is over the budget's 1 fF, while the gain row holds (see "Column"). The noise stretch row and the offset stretch row are missed.
