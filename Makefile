@@ -9,7 +9,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc
 
 CELLS := colamp colamp_x3 colamp_ota colamp_bias colamp_bias_x3 colamp_caps colamp_caps_x3 colamp_switch colamp_switch_x3
-BENCHES := op step loop noise startup predict offset
+BENCHES := op step loop noise startup ramp predict offset
 SCHEMATICS := $(wildcard blocks/*/*.sch blocks/*/*.sym)
 
 VENV := $(BUILD)/venv
@@ -35,7 +35,7 @@ across: $(BUILD)/mag/colamp_caps.mag $(BUILD)/netlist/colamp_caps.spice $(VENV)/
 	signoff extract signoff/colamp.toml colamp_caps
 	$(PYTHON) blocks/colamp/layout/across.py $(BUILD)/extracted/colamp_caps.spice x fb --max 1.0
 
-# the startup fault runs its test with the venv's Python
+# the startup faults run their tests with the venv's Python
 signoff: all $(VENV)/installed
 	signoff run signoff/colamp.toml
 

@@ -6,4 +6,4 @@ from benchtools import bench_decks
 
 @pytest.fixture(scope="session")
 def netlists():
-    return bench_decks(("op", "step", "loop", "noise", "startup", "offset"))
+    return bench_decks(("op", "step", "loop", "noise", "startup", "ramp", "offset"))

@@ -34,7 +34,7 @@ doc/intoc.md is the tool's manual.
 |---|---|
 | `intoc/` | the Python package and its command line |
 | `blocks/colamp/` | xschem schematics and symbols of the column amplifier and its cells |
-| `blocks/colamp/bench/` | the testbenches that sign-off runs (`op`, `step`, `loop`, `noise`, `startup`, `offset`, and `predict`, which runs intoc), and `limits.spice` with the operating-point limit that `op`, `loop`, `noise` and `predict` share |
+| `blocks/colamp/bench/` | the testbenches that sign-off runs (`op`, `step`, `loop`, `noise`, `startup`, `ramp`, `offset`, and `predict`, which runs intoc), and `limits.spice` with the operating-point limit that `op`, `loop`, `noise` and `predict` share |
 | `blocks/colamp/layout/` | Magic Tcl layout scripts, one a cell (`colamp.tcl` places the other cells in one column and wires them), the procedures they share (`draw.tcl`), the three-column array of any cell (`colamp_x3.tcl`), and `across.py`, which reads the capacitance between two nets of an extracted netlist |
 | `blocks/pixel3t/` | the 3T pixel and its column current source, bench parts only |
 | `studies/colamp_sizing/` | ngspice decks behind the design note's hand calculations and the tail's Monte Carlo, run by `make study-sizing` |

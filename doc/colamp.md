@@ -104,6 +104,24 @@ The extracted sign-off run (see "Figures after extraction") gives these times (`
 
 A goal holds the slowest of these to 1 us. A copy with MS2's gate on `vss` (the planted fault `startup_held_off`) stays below 0.1 uA through the 20 us window, and the bench prints the window. The same copy also stays dead after a 1 ms supply ramp at tt, with 17 pA in the reference (`startup_power_up.spice`).
 
+The `ramp` bench starts colamp the way the sensor's supply does. `vdd` and `rst` rise together from 0 V to 1.8 V over the bench parameter `ramp`, `vref` and `in` are held from t = 0, and nothing is forced. The row `ramp` runs it with ramps of 1 us and 1 ms at every corner and at −40, 27 and 85 C. The bench reads the reference through the same replica as `startup`, over the ramp and a 20 us window after it, with steps of at most 1/4000 of the run. Its figure `t_us` is the time from the ramp's end until the reference rises through 0.1 uA for the last time. It is 0 when that happens during the ramp, and the whole 20 us window when the reference is below 0.1 uA at the end of the window. We take the last rise because a pass during the ramp that falls back again is no start-up. The bench also prints the crossing time from the start of the ramp (`cross_us`) and the reference at the end of the window (`iref_end_ua`). A run whose supply starts above 1 mV, or whose transient stops short of the window's end, is void.
+
+The reference passes 0.1 uA before the ramp ends in all eighteen runs, so `t_us` is 0 throughout, well inside the goal of 1 us. It passes with the supply at 1.04 to 1.25 V in the 1 ms ramp and at 1.49 to 1.73 V in the 1 us ramp, where the reference lags the supply. The closest case is the 1 us ramp at ss, −40 C, 39 ns before the ramp's end. These figures come from `signoff sim signoff/colamp.toml ramp --schematic --corner CORNER --at temp=T`, which runs both ramps of the row:
+
+| Corner | Temperature | Crossing, 1 us ramp | Crossing, 1 ms ramp | `iref_end_ua`, either ramp |
+|---|---|---|---|---|
+| tt | −40 C | 0.944 us | 685 us | 0.326 |
+| tt | 27 C | 0.898 us | 632 us | 0.391 |
+| tt | 85 C | 0.854 us | 584 us | 0.446 |
+| ss | −40 C | 0.961 us | 693 us | 0.294 |
+| ss | 27 C | 0.920 us | 639 us | 0.353 |
+| ss | 85 C | 0.881 us | 592 us | 0.403 |
+| ff | −40 C | 0.928 us | 678 us | 0.373 |
+| ff | 27 C | 0.877 us | 624 us | 0.448 |
+| ff | 85 C | 0.828 us | 577 us | 0.510 |
+
+The copy with MS2's gate on `vss` stays below 0.1 uA in both ramps at tt, ss and ff and at all three temperatures, with 0.13 pA to 2.1 nA in the reference at the end of the window (about 33 pA at tt, 27 C), and the bench prints the window. The planted fault `startup_held_off_ramp` applies the same patch and is caught by the bench's own test at tt.
+
 ## Figures after extraction
 
 Every binding row is met on the extracted netlist of the whole column. The figures come from `signoff run signoff/colamp.toml` of 2026-12-25 on commit 33c56fa, over tt, ss and ff at -40, 27 and 85 C, and for `settle_mismatch` over 30 mismatch samples at ss and -40 C. Sign-off simulates Magic's extraction of `colamp` with its wiring capacitance (`parasitics = "c"`), and writes the figures to `build/signoff/colamp/spec/values.csv`. The schematic figures beside them come from the sign-off run of 2026-12-25 on commit 452cd3e, before the top cell existed, when sign-off judged each row's `ROW/schematic` item. The other bench figures in this note come from the extracted run, from what each bench prints in its run folder under `build/signoff/colamp/spec/`.
@@ -146,6 +164,7 @@ The stretch row of 2 mV is missed by about 70%, at every corner. `tests/test_off
 | `op` | `idd_ua`, `offset_mv`, `vds_min_v` | supply current in both phases, the larger one. The amplify-phase operating point uses the 1 TH inductor from `x` to `fb`. |
 | `step` | `gain`, `settle_us`, levels at both ends of the step | 3T order with the pixel. Two first runs scale the photocurrent so that the column rises by 125 mV at the corner in hand, then the real run follows. A column step more than 2% off 125 mV, or an output that never leaves the 1 mV band, voids the run. |
 | `startup` | `t_us`, `iref_release_na` | forced dead state, time for the reference to pass 0.1 uA (see Start-up) |
+| `ramp` | `t_us`, `cross_us`, `iref_end_ua` | `vdd` and `rst` ramp from 0 V over `ramp` (1 us or 1 ms), time from the ramp's end until the reference stays above 0.1 uA (see Start-up) |
 | `loop` | `pm_amp_deg`, `pm_reset_deg`, unity-gain frequencies, `op_amp_mv` | Tian probe between `out` and `fb`, two AC runs a phase |
 | `noise` | `in_uv`, `pixel_uv`, `total_uv`, `op_amp_mv` | `.noise` in the amplify phase, then `noise_sum.py` |
 | `offset` | `vos_mv` | `out − vref` at the settled operating point of the reset phase, once a mismatch sample. Sign-off takes the sigma of 30 samples. |
