@@ -109,7 +109,7 @@ Second review
      - A start-up row that times the rise to 90% of the current's own final value passes when the reference never starts, because the final value is then the leakage.
      - serious
      - Force the dead state, time the rise to a fixed current below the lowest live reference, and run at -40, 27 and 85 C.
-     - The ``startup`` bench at every corner and at -40, 27 and 85 C, with a goal of 1 us on its slowest point (the times are in the design note's section "Start-up"). The planted fault ``startup_held_off`` stays below 0.1 uA through the 20 us window and fails the bench's own test at tt. Sign-off takes no goal as the check that catches a fault, so that test stands in. The figures first given here came from a study run with ``uic`` and are withdrawn (T2).
+     - The ``startup`` bench at every corner and at -40, 27 and 85 C, with a goal of 1 us on its slowest point (the times are in the design note's section "Start-up"). The planted fault ``startup_held_off`` stays below 0.1 uA through the 20 us window and fails the bench's own test at tt. Sign-off takes no goal as the check that catches a fault, so that test stands in. The ``ramp`` bench adds start-up from supply ramps of 1 us and 1 ms at the same nine points, with a goal of 1 us from the ramp's end. On the extracted column the reference passes 0.1 uA before every ramp ends, and the held-off copy stays below it in both ramps (``startup_held_off_ramp``, caught by ``tests/test_ramp.py`` at tt). The figures are in the design note's section "Start-up". The figures first given here came from a study run with ``uic`` and are withdrawn (T2).
    * - S3
      - The ``pitch`` row reads one cell's width, and DRC sees one cell. A 14 um cell whose n-well reaches both edges passes, yet two columns at 15 um pitch leave 1.0 um between n-wells where 1.27 um is required.
      - serious

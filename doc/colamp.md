@@ -106,19 +106,19 @@ A goal holds the slowest of these to 1 us. A copy with MS2's gate on `vss` (the 
 
 The `ramp` bench starts colamp the way the sensor's supply does. `vdd` and `rst` rise together from 0 V to 1.8 V over the bench parameter `ramp`, `vref` and `in` are held from t = 0, and nothing is forced. The row `ramp` runs it with ramps of 1 us and 1 ms at every corner and at −40, 27 and 85 C. The bench reads the reference through the same replica as `startup`, over the ramp and a 20 us window after it, with steps of at most 1/4000 of the run. Its figure `t_us` is the time from the ramp's end until the reference rises through 0.1 uA for the last time. It is 0 when that happens during the ramp, and the whole 20 us window when the reference is below 0.1 uA at the end of the window. We take the last rise because a pass during the ramp that falls back again is no start-up. The bench also prints the crossing time from the start of the ramp (`cross_us`) and the reference at the end of the window (`iref_end_ua`). A run whose supply starts above 1 mV, or whose transient stops short of the window's end, is void.
 
-The reference passes 0.1 uA before the ramp ends in all eighteen runs, so `t_us` is 0 throughout, well inside the goal of 1 us. It passes with the supply at 1.04 to 1.25 V in the 1 ms ramp and at 1.49 to 1.73 V in the 1 us ramp, where the reference lags the supply. The closest case is the 1 us ramp at ss, −40 C, 39 ns before the ramp's end. These figures come from `signoff sim signoff/colamp.toml ramp --schematic --corner CORNER --at temp=T`, which runs both ramps of the row:
+The reference passes 0.1 uA before the ramp ends in all eighteen runs, so `t_us` is 0 throughout, well inside the goal of 1 us. It passes with the supply at about 1.04 to 1.25 V in the 1 ms ramp, and near the end of the 1 us ramp, where the reference lags the supply. The closest case is the 1 us ramp at ss, −40 C, 12 ns before the ramp's end on the extracted column (39 ns on the schematic). The figures come from the extracted sign-off run of 2026-12-25 on commit 3ca1a15, with the schematic's from `signoff sim signoff/colamp.toml ramp --schematic --corner CORNER --at temp=T` in parentheses:
 
 | Corner | Temperature | Crossing, 1 us ramp | Crossing, 1 ms ramp | `iref_end_ua`, either ramp |
 |---|---|---|---|---|
-| tt | −40 C | 0.944 us | 685 us | 0.326 |
-| tt | 27 C | 0.898 us | 632 us | 0.391 |
-| tt | 85 C | 0.854 us | 584 us | 0.446 |
-| ss | −40 C | 0.961 us | 693 us | 0.294 |
-| ss | 27 C | 0.920 us | 639 us | 0.353 |
-| ss | 85 C | 0.881 us | 592 us | 0.403 |
-| ff | −40 C | 0.928 us | 678 us | 0.373 |
-| ff | 27 C | 0.877 us | 624 us | 0.448 |
-| ff | 85 C | 0.828 us | 577 us | 0.510 |
+| tt | −40 C | 0.969 us (0.944) | 685 us (685) | 0.326 |
+| tt | 27 C | 0.931 us (0.898) | 632 us (632) | 0.391 |
+| tt | 85 C | 0.909 us (0.854) | 584 us (584) | 0.446 |
+| ss | −40 C | 0.988 us (0.961) | 693 us (693) | 0.294 |
+| ss | 27 C | 0.959 us (0.920) | 639 us (639) | 0.353 |
+| ss | 85 C | 0.943 us (0.881) | 592 us (592) | 0.403 |
+| ff | −40 C | 0.951 us (0.928) | 678 us (678) | 0.373 |
+| ff | 27 C | 0.905 us (0.877) | 624 us (624) | 0.447 |
+| ff | 85 C | 0.878 us (0.828) | 577 us (577) | 0.510 |
 
 The copy with MS2's gate on `vss` stays below 0.1 uA in both ramps at tt, ss and ff and at all three temperatures, with 0.13 pA to 2.1 nA in the reference at the end of the window (about 33 pA at tt, 27 C), and the bench prints the window. The planted fault `startup_held_off_ramp` applies the same patch and is caught by the bench's own test at tt.
 
