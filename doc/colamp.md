@@ -139,7 +139,7 @@ Every binding row is met on the extracted netlist of the whole column. The figur
 | noise (stretch) | 150 uV at most | 173 uV, missed at 5 of 9 points | ss, 85 C | 130 uV | 170 uV, missed at 4 | ss, 85 C |
 | offset sigma (stretch) | 2 mV at most | 3.42 mV, missed | tt, 30 samples | | 3.20 mV | tt, 30 samples |
 
-Extraction costs 3% of settling time at the slow corner and 1.6 deg of reset-phase margin, and moves the other rows by under 1%. The wiring at `out`, `fb` and `x` adds load and lowers the feedback factor. The mismatch samples are not the same draws on the two netlists, because sign-off numbers the extracted devices afresh, so the slowest sample is sample 20 here and sample 9 on the schematic. Over the 30 extracted samples settling has a mean of 1.663 us and a sigma of 0.110 us, so the mean plus three sigma is 1.99 us. That is the thinnest margin of the column, and a change that slows the column by a few per cent at ss, -40 C must be checked against it. Supply current keeps 13% of margin.
+Extraction costs 3% of settling time at the slow corner, 1.6 deg of reset-phase margin and 1.5% of noise, and moves the other rows by under 1%. The wiring at `out`, `fb` and `x` adds load and lowers the feedback factor. The mismatch samples are not the same draws on the two netlists, because sign-off numbers the extracted devices afresh, so the slowest sample is sample 20 here and sample 9 on the schematic. Over the 30 extracted samples settling has a mean of 1.663 us and a sigma of 0.110 us, so the mean plus three sigma is 1.99 us. That is the thinnest margin of the column, and a change that slows the column by a few per cent at ss, -40 C must be checked against it. Supply current keeps 13% of margin.
 
 The loop's unity-gain frequency after extraction is 0.75 to 1.13 MHz in the amplify phase and 5.0 to 8.1 MHz in the reset phase. The input devices that feed the recycling diodes keep at least 0.508 V of drain-source voltage (`op.vds_min_v` at ss, -40 C). The step runs from `out_start_v` of 1.346 to 1.353 V down to `out_end_v` of 0.350 to 0.359 V.
 
