@@ -310,13 +310,22 @@ def split(value, norm, count):
 
 
 def reach(centre, norm, count):
-    return min(GROUPING * split(centre, norm, count), WIDEST_GROUP * abs(centre))
+    return np.minimum(GROUPING * split(centre, norm, count), WIDEST_GROUP * np.abs(centre))
 
 
 def groups(values, norm):
     """Index groups of the eigenvalues: one each, or every eigenvalue that split from one repeated value.
 
-    From each eigenvalue the group grows by its nearest neighbours while every member lies within
+    The groups grown from nearest neighbours are merged wherever two of them hold a pair of
+    eigenvalues that would group on their own. A wide group can otherwise take part of a cluster
+    that is equal to rounding and leave the rest, and no ordered Schur form separates such a cluster.
+    """
+    values = np.asarray(values, dtype=complex)
+    return merged_pairs(values, grown_groups(values, norm), norm)
+
+
+def grown_groups(values, norm):
+    """From each eigenvalue the group grows by its nearest neighbours while every member lies within
     GROUPING times the split of the group's multiplicity from the group's centre. The largest groups
     are taken first. A subset of a repeated group need not pass on its own (the two outer poles of
     a triple lie further apart than a pair may), so every size is tried.
@@ -333,6 +342,33 @@ def groups(values, norm):
                 result.append(group)
         remaining = [k for k in remaining if k not in taken]
     return sorted(result, key=lambda group: group[0])
+
+
+def paired(values, norm):
+    """Which two eigenvalues would form a repeated pair on their own: both within reach of their centre."""
+    values = np.asarray(values, dtype=complex)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        limits = reach((values[:, None] + values[None, :]) / 2, norm, 2)
+    return np.abs(values[:, None] - values[None, :]) / 2 <= limits
+
+
+def merged_pairs(values, found, norm):
+    """The groups, with any two that hold a pair of eigenvalues merged into one."""
+    owner = {k: index for index, group in enumerate(found) for k in group}
+    parent = list(range(len(found)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for first, second in zip(*np.nonzero(np.triu(paired(values, norm), 1))):
+        parent[root(owner[int(first)])] = root(owner[int(second)])
+    joined = {}
+    for index, group in enumerate(found):
+        joined.setdefault(root(index), []).extend(group)
+    return sorted((sorted(group) for group in joined.values()), key=lambda group: group[0])
 
 
 def grown(values, indices, seed, norm):

@@ -13,6 +13,7 @@ KINDS = {
         "sections_3": ["real, repeated"] * 3,
         "sections_4": ["real, repeated"] * 4,
         "complex_pair": ["complex pair"] * 2,
+        "fast_nodes": ["real"] + ["real, repeated"] * 24,
     },
     "cases": {
         "repeated_pole.spice": ["real, repeated"] * 2,
@@ -40,9 +41,26 @@ def complex_pair():
                  Device("l1", "l", ["a", "out"], None, {"inductance": 1e-6}), capacitor("c1", "out", "0", 1e-9))
 
 
+# the fast nodes' time constants over 100 ps: four equal ones (out among them), then a spread
+FAST_RATIOS = [1.0] * 4 + [0.995] + [0.983] * 10 + [0.84] + [0.838] * 8
+
+
+def fast_nodes():
+    """A 1 ms node and 24 fast ones, each fed from in through its own 1 kohm.
+
+    The slow node sets the norm of M 1e7 above the fast ones, so all 24 form one wide group, and
+    its reach of a tenth of its centre runs out among the four equal nodes.
+    """
+    devices = [source(), resistor("rs", "in", "s", 1e6), capacitor("cs", "s", "0", 1e-9)]
+    for k, ratio in enumerate(FAST_RATIOS):
+        name = "out" if k == 0 else f"f{k}"
+        devices += [resistor(f"r{k}", "in", name, 1e3), capacitor(f"c{k}", name, "0", ratio * 1e-13)]
+    return stage(*devices)
+
+
 def kinds_of():
     networks = {"sections_2": sections(2), "sections_3": sections(3), "sections_4": sections(4),
-                "complex_pair": complex_pair()}
+                "complex_pair": complex_pair(), "fast_nodes": fast_nodes()}
     return {
         "networks": {name: [pole.kind for pole in analysis.analyse(network, "out").poles]
                      for name, network in networks.items()},

@@ -103,6 +103,40 @@ def test_groups_of_unequal_size_in_both_orders():
     assert analysis.groups(lone + pair, norm) == [[0], [1, 2]]
 
 
+# a wide group, as the colamp's extracted netlist has near 190 GHz
+WIDE_NORM = 1e-5
+WIDE_CENTRE = 1e-12
+
+
+def under_a_wide_group(top):
+    """`top` (in units of WIDE_CENTRE) above twenty values from 0.5% to 16% lower.
+
+    At a norm 1e7 times the values any twenty of them within a tenth of their centre form a group.
+    The low end is dense, so that tenth runs out among the values of `top`.
+    """
+    middle = 0.983 * (1 + np.arange(10) * 1e-9)
+    low = 0.838 * (1 + np.arange(8) * 1e-12)
+    return WIDE_CENTRE * np.concatenate([top, [0.995], middle, [0.84], low])
+
+
+def test_wide_group_takes_a_cluster_equal_to_rounding_whole():
+    """Four values 1e-15 apart at the top: the growth alone leaves the uppermost out."""
+    values = under_a_wide_group(1 + np.arange(4) * 1e-15)
+    assert analysis.grown_groups(values, WIDE_NORM) == [[0, 1, 2] + list(range(4, 24)), [3]]
+    assert analysis.groups(values, WIDE_NORM) == [list(range(24))]
+
+
+@pytest.mark.parametrize("distance, merged", [(0.99, True), (1.01, False)])
+def test_pair_merging_limit(distance, merged):
+    """The uppermost value sits `distance` of a pair's limit above the three that the wide group takes."""
+    top = 1 + np.arange(3) * 1e-15
+    gap = 2 * distance * analysis.reach(top[-1] * WIDE_CENTRE, WIDE_NORM, 2) / WIDE_CENTRE
+    values = under_a_wide_group(np.append(top, top[-1] + gap))
+    grown = [[0, 1, 2] + list(range(4, 24)), [3]]
+    assert analysis.grown_groups(values, WIDE_NORM) == grown
+    assert analysis.groups(values, WIDE_NORM) == ([list(range(24))] if merged else grown)
+
+
 @pytest.mark.parametrize("imaginary, complex_pair", [(1.01e-6, True), (0.99e-6, False)])
 def test_complex_pair_limit(imaginary, complex_pair):
     centre = complex(-1e6, 1e6 * imaginary) / abs(complex(1, imaginary))

@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 from intoc import analysis
-from polekinds import KINDS, complex_pair, sections, kinds_of
+from polekinds import FAST_RATIOS, KINDS, complex_pair, fast_nodes, sections, kinds_of
 from stagetools import ROOT
 from test_intoc_analysis import capacitor, resistor, source, stage, two_sections
 
@@ -83,6 +83,31 @@ def test_expansion_holds_on_a_complex_pair():
     assert max(errors.values()) < 1e-12
 
 
+def test_cluster_cut_by_a_wide_group_weighs_whole():
+    """The growth alone takes three of the four equal fast nodes into the wide group and leaves one,
+    which stopped decompose on a Schur count of 24 against 23. Merged, the 24 poles weigh as one
+    group that carries all of H, 1 / (1 + s 100 ps)."""
+    network = fast_nodes()
+    reduced = analysis.reduce(network, "out")
+    found = analysis.spectrum(reduced.G, reduced.C)
+    equal = {k for k, value in enumerate(found.values) if abs(value / 1e-10 - 1) < 1e-9}
+    assert len(equal) == 4
+    assert any(0 < len(equal & set(group)) < 4 for group in analysis.grown_groups(found.values, found.norm))
+
+    decomposition = analysis.decompose(reduced, found)
+    assert [len(part.group) for part in decomposition.parts] == [1, len(FAST_RATIOS)]
+    errors = analysis.check_expansion(reduced, decomposition, [1e3, 1e8, 1.6e9, 1e10, 1e12], 1.0)
+    assert max(errors.values()) <= analysis.EXPANSION
+
+    report = analysis.analyse(network, "out")
+    group = report.modes[1]
+    assert group.kind == "real, repeated" and len(group.poles) == len(FAST_RATIOS)
+    assert group.weight.real == pytest.approx(1.0, rel=1e-9) and abs(group.weight.imag) < 1e-9
+    pole = 1 / (2 * math.pi * 1e-10)
+    assert report.bandwidth == pytest.approx(pole * math.sqrt(1 + 2 * (report.mid_band / pole) ** 2), rel=2e-6)
+    assert max(report.expansion.values()) <= analysis.EXPANSION
+
+
 # kinds that no BLAS kernel may change
 
 def test_kinds_of_the_cases():
@@ -99,7 +124,7 @@ def perturbed(network, generator, size=4):
 @pytest.mark.parametrize("name", sorted(KINDS["networks"]))
 def test_kinds_survive_rounding(name):
     network = {"sections_2": lambda: sections(2), "sections_3": lambda: sections(3),
-               "sections_4": lambda: sections(4), "complex_pair": complex_pair}[name]()
+               "sections_4": lambda: sections(4), "complex_pair": complex_pair, "fast_nodes": fast_nodes}[name]()
     generator = np.random.default_rng(20261225)
     for draw in range(20):
         report = analysis.analyse(perturbed(network, generator), "out")

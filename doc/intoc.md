@@ -67,9 +67,11 @@ For up to eight poles the polynomial det(G + sC) is also formed (from traces of 
 
 ### Poles and their groups
 
-The eigenvalues and both sets of eigenvectors come from one decomposition (`scipy.linalg.eig` with `left=True`), so each left vector belongs to its own eigenvalue. A repeated eigenvalue of multiplicity m splits in rounding by about (eps·‖M‖/|μ|)^(1/m) of itself, in a direction that the BLAS kernel picks: two equal RC sections came out as a real pair on AVX2 and as a complex pair on AVX-512. So the poles are grouped before anything is read from them. Poles that all lie within ten times that split of their centre form a repeated group (a group never reaches beyond a tenth of its centre), and a pole or group is named from its centre: a complex pair only where the centre's imaginary part exceeds 1e-6 of its magnitude, repeated where the group holds more than one pole, and right half-plane where the centre's real part is positive. A group is weighed through its invariant subspace, taken from an ordered Schur form of M, never through its nearly parallel eigenvectors (three equal sections gave cond(V) = 2e16 and weights of ±9e15 that way).
+The eigenvalues and both sets of eigenvectors come from one decomposition (`scipy.linalg.eig` with `left=True`), so each left vector belongs to its own eigenvalue. A repeated eigenvalue of multiplicity m splits in rounding by about (eps·‖M‖/|μ|)^(1/m) of itself, in a direction that the BLAS kernel picks: two equal RC sections came out as a real pair on AVX2 and as a complex pair on AVX-512. So the poles are grouped before anything is read from them. Poles that all lie within ten times that split of their centre form a repeated group (a group grown that way never reaches beyond a tenth of its centre), and a pole or group is named from its centre: a complex pair only where the centre's imaginary part exceeds 1e-6 of its magnitude, repeated where the group holds more than one pole, and right half-plane where the centre's real part is positive. A group is weighed through its invariant subspace, taken from an ordered Schur form of M, never through its nearly parallel eigenvectors (three equal sections gave cond(V) = 2e16 and weights of ±9e15 that way).
 
 Far above the band the split is large, because a THz pole's eigenvalue sits near the rounding of the largest one. On the three amplifiers below, poles above 200 GHz that lie within a few percent of each other are named as repeated groups. Their weights are 1e-10 and less, so nothing the report reads depends on them.
+
+Because the split grows with m, a wide group can form there (any five or more poles within a tenth of their centre, where |μ| is 1e-7 of ‖M‖), and its edge can fall inside a cluster of poles that are equal to rounding. The colamp's extracted netlist has three four-fold clusters (2e-14 apart at most) and one seven-fold cluster (2e-11) between 184 and 233 GHz at every corner point. At tt and −40 °C a group of 21 took one pole of a four-fold cluster and left the other three as a group of their own. No ordered Schur form can part poles that are equal to rounding, so intoc stopped there and on 3 more of the 9 corner points. We therefore merge any two groups that hold a pair of poles which would group on their own, that is, two poles within ten times the split of a pair (m = 2) of their centre. At seven of the nine corner points this gives one group of 24 poles between 184 and 233 GHz, which reaches up to 12.3% of its centre and weighs at most 2.1e-14, and the expansion holds to 2.1e-12 or better at all nine.
 
 The check of the eigenvectors is the expansion as a whole. d + Σ H_k(s), with each group's part from its block, must reproduce H(s) solved directly at the mid-band frequency, at the bandwidth and at 10 and 1000 times the bandwidth, to 1e-6 of the larger of |H| there and |H| at the mid-band frequency. Where it does not, intoc stops and names the frequency and the error. Far above the band H is the small difference of large partial fractions, so the error is held against the gain the stage has rather than what is left of it. A residual per pole is no check, since a THz pole's residual sits at the rounding of the matrix. On the three amplifiers below the expansion holds to 1.6e-9 or better, where the earlier check per pole stopped on all three.
 
@@ -317,8 +319,8 @@ The column amplifier's model finds its devices by their connections in the block
 | `tests/test_intoc_stages.py` | on every case in `tests/cases/stages`: T = b1 = −Σ1/p to 0.1%, τ_i = Σ_k τ_k·π_ik on every row, D against the first moment where nothing lies near or below the mid-band frequency, the Miller multiplier against ngspice's −v(out)/v(ctrl), every estimate printed beside ngspice AC and the solved bandwidth within 0.1% of it, the polynomial roots against the eigenvalues, the summing node against its hand pole (with and without a 0 V probe), and each case that must fail |
 | `tests/test_intoc_dominant.py` | the dominant node in both orders (a weak and a strong path from a slow bias node), the essay's stage from 10 Ω and 100 kΩ, two drain resistors on `out`, and D against hand values: one pole and one zero, the repeated pole (group weight 1, term 2 µs), a complex pair with a real pole, a bypassed source resistor and an AC-coupled gate at 100 kHz (10.0 ns) |
 | `tests/test_intoc_model.py` | the lesson stage without its capacitor within 2% of ngspice AC, the gate capacitance, charge conservation and the reverse mode of the MOSFET stamp, the kit resistor at 85 °C against its own current |
-| `tests/test_intoc_analysis.py` | the floating time, resistor-like conductance, DC-path inductance, short capacitance, doublet weight and share, mid-band, zero-delay and eight-pole cross-check limits just either side, the dominant node and slowest pole in both orders, the repeated-group limit for two, three and four poles, groups of unequal size in both orders, the complex-pair limit, the participation tie limit in both orders, a 0 V probe inside a floating cluster, the shifted solve on a singular G, the bisection on an RC |
-| `tests/test_intoc_poles.py` | two, three and four equal sections as one repeated group (weight 1, term n·τ, bandwidth f_p·√(2^(1/n) − 1)), the expansion limit with a residue scaled by 1 ± 0.9e-6, 1 ± 1.1e-6 and 1 ± 2e-6, swapped left vectors in both orders, the kinds of the repeated and complex cases under 20 draws of G and C moved by a few eps and in a subprocess under the Nehalem kernel and the host's own |
+| `tests/test_intoc_analysis.py` | the floating time, resistor-like conductance, DC-path inductance, short capacitance, doublet weight and share, mid-band, zero-delay and eight-pole cross-check limits just either side, the dominant node and slowest pole in both orders, the repeated-group limit for two, three and four poles, groups of unequal size in both orders, a four-fold cluster equal to rounding at the edge of a wide group kept whole, the merging limit of a pair just either side, the complex-pair limit, the participation tie limit in both orders, a 0 V probe inside a floating cluster, the shifted solve on a singular G, the bisection on an RC |
+| `tests/test_intoc_poles.py` | two, three and four equal sections as one repeated group (weight 1, term n·τ, bandwidth f_p·√(2^(1/n) − 1)), the expansion limit with a residue scaled by 1 ± 0.9e-6, 1 ± 1.1e-6 and 1 ± 2e-6, swapped left vectors in both orders, 24 fast nodes whose four equal ones a wide group used to cut, weighed as one group with the expansion within 1e-6, the kinds of the repeated, complex and fast-node cases under 20 draws of G and C moved by a few eps and in a subprocess under the Nehalem kernel and the host's own |
 | `tests/test_intoc_mid_band.py` | the flatness, weight-at-DC, zero-gain, short and open limits just either side, the default a hundredth of the pole, the step below a zero, six decades that never flatten, an AC-coupled stage without `--mid-band`, the altered capacitance by hand |
 | `tests/test_intoc_agreement.py` | the 0.5% limit on bandwidth and gain just either side in both senses, a bandwidth found on one side only, every stage case matching, and the 1 A off nfet with exit status 1 |
 | `tests/test_intoc_amplifiers.py`, `tests/test_intoc_participation.py` | the three amplifiers as above, and the participation against a second solve |
