@@ -262,6 +262,36 @@ On 15 three-stage amplifiers from a public benchmark, intoc stopped on 12 on its
 
 Minor, also put in: the default mid-band frequency (one hundredth of the lowest pole whose weight at DC exceeds 1e-2, moved down a decade at a time until flat, at most six times), with the flatness, weight, zero-gain and impedance limits held just either side in ``tests/test_intoc_mid_band.py``. The nested-Miller amplifier with its pole at 0.3233 Hz gives the right bandwidth by default and refuses ``--mid-band 1k`` with the pole named (``tests/test_intoc_amplifiers.py``). The mid-band frequency is printed. The comparison with ngspice exits 1 beyond 0.5% with both figures in the JSON, and the ``predict`` bench reads that JSON, so its verdict does not turn the specification's 10% row into 0.5%. The 1 A off nfet exits 1 (``tests/test_intoc_agreement.py``).
 
+Found after extraction
+----------------------
+
+These cases came up while the whole column was drawn, extracted and simulated in sign-off. They were not found by a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - intoc stopped on the extracted column at 4 of 9 corner points ("the 3 repeated poles at 1.84399e+11 Hz gave 4 in the ordered Schur form"), so the ``predict`` row had no figure there. A wide group of far poles took one pole of a cluster that is equal to rounding and left the others, and no ordered Schur form parts such poles. Three more points passed only by chance.
+     - serious
+     - Groups that hold a pair of poles that would group on their own are merged (the intoc manual's section "Poles and their groups").
+     - ``tests/test_intoc_analysis.py``: a four-fold cluster at the edge of a wide group stays whole, and the merging limit holds just either side. ``tests/test_intoc_poles.py``: 24 fast nodes, four of them equal, weigh as one group with the expansion within 1e-6, also under perturbed draws and the Nehalem kernel. The ``predict`` row is measured at all nine points after extraction (the design note's section "Benches").
+   * - E2
+     - The slowest of the 30 mismatch samples settles in 1.887 us at ss, -40 C after extraction, and the samples' mean plus three sigma is 1.99 us, against 2 us.
+     - minor
+     - None. The row is met in every sample, and extraction costs 3% of settling. A change that slows the column at ss, -40 C must be checked against it.
+     - Locked row ``settle_mismatch`` in sign-off (the design note's section "Figures after extraction").
+   * - E3
+     - The whole column has 1.064 fF from ``x`` to ``fb``, over the 1 fF that the architecture document's section Budgets allows across Cf.
+     - minor
+     - None. About 0.9 fF of it is inside the Cf unit and matched in every Cin unit, and the gain row holds at 7.942 (ff, 85 C). ``make across`` holds only the stack to 1 fF.
+     - ``gain`` row after extraction, and ``make across`` on the stack (the design note's section "Column").
+
 One-device size faults
 ----------------------
 

@@ -172,7 +172,7 @@ The stretch row of 2 mV is missed by about 70%, at every corner. `tests/test_off
 
 The `loop`, `noise` and `predict` benches hold the operating point of the amplify phase with a 1 TH inductor from `xdut.x` to `fb`. The open switch has no useful DC conductance, so without it the OTA sits on a rail. Each prints `out − vref` at its operating point and voids its run beyond 50 mV, as `op` does in the amplify phase. The limit stands once, as `.csparam offset_limit_mv=50` in `blocks/colamp/bench/limits.spice`. The `op`, `loop` and `noise` schematics include that file and their control blocks read the vector, while `predict.py` reads the line itself. A deck whose file lacks the limit is void. In the sign-off run `out − vref` lies within 0.33 mV of zero at every point. The tests show the three amplify-phase benches failing the check when the inductor is removed, and `tests/test_bench_limits.py` moves the limit to 30 mV in a copy of the file and shows each of the four voiding just past it.
 
-The `predict` bench is the netlist of `noise.sch` without its analyses (`predict.sch`). Sign-off runs `predict.py` once a corner and temperature. The script puts the corner's header and the cells that sign-off hands it in place of the deck's own models and colamp copies, and runs `intoc analyse --json` on the result (input `vpix`, output `out`, control `xdut.x`, the default mid-band frequency, which is 7.40 to 10.67 kHz over the nine points). intoc's solved bandwidth and ngspice's AC bisection come from the same session and the same operating point. The script reads the figures from the JSON also where intoc exits 1 because the two disagree by more than 0.5%, since the row, not intoc's own check, judges the prediction. The row's figure `bw_error_pct` is the absolute difference in %, and `bw_signed_error_pct` keeps its sign. On the schematic the error is 0.041 to 0.051% over the nine points, and the bandwidth runs from 727 kHz (ss, −40 C) to 1.012 MHz (ff, 85 C), with `out` the dominant node at every point (the sign-off run; `signoff sim signoff/colamp.toml predict --schematic` prints the same).
+The `predict` bench is the netlist of `noise.sch` without its analyses (`predict.sch`). Sign-off runs `predict.py` once a corner and temperature. The script puts the corner's header and the cells that sign-off hands it in place of the deck's own models and colamp copies, and runs `intoc analyse --json` on the result (input `vpix`, output `out`, control `xdut.x`, the default mid-band frequency, which is 7.20 to 10.44 kHz over the nine points on the extracted column). intoc's solved bandwidth and ngspice's AC bisection come from the same session and the same operating point. The script reads the figures from the JSON also where intoc exits 1 because the two disagree by more than 0.5%, since the row, not intoc's own check, judges the prediction. The row's figure `bw_error_pct` is the absolute difference in %, and `bw_signed_error_pct` keeps its sign. On the extracted column the error is 0.040 to 0.050% over the nine points, and the bandwidth runs from 707 kHz (ss, −40 C) to 991 kHz (ff, 85 C), with `out` the dominant node at every point (the sign-off run of 2026-12-25 on commit b16c87a). On the schematic it was 0.041 to 0.051%, from 727 kHz to 1.012 MHz. The extracted netlist has clusters of poles near 200 GHz that are equal to rounding, and intoc stopped at four of the nine points until its grouping kept such clusters whole (the intoc manual's section "Poles and their groups").
 
 The noise figure is the root sum of squares of each colamp device's input-referred integral from 1 kHz to 10 MHz, referred to the column line. ngspice's own per-device integrals refer to the `.noise` input source, which is the pixel's supply, and the pixel's gain to the column line falls inside the band. So `noise_sum.py` divides each device's output spectrum by the gain from `in` to `out` at every frequency point and integrates the result. On a linear deck whose answer is 68.5 uV by hand, it gives 68.25 uV, while the output noise divided by the gain gives 25.8 uV (`tests/test_benches.py`).
 
