@@ -31,14 +31,6 @@ set line(out) 13.3
 
 source [file join [file dirname [info script]] draw.tcl]
 
-proc vbar {layer x y0 y1 width} {
-    rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
-}
-
-proc hbar {layer x0 x1 y width} {
-    rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
-}
-
 # metal1 up to metal4 on one spot
 # The metal3 between the vias is drawn long enough for its minimum area.
 proc stack {x y {lower v}} {

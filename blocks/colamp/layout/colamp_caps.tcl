@@ -56,14 +56,6 @@ set margin 1.0
 
 source [file join [file dirname [info script]] draw.tcl]
 
-proc hbar {layer x0 x1 y width} {
-    rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
-}
-
-proc vbar {layer x y0 y1 width} {
-    rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
-}
-
 # Place one generated unit with its lower left at x, y.
 proc place_unit {name x y} {
     global unit unit_w unit_l coverage unit_width unit_height

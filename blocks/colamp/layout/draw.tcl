@@ -193,6 +193,15 @@ proc column {layer x y0 y1} {
     rect $layer [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
 }
 
+# wires of any width, along x and along y
+proc hbar {layer x0 x1 y width} {
+    rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
+}
+
+proc vbar {layer x y0 y1 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
+}
+
 proc track {x y0 y1} {
     rect m3 [expr {$x - 0.17}] [expr {min($y0, $y1) - 0.17}] \
         [expr {$x + 0.17}] [expr {max($y0, $y1) + 0.17}]
