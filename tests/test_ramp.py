@@ -20,7 +20,6 @@ RAMPS_US = {"1u": 1.0, "1m": 1000.0}
 EDGE_TOLERANCE_US = 0.005
 
 SUBCIRCUIT = re.compile(r"(?ms)^\.subckt (\S+).*?^\.ends\b[^\n]*\n")
-SEGMENT = re.compile(r"(?m)^XR\d+ .* sky130_fd_pr__res_high_po_0p35 L=(\S+) ")
 SUPPLY = "Vvdd vdd GND pwl(0 0 {ramp} {vdd})"
 
 
@@ -85,16 +84,6 @@ def test_ramp_bench_at_tt(netlists, tmp_path, ramp):
     assert values["t_us"] >= 0
     assert values["iref_end_ua"] > 0.1
     assert 0 < values["cross_us"] < RAMPS_US[ramp] + values["t_us"] + 1e-3
-
-
-def test_replica_matches_the_bias_resistor(netlists):
-    deck = netlists["ramp"]
-    bias = next(match.group(0) for match in SUBCIRCUIT.finditer(deck) if match.group(1) == "colamp_bias")
-    lengths = SEGMENT.findall(bias)
-    replica = re.search(r"(?m)^XRrep .* sky130_fd_pr__res_high_po_0p35 L=(\S+) ", deck).group(1)
-    count = int(re.search(r"let chain = (\d+) \* v\(rep\)", deck).group(1))
-    assert lengths and set(lengths) == {replica}
-    assert count == len(lengths)
 
 
 def test_supply_and_reset_ramp_together(netlists):

@@ -38,8 +38,9 @@ def test_startup_bench_at_tt(netlists, tmp_path):
     assert values["t_us"] > 0
 
 
-def test_replica_matches_the_bias_resistor(netlists):
-    deck = netlists["startup"]
+@pytest.mark.parametrize("bench", ["startup", "ramp"])
+def test_replica_matches_the_bias_resistor(netlists, bench):
+    deck = netlists[bench]
     bias = next(match.group(0) for match in SUBCIRCUIT.finditer(deck) if match.group(1) == "colamp_bias")
     lengths = SEGMENT.findall(bias)
     replica = re.search(r"(?m)^XRrep .* sky130_fd_pr__res_high_po_0p35 L=(\S+) ", deck).group(1)
