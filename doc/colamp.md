@@ -124,7 +124,7 @@ The copy with MS2's gate on `vss` stays below 0.1 uA in both ramps at tt, ss and
 
 ## Figures after extraction
 
-Every binding row is met on the extracted netlist of the whole column. The figures come from `signoff run signoff/colamp.toml` of 2026-12-25 on commit 33c56fa, over tt, ss and ff at -40, 27 and 85 C, and for `settle_mismatch` over 30 mismatch samples at ss and -40 C. Sign-off simulates Magic's extraction of `colamp` with its wiring capacitance (`parasitics = "c"`), and writes the figures to `build/signoff/colamp/spec/values.csv`. The schematic figures beside them come from the sign-off run of 2026-12-25 on commit 452cd3e, before the top cell existed, when sign-off judged each row's `ROW/schematic` item. The other bench figures in this note come from the extracted run, from what each bench prints in its run folder under `build/signoff/colamp/spec/`.
+Every binding row is met on the extracted netlist of the whole column. The figures come from `signoff run signoff/colamp.toml` of 2026-12-25 on commit 33c56fa (and the same to every digit on commit b16c87a), over tt, ss and ff at -40, 27 and 85 C, and for `settle_mismatch` over 30 mismatch samples at ss and -40 C. Sign-off simulates Magic's extraction of `colamp` with its wiring capacitance (`parasitics = "c"`), and writes the figures to `build/signoff/colamp/spec/values.csv`. The schematic figures beside them come from the sign-off run of 2026-12-25 on commit 452cd3e, before the top cell existed, when sign-off judged each row's `ROW/schematic` item. The other bench figures in this note come from the extracted run, from what each bench prints in its run folder under `build/signoff/colamp/spec/`.
 
 | Row | Limit | Extracted, worst | Where | Extracted, best | Schematic, worst | Where |
 |---|---|---|---|---|---|---|
@@ -141,7 +141,7 @@ Every binding row is met on the extracted netlist of the whole column. The figur
 
 Extraction costs 3% of settling time at the slow corner, 1.6 deg of reset-phase margin and 1.5% of noise, and moves the other rows by under 1%. The wiring at `out`, `fb` and `x` adds load and lowers the feedback factor. The mismatch samples are not the same draws on the two netlists, because sign-off numbers the extracted devices afresh, so the slowest sample is sample 20 here and sample 9 on the schematic. Over the 30 extracted samples settling has a mean of 1.663 us and a sigma of 0.110 us, so the mean plus three sigma is 1.99 us. That is the thinnest margin of the column, and a change that slows the column by a few per cent at ss, -40 C must be checked against it. Supply current keeps 13% of margin.
 
-The loop's unity-gain frequency after extraction is 0.75 to 1.13 MHz in the amplify phase and 5.0 to 8.1 MHz in the reset phase. The input devices that feed the recycling diodes keep at least 0.508 V of drain-source voltage (`op.vds_min_v` at ss, -40 C). The step runs from `out_start_v` of 1.346 to 1.353 V down to `out_end_v` of 0.350 to 0.359 V.
+The loop's unity-gain frequency after extraction is 0.75 to 1.13 MHz in the amplify phase and 5.0 to 8.1 MHz in the reset phase. The input devices that feed the recycling diodes keep at least 0.508 V of drain-source voltage (`op.vds_min_v` at ss, -40 C). The step runs from `out_start_v` of 1.345 to 1.353 V down to `out_end_v` of 0.350 to 0.359 V.
 
 Noise is three times the 50 uV of the architecture document's section Budgets. In the recycling OTA the noise current of M1b and M2b reaches the output multiplied by K, so those two devices alone give 78 and 82 uV at tt, 27 C on the schematic. Each side of the load mirror (M7, M8) adds 41 uV and the recycling diode M4b 38 uV. These are the five largest colamp sources that `noise_sum.py` prints for that point. The binding row holds with 31% margin, but the stretch row of 150 uV is missed at 85 C and at 27 C except at ff. Lowering it needs more current in the input devices, which the supply row does not allow at this topology.
 
