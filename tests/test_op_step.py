@@ -50,10 +50,11 @@ def test_op_bench_at_tt(netlists, tmp_path):
     result = run_ngspice(netlists["op"], tmp_path)
     assert not any_errors(result)
     values = figures(result)
-    assert set(values) == {"idd_ua", "offset_mv", "vds_min_v"}
+    assert set(values) == {"idd_ua", "offset_mv", "vds_min_v", "su_v"}
     assert all(math.isfinite(value) for value in values.values())
     assert values["idd_ua"] > 0 and values["vds_min_v"] > 0
     assert abs(values["offset_mv"]) <= 50
+    assert 0 <= values["su_v"] < 1.8
 
 
 def test_step_bench_at_tt(netlists, tmp_path):
@@ -75,6 +76,7 @@ def test_op_matches_hand_calculation(netlists, tmp_path):
     assert values["idd_ua"] == pytest.approx(12, rel=1e-6)
     assert values["offset_mv"] == pytest.approx(0, abs=1e-6)
     assert values["vds_min_v"] == pytest.approx(0.55, rel=1e-6)
+    assert values["su_v"] == pytest.approx(0.03, rel=1e-6)
 
 
 @pytest.mark.parametrize("reset, amplify, larger", [("12u", "9u", 12), ("9u", "14u", 14)])
@@ -94,6 +96,14 @@ def test_vds_is_the_smaller_side_in_reset(netlists, tmp_path, right, left, small
     assert figures(result)["vds_min_v"] == pytest.approx(smaller, rel=1e-6)
 
 
+@pytest.mark.parametrize("reset, amplify, larger", [(0.03, 0.02, 0.03), (0.02, 0.15, 0.15)])
+def test_start_up_node_is_the_higher_phase(netlists, tmp_path, reset, amplify, larger):
+    params = {"sureset": reset, "suamplify": amplify}
+    result = run_ngspice(linear_deck("op_linear.spice", netlists["op"], params), tmp_path)
+    assert not any_errors(result)
+    assert figures(result)["su_v"] == pytest.approx(larger, rel=1e-6)
+
+
 # the reset phase adds 5 mV, so 49 mV passes and -51 mV fails only if the amplify phase is read
 @pytest.mark.parametrize("vos_mv, void", [(49, False), (-49, False), (51, True), (-51, True)])
 def test_offset_bound(netlists, tmp_path, vos_mv, void):
@@ -109,11 +119,12 @@ def test_offset_bound(netlists, tmp_path, vos_mv, void):
     (("vl pl left", "vl pm left"),),
     (("vvdd vdd 0 1.8", "vsupply vdd 0 1.8"),),
     (("vrst rst 0 1.8", "vreset rst 0 1.8"),),
-], ids=["no pl", "no vvdd", "no vrst"])
+    (("vsu su lift", "vsu start lift"),),
+], ids=["no pl", "no vvdd", "no vrst", "no su"])
 def test_op_with_missing_net_or_source_is_void(netlists, tmp_path, changes):
     result = run_ngspice(linear_deck("op_linear.spice", netlists["op"], changes=changes), tmp_path)
     values = figures(result)
-    assert any_errors(result) or not {"idd_ua", "offset_mv", "vds_min_v"} & set(values)
+    assert any_errors(result) or not {"idd_ua", "offset_mv", "vds_min_v", "su_v"} & set(values)
 
 
 # step: rescale, gain and settling on a one-pole stand-in

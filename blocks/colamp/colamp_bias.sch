@@ -185,8 +185,8 @@ C {devices/lab_pin.sym} 380 -300 0 0 {name=l49 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l50 sig_type=std_logic lab=su}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=MS3
 L=2
-W=1
-nf=1
+W=4
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -6,12 +6,16 @@
 *   vds_min_v = 0.550
 * out - vref is vos in amplify and vos + 5 mV in reset:
 *   offset_mv = 0
+* su sits at sureset in reset and suamplify in amplify:
+*   su_v = 0.03
 
 .param vos=0
 .param ireset=12u
 .param iamplify=9u
 .param vdsr=0.645
 .param vdsl=0.55
+.param sureset=0.03
+.param suamplify=0.02
 
 .subckt colamp in out fb vref rst vdd vss
 isupply vdd vss {iamplify}
@@ -20,6 +24,7 @@ vos out shift {vos}
 rshift shift vref 1
 gshift vref shift rst vss {5m / 1.8}
 xota rst vss colamp_ota
+xbias rst vss colamp_bias
 .ends
 
 * the 0.2 V drop in amplify is a 1 ohm resistor whose current follows rst
@@ -31,6 +36,12 @@ gright s right rst vss {0.2 / 1.8}
 vl pl left {vdsl - 0.2}
 rleft left s 1
 gleft s left rst vss {0.2 / 1.8}
+.ends
+
+.subckt colamp_bias rst vss
+vsu su lift {suamplify}
+rlift lift vss 1
+glift vss lift rst vss {(sureset - suamplify) / 1.8}
 .ends
 
 vvdd vdd 0 1.8

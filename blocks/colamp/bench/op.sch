@@ -68,18 +68,22 @@ let idd_reset = -i(vvdd)
 let vds_right = v(xdut.xota.pr) - v(xdut.xota.s)
 let vds_left = v(xdut.xota.pl) - v(xdut.xota.s)
 let vds_min_v = (vds_right + vds_left - abs(vds_right - vds_left)) / 2
+let su_reset = v(xdut.xbias.su)
 
 * amplify phase
 alter vrst dc=0
 op
 let idd_amplify = -i(vvdd)
 let offset_mv = (v(out) - v(vref)) * 1e3
+let su_amplify = v(xdut.xbias.su)
 
 * figures
 let idd_reset = op1.idd_reset
 let idd_ua = (idd_reset + idd_amplify + abs(idd_reset - idd_amplify)) / 2 * 1e6
 let vds_min_v = op1.vds_min_v
-print idd_ua offset_mv vds_min_v
+let su_reset = op1.su_reset
+let su_v = (su_reset + su_amplify + abs(su_reset - su_amplify)) / 2
+print idd_ua offset_mv vds_min_v su_v
 if abs(offset_mv) gt limit_mv
   echo error: amplify-phase output is $&offset_mv mV from vref
 end

@@ -8,7 +8,7 @@ set sizes {
     MB4  pfet_01v8  4     16  1  1
     MS1  pfet_01v8  0.42  20  1  1
     MS2  nfet_01v8  0.42  1   1  1
-    MS3  nfet_01v8  1     2   1  1
+    MS3  nfet_01v8  4     2   4  1
     MC1  pfet_01v8  2     8   1  1
     MC2  nfet_01v8  1     2   1  1
     MC3  nfet_01v8  1     8   1  1
@@ -28,7 +28,7 @@ set pieces {
     MB2_top     {MB2 MB2 MB2 MB2}  2  1 1  0
     MC3         MC3                1  1 0  1
     MC2         MC2                1  1 0  1
-    MS3         MS3                1  1 0  1
+    MS3         {MS3 MS3 MS3 MS3}  1  0 1  1
     MS2         MS2                1  0 1  0
     MB3         MB3                1  1 0  1
     MB4         MB4                1  1 0  1
@@ -281,24 +281,37 @@ rect m1 [expr {$x - 0.115}] [lindex [gate_bar MC2 1] 3] [expr {$x + 0.115}] $y
 via_stack $track(vcn) $y h
 set vcn_low $y
 
-# sources to the bottom of the ring
-foreach name {MC3 MS3} {
-    set x [diff_middle $name]
-    rect m1 [expr {$x - 0.15}] [expr {$ring_width / 2.0}] [expr {$x + 0.15}] [contact_at $name 1]
-}
+# MC3's source to the bottom of the ring
+set x [diff_middle MC3]
+rect m1 [expr {$x - 0.15}] [expr {$ring_width / 2.0}] [expr {$x + 0.15}] [contact_at MC3 1]
 
-# MS3 drain (su) up into MS2's gate, MS3 gate out to the vbn track
+# MS3: sources on the even contacts, drains (su) on the odd ones, each set
+# joined by a met2 column, and the lowest source down to the ring
+set last $device(MS3,fingers)
 set x [diff_middle MS3]
+set source_x [expr {$x + $device(MS3,w) / 4.0}]
+set drain_x [expr {$x - $device(MS3,w) / 4.0}]
+rect m1 [expr {$x - 0.15}] [expr {$ring_width / 2.0}] [expr {$x + 0.15}] [contact_at MS3 $last]
+for {set k 0} {$k <= $last} {incr k} {
+    via1 [expr {$k % 2 ? $drain_x : $source_x}] [contact_at MS3 $k] h v
+}
+column m2 $source_x [contact_at MS3 0] [contact_at MS3 $last]
+
+# su: the drain column up into MS2's gate, and across to the su track
 lassign [gate_bar MS2 0] x0 y0 x1 y1
-rect m1 [expr {$x - 0.15}] [contact_at MS3 0] [expr {$x + 0.15}] $y1
-set y [contact_at MS3 0]
-via1 [expr {[diff_low MS3] + 0.2}] $y h h
-bar m2 [expr {$track(su) - 0.16}] [expr {[diff_low MS3] + 0.36}] $y
+set y [expr {($y0 + $y1) / 2.0}]
+rect m1 $x0 $y0 $x1 $y1
+via1 $drain_x $y h v
+column m2 $drain_x [contact_at MS3 [expr {$last - 1}]] $y
+set y [contact_at MS3 1]
+bar m2 [expr {$track(su) - 0.16}] $drain_x $y
 via2 $track(su) $y
 set su_low $y
 
-set x [gate_level MS3 1]
-set y [gate_at MS3 0]
+# MS3's gates joined on their left-hand contacts, out to the vbn track below the drains
+rect m1 {*}[gate_bar MS3 0]
+set x [gate_level MS3 0]
+set y [gate_at MS3 [expr {$last - 1}]]
 via1 $x $y v h
 bar m2 [expr {$track(vbn) - 0.16}] [expr {$x + 0.16}] $y
 via2 $track(vbn) $y
