@@ -71,7 +71,7 @@ The eigenvalues and both sets of eigenvectors come from one decomposition (`scip
 
 Far above the band the split is large, because a THz pole's eigenvalue sits near the rounding of the largest one. On the three amplifiers below, poles above 200 GHz that lie within a few percent of each other are named as repeated groups. Their weights are 1e-10 and less, so nothing the report reads depends on them.
 
-Because the split grows with m, a wide group can form there (any five or more poles within a tenth of their centre, where |μ| is 1e-7 of ‖M‖), and its edge can fall inside a cluster of poles that are equal to rounding. The colamp's extracted netlist has three four-fold clusters (2e-14 apart at most) and one seven-fold cluster (2e-11) between 184 and 233 GHz at every corner point. At tt and −40 °C a group of 21 took one pole of a four-fold cluster and left the other three as a group of their own. No ordered Schur form can part poles that are equal to rounding, so intoc stopped there and on 3 more of the 9 corner points. We therefore merge any two groups that hold a pair of poles which would group on their own, that is, two poles within ten times the split of a pair (m = 2) of their centre. At seven of the nine corner points this gives one group of 24 poles between 184 and 233 GHz, which reaches up to 12.3% of its centre and weighs at most 2.1e-14, and the expansion holds to 2.1e-12 or better at all nine.
+Because the split grows with m, a wide group can form there (any five or more poles within a tenth of their centre, where |μ| is 1e-7 of ‖M‖), and its edge can fall inside a cluster of poles that are equal to rounding. The colamp's extracted netlist of the sign-off run on commit b16c87a has three four-fold clusters (2e-14 apart at most) and one seven-fold cluster (2e-11) between 184 and 233 GHz at every corner point. At tt and −40 °C a group of 21 took one pole of a four-fold cluster and left the other three as a group of their own. No ordered Schur form can part poles that are equal to rounding, so intoc stopped there and on 3 more of the 9 corner points. We therefore merge any two groups that hold a pair of poles which would group on their own, that is, two poles within ten times the split of a pair (m = 2) of their centre. At seven of the nine corner points this gives one group of 24 poles between 184 and 233 GHz, which reaches up to 12.3% of its centre and weighs at most 2.1e-14, and the expansion holds to 2.1e-12 or better at all nine.
 
 The check of the eigenvectors is the expansion as a whole. d + Σ H_k(s), with each group's part from its block, must reproduce H(s) solved directly at the mid-band frequency, at the bandwidth and at 10 and 1000 times the bandwidth, to 1e-6 of the larger of |H| there and |H| at the mid-band frequency. Where it does not, intoc stops and names the frequency and the error. Far above the band H is the small difference of large partial fractions, so the error is held against the gain the stage has rather than what is left of it. A residual per pole is no check, since a THz pole's residual sits at the rounding of the matrix. On the three amplifiers below the expansion holds to 1.6e-9 or better, where the earlier check per pole stopped on all three.
 
@@ -342,9 +342,10 @@ The planted fault `intoc_wrong_sign` (`tests/faults/intoc_wrong_sign.patch`) fli
 
 ## Known misses
 
-One stage case fails a test and stays in as an expected failure (`MISSES` in `tests/stagetools.py`), and so does one test of the lesson's stage. `ota_open_loop_1k.spice`, a miss until the reference set its 1 TF by `alter`, now agrees with ngspice within 1.2e-6 (77.355 kHz both ways).
+One stage case fails a test and stays in as an expected failure (`MISSES` in `tests/stagetools.py`), and so do one test of the lesson's stage and one of the colamp's `predict` bench. `ota_open_loop_1k.spice`, a miss until the reference set its 1 TF by `alter`, now agrees with ngspice within 1.2e-6 (77.355 kHz both ways).
 
 | Case | Test | What happens |
 |---|---|---|
 | `two_drains.spice` | polynomial roots against the eigenvalues | the polynomial formed from traces of powers loses the THz roots of six poles spread from 116 MHz to 18 THz (3.9 THz against 17.5 THz). The listed poles are the eigenvalue ones, and T = −Σ1/p holds on them. |
 | lesson stage, 20 fF from gate to drain | Miller estimate within 1% of the lesson's 9.237 MHz (`tests/test_lesson.py`) | intoc gives 9.433 MHz. Its multiplier bridges only the capacitance from g to out, and the kit's own gate-drain capacitance (0.49 fF) hangs on the internal drain node behind the 34 Ω drain resistor, so it is never multiplied. |
+| `predict` bench without the 1 TH inductor from `x` to `out` | the bench fails and names `out − vref` at the operating point (`tests/test_predict.py`) | the bench fails, but intoc stops first. At that operating point its pole expansion misses H at 1.58 THz by 3e-6 to 8e-6 of the gain, beyond 1e-6, depending on the BLAS kernel, so the message names the expansion. |
