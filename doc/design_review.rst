@@ -31,12 +31,12 @@ First review
      - In a plain folded cascode the cascodes share a fixed current, so most of the step is slewed and settling misses, which also hides the half-tail fault.
      - serious
      - Recycling folded cascode with K = 3.
-     - ``step`` bench at every corner after extraction (the design note's section "Figures after extraction"). The ``tail_half`` fault patches the OTA's schematic and layout script, and sign-off catches it by ``spec:settle`` on the extracted column (3.41 us at ss, -40 C, all nine points outside). Before the top cell it was caught by ``spec:settle/schematic`` (3.29 us).
+     - ``step`` bench at every corner after extraction (the design note's section "Figures after extraction"). The ``tail_half`` fault patches the OTA's schematic and layout script, and sign-off catches it by ``spec:settle`` on the extracted column (3.41 us at ss, -40 C, all twelve points outside). Before the top cell it was caught by ``spec:settle/schematic`` (3.29 us).
    * - R4
      - Settling and supply cannot both be met with the folded cascode over the PTAT current's spread.
      - serious
      - Recycling folded cascode at a tail of 5.92 uA (tt), with four bias branches at the reference current of 0.391 uA.
-     - ``op`` and ``step`` benches at every corner, met after extraction: 17.45 uA at ff, 85 C and 1.657 us at ss, -40 C (the design note's section "Figures after extraction").
+     - ``op`` and ``step`` benches at every corner, met after extraction: 17.45 uA at ff, 85 C and 1.705 us at ff_rc_high, -40 C (the design note's section "Figures after extraction").
    * - R5
      - In the amplify phase the summing node has no DC path, so an ``.op`` puts the OTA on a rail and every small-signal figure is taken on a railed OTA.
      - serious
@@ -61,7 +61,7 @@ First review
      - The offset bench printed a sigma under a name the locked row does not read.
      - minor
      - Print ``vos_mv`` once a sample and let sign-off compute the sigma.
-     - The ``offset`` bench prints ``vos_mv`` once a sample, and sign-off gives the ``offset_sigma`` row 3.42 mV over 30 samples at tt on the extracted column (the design note's section "Offset"). ``tests/test_offset.py`` moves the figure by a planted 5 mV of either sign.
+     - The ``offset`` bench prints ``vos_mv`` once a sample, and sign-off gives the ``offset_sigma`` row 3.41 mV over 30 samples at tt on the extracted column (the design note's section "Offset"). ``tests/test_offset.py`` moves the figure by a planted 5 mV of either sign.
    * - M2
      - At 10 ohm the source-referred gain is within 1% of 182, so the source-gain fault is not caught there.
      - minor
@@ -71,7 +71,7 @@ First review
      - Delta out over delta in is -8 and fails the row's minimum.
      - minor
      - The ``step`` bench prints -(delta out)/(delta in).
-     - ``step.gain`` meets the row after extraction, 7.942 to 7.971 (the design note's section "Figures after extraction").
+     - ``step.gain`` meets the row after extraction, 7.939 to 7.971 (the design note's section "Figures after extraction").
    * - M4
      - A prediction 15% low would print -15 and pass a lone maximum by being negative.
      - minor
@@ -109,7 +109,7 @@ Second review
      - A start-up row that times the rise to 90% of the current's own final value passes when the reference never starts, because the final value is then the leakage.
      - serious
      - Force the dead state, time the rise to a fixed current below the lowest live reference, and run at -40, 27 and 85 C.
-     - The ``startup`` bench at every corner and at -40, 27 and 85 C, with a goal of 1 us on its slowest point (the times are in the design note's section "Start-up"). The planted fault ``startup_held_off`` stays below 0.1 uA through the 20 us window and fails the bench's own test at tt. Sign-off takes no goal as the check that catches a fault, so that test stands in. The ``ramp`` bench adds start-up from supply ramps of 1 us and 1 ms at the same nine points, with a goal of 1 us from the ramp's end. On the extracted column the reference passes 0.1 uA before every ramp ends, and the held-off copy stays below it in both ramps (``startup_held_off_ramp``, caught by ``tests/test_ramp.py`` at tt). The figures are in the design note's section "Start-up". The figures first given here came from a study run with ``uic`` and are withdrawn (T2).
+     - The ``startup`` bench at every corner and at -40, 27 and 85 C, with a goal of 1 us on its slowest point (the times are in the design note's section "Start-up"). The planted fault ``startup_held_off`` stays below 0.1 uA through the 20 us window and fails the bench's own test at tt. Sign-off takes no goal as the check that catches a fault, so that test stands in. The ``ramp`` bench adds start-up from supply ramps of 1 us and 1 ms at the same twelve points, with a goal of 1 us from the ramp's end. On the extracted column the reference passes 0.1 uA before every ramp ends, and the held-off copy stays below it in both ramps (``startup_held_off_ramp``, caught by ``tests/test_ramp.py`` at tt). The figures are in the design note's section "Start-up". The figures first given here came from a study run with ``uic`` and are withdrawn (T2).
    * - S3
      - The ``pitch`` row reads one cell's width, and DRC sees one cell. A 14 um cell whose n-well reaches both edges passes, yet two columns at 15 um pitch leave 1.0 um between n-wells where 1.27 um is required.
      - serious
@@ -150,12 +150,12 @@ One reviewer ran the benches at the corners, at crossings and under the kit's mi
      - The reference sits in every column with 1/2 um devices and 59 mV across its resistor, so the tail's sigma is 14% at tt. At ss, -40 C two of 30 samples settle in 2.05 and 2.17 us, and at ff, 85 C 12 of 100 samples draw more than 20 uA.
      - serious
      - 4/4 um NMOS units, an 8:1 pair, a 4/16 um PMOS mirror and a tail of 15 units, with the resistor re-centred. Settling sized for the tail at -3σ. The tail's sigma and the settling with 13 of 15 units are in the design note's section "Column bias under mismatch".
-     - Locked row ``settle_mismatch``: 30 samples at ss, -40 C, met after extraction with the slowest at 1.887 us (mean 1.663 us, sigma 0.110 us). ``tail_mismatch_tt.spice`` and ``tail_mismatch_ss_cold.spice`` in ``make study-sizing``, and the supply under 100 mismatch samples at ff, 85 C (``signoff sim``), to be kept in the crossing study. The figures of all three are in the design note's section "Column bias under mismatch".
+     - Locked row ``settle_mismatch``: 30 samples at ss, -40 C, met after extraction with the slowest at 1.828 us (mean 1.650 us, sigma 0.067 us). ``tail_mismatch_tt.spice`` and ``tail_mismatch_ss_cold.spice`` in ``make study-sizing``, and the supply under 100 mismatch samples at ff, 85 C (``signoff sim``), to be kept in the crossing study. The figures of all three are in the design note's section "Column bias under mismatch".
    * - T2
      - The start-up study used ``uic``, which starts every node without an ``.ic`` at 0 V and kicks a reference that should stay dead, so both copies started.
      - serious
      - The ``startup`` bench forces the dead state through the initial operating point, voids a run above 1 nA at release and times a rising crossing of 0.1 uA. The ``uic`` study deck is removed and its figures withdrawn.
-     - ``startup`` bench and its goal at nine points. The fault ``startup_held_off``. ``tests/test_startup.py`` on a linear reference with hand figures.
+     - ``startup`` bench and its goal at twelve points. The fault ``startup_held_off``. ``tests/test_startup.py`` on a linear reference with hand figures.
 
 .. list-table::
    :header-rows: 1
@@ -166,16 +166,16 @@ One reviewer ran the benches at the corners, at crossings and under the kit's mi
      - Fix, or what covers it
    * - t1
      - The worst supply and settling points are crossings of process and resistor corners, not the locked corners.
-     - The crossing study, not built yet (``study:crossings`` in the pending list).
+     - Sign-off has ff with high resistors and capacitors as the corner ``ff_rc_high``, where settling is slowest without mismatch (E4). The rest of the crossing study is not built yet (``study:crossings`` in the pending list).
    * - t2
      - Offset sigma is about 2.9 mV, so the 2 mV stretch row will print unmet.
-     - The ``offset`` bench gives 3.42 mV over 30 samples at tt on the extracted column, and 3.47 and 3.35 mV at ss and ff (the design note's section "Offset"), so the row prints unmet.
+     - The ``offset`` bench gives 3.41 mV over 30 samples at tt on the extracted column, and 3.46, 3.33 and 3.42 mV at ss, ff and ff_rc_high (the design note's section "Offset"), so the row prints unmet.
    * - t3
      - The reset-phase margin needs the 2 pF load (60.7 deg with 1 pF, 50.6 deg with 0.5 pF).
      - The datasheet must state a minimum load. It is not written yet (``views:datasheet``).
    * - t4
      - Each fF from ``x`` to ``out`` costs about 0.84% of gain.
-     - Cf sits at the OTA end of the capacitor stack, and the switch between the stack and the OTA. ``make across`` prints the extracted ``x``-to-``fb`` wiring of ``colamp_caps``, 0.968 fF, and fails above 1 fF (``tests/test_across.py`` holds the limit from both sides). The whole extracted column has 1.064 fF across Cf and 0.060 fF from ``x`` to ``out``, over the budget's 1 fF. About 0.9 fF of it lies inside the Cf unit and is matched in every Cin unit, and the gain row holds with 7.942 at ff, 85 C (the design note's section "Column").
+     - Cf sits at the OTA end of the capacitor stack, and the switch between the stack and the OTA. ``make across`` prints the extracted ``x``-to-``fb`` wiring of ``colamp_caps``, 0.968 fF, and fails above 1 fF (``tests/test_across.py`` holds the limit from both sides). The whole extracted column has 1.064 fF across Cf and 0.060 fF from ``x`` to ``out``, over the budget's 1 fF. About 0.9 fF of it lies inside the Cf unit and is matched in every Cin unit, and the gain row holds with 7.939 at ff_rc_high, 85 C (the design note's section "Column").
    * - t5
      - The summing node is never exactly floating, so a structural test in intoc misses it.
      - A cluster of nodes tied by resistor-like conductances floats when its capacitance over its DC conductance exceeds 10 ms. ``tests/test_intoc_analysis.py`` holds the limit from both sides and the summing node floating together with a node behind 536 ohm.
@@ -265,7 +265,7 @@ Minor, also put in: the default mid-band frequency (one hundredth of the lowest 
 Found after extraction
 ----------------------
 
-These cases came up while the whole column was drawn, extracted and simulated in sign-off. They were not found by a review.
+These cases came up on the extracted column, in sign-off or at a crossing of its corners. They were not found by a review.
 
 .. list-table::
    :header-rows: 1
@@ -280,17 +280,22 @@ These cases came up while the whole column was drawn, extracted and simulated in
      - intoc stopped on the extracted column at 4 of 9 corner points ("the 3 repeated poles at 1.84399e+11 Hz gave 4 in the ordered Schur form"), so the ``predict`` row had no figure there. A wide group of far poles took one pole of a cluster that is equal to rounding and left the others, and no ordered Schur form parts such poles. Three more points passed only by chance.
      - serious
      - Groups that hold a pair of poles that would group on their own are merged (the intoc manual's section "Poles and their groups").
-     - ``tests/test_intoc_analysis.py``: a four-fold cluster at the edge of a wide group stays whole, and the merging limit holds just either side. ``tests/test_intoc_poles.py``: 24 fast nodes, four of them equal, weigh as one group with the expansion within 1e-6, also under perturbed draws and the Nehalem kernel. The ``predict`` row is measured at all nine points after extraction (the design note's section "Benches").
+     - ``tests/test_intoc_analysis.py``: a four-fold cluster at the edge of a wide group stays whole, and the merging limit holds just either side. ``tests/test_intoc_poles.py``: 24 fast nodes, four of them equal, weigh as one group with the expansion within 1e-6, also under perturbed draws and the Nehalem kernel. The ``predict`` row is measured at all twelve points after extraction (the design note's section "Benches").
    * - E2
-     - The slowest of the 30 mismatch samples settles in 1.887 us at ss, -40 C after extraction, and the samples' mean plus three sigma is 1.99 us, against 2 us.
+     - The slowest of the 30 mismatch samples settles in 1.828 us at ss, -40 C after extraction, and the samples' mean plus three sigma is 1.85 us, against 2 us.
      - minor
      - None. The row is met in every sample, and extraction costs 3% of settling. A change that slows the column at ss, -40 C must be checked against it.
      - Locked row ``settle_mismatch`` in sign-off (the design note's section "Figures after extraction").
    * - E3
      - The whole column has 1.064 fF from ``x`` to ``fb``, over the 1 fF that the architecture document's section Budgets allows across Cf.
      - minor
-     - None. About 0.9 fF of it is inside the Cf unit and matched in every Cin unit, and the gain row holds at 7.942 (ff, 85 C). ``make across`` holds only the stack to 1 fF.
+     - None. About 0.9 fF of it is inside the Cf unit and matched in every Cin unit, and the gain row holds at 7.939 (ff_rc_high, 85 C). ``make across`` holds only the stack to 1 fF.
      - ``gain`` row after extraction, and ``make across`` on the stack (the design note's section "Column").
+   * - E4
+     - At ff with high resistors and capacitors, 85 C, MS3 (1/2 um) barely out-pulled MS1, so the reference oscillated in some mismatch samples and settling missed 2 us.
+     - serious
+     - MS3 is 4/2 um.
+     - Rows ``crossing_settle``, ``release`` and ``crossing_release``.
 
 One-device size faults
 ----------------------

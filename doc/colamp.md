@@ -42,7 +42,7 @@ The OTA's devices:
 
 M1b and M2b each feed a recycling diode, whose mirror returns three times their signal current to the opposite folding node. M1a and M2a feed the folding nodes directly. So the OTA's transconductance is gm(M1a) + K·gm(M1b), about four times that of one input device, and a full input swing can pull 1.5·It from either side.
 
-The bias is a beta multiplier with an 8:1 NMOS pair of 4/4 um units (MB1 one unit, MB2 eight), a PMOS mirror of 4/16 um devices (MB3, MB4) and ten res_high_po segments of 0.35 x 18 um in series. The PMOS mirror also feeds the `vcn` branch through a 2/8 um copy (MC1), and a 4/4 um unit from `vbn` (MC4) feeds the `vcp` branch. Each cascode gate comes from a diode-connected device stacked on a long device with the same gate, so the bias sits a little more than one VGS from the rail. The start-up branch is a long PMOS (0.42/20) biased from `vbn` and a small NMOS that pulls the PMOS mirror's gate low while `vbn` is still at ground. Once the reference runs, `vbn` leaves only a small current in the long PMOS, and a copy of the reference current holds the start-up node low.
+The bias is a beta multiplier with an 8:1 NMOS pair of 4/4 um units (MB1 one unit, MB2 eight), a PMOS mirror of 4/16 um devices (MB3, MB4) and ten res_high_po segments of 0.35 x 18 um in series. The PMOS mirror also feeds the `vcn` branch through a 2/8 um copy (MC1), and a 4/4 um unit from `vbn` (MC4) feeds the `vcp` branch. Each cascode gate comes from a diode-connected device stacked on a long device with the same gate, so the bias sits a little more than one VGS from the rail. The start-up branch is a ratioed inverter from `vbn`, a long PMOS (MS1, 0.42/20 um) against a 4/2 um NMOS in four fingers (MS3), whose output `su` drives a small NMOS (MS2) that pulls the PMOS mirror's gate low while `vbn` is still at ground. Once the reference runs, MS3 pulls far harder than MS1, so `su` sits at ground and MS2 is off.
 
 ## Sizing
 
@@ -90,70 +90,84 @@ The supply current moves with the tail in the other direction. At ff, 85 C (resi
 
 ## Start-up
 
-A beta multiplier also has a stable state with no current. The start-up branch is a long PMOS (MS1, 0.42/20 um) that pulls `su` high while `vbn` is near ground, so that MS2 pulls the PMOS mirror's gate down. Once the reference runs, MS3 holds `su` low and MS1 carries only a small current.
+A beta multiplier also has a stable state with no current. The start-up branch is a long PMOS (MS1, 0.42/20 um) that pulls `su` high while `vbn` is near ground, so that MS2 pulls the PMOS mirror's gate down. Once the reference runs, MS3 holds `su` at ground and MS2 carries no current.
 
-The `startup` bench forces the dead state through the initial operating point. Its `.ic` lines hold `pg` at `vdd` and `vbn` at ground, and ngspice releases them at t = 0 (no `uic`, which would start every other node at 0 V and kick the reference). The bench reads the reference current as the bias resistor's voltage over the chain's value, which a replica segment gives at the corner and temperature, since device currents are not reachable on an extracted netlist. A run whose reference carries more than 1 nA at release is void. The figure is the time for the reference to rise through 0.1 uA, or the whole 20 us window if it never gets there. The level sits well below the live reference, which the bench prints at the end of the window as `iref_live_ua` (0.29 uA at ss, −40 C, the least of the nine points in the sign-off run).
+MS3 must win against MS1 at every corner. If it does not, `su` rests partway up, MS2 draws from `pg`, and the loop from `su` through MS2, the PMOS mirror and `vbn` back to `su` has gain. With the lag of the long devices that loop can oscillate, and the output then never settles. MS1 is strongest against the least reference current at ff transistors with high resistors and capacitors and 85 C, so sign-off has that corner as `ff_rc_high` beside tt, ss and ff, and every row holds there too. The `op` bench prints `su` as `su_v`, the higher of its two phases. Two stretch rows with goals hold it to 0.1 V, well below MS2's threshold: `release` at every corner and temperature, and `crossing_release` in 60 mismatch samples at ff_rc_high and 85 C. The binding row `crossing_settle` runs the `step` bench in those 60 samples with the specification's 2 us.
 
-The extracted sign-off run (see "Figures after extraction") gives these times (`startup.t_us`), with the schematic's in parentheses:
+| Row | Worst after extraction | Where | Best |
+|---|---|---|---|
+| release | 12.5 mV | ff_rc_high, 85 C | 3.5 mV |
+| crossing_release | 13.5 mV | ff_rc_high, 85 C, sample 17 | 11.3 mV |
+| crossing_settle | 1.592 us | ff_rc_high, 85 C, sample 13 | 1.413 us |
+
+The `startup` bench forces the dead state through the initial operating point. Its `.ic` lines hold `pg` at `vdd` and `vbn` at ground, and ngspice releases them at t = 0 (no `uic`, which would start every other node at 0 V and kick the reference). The bench reads the reference current as the bias resistor's voltage over the chain's value, which a replica segment gives at the corner and temperature, since device currents are not reachable on an extracted netlist. A run whose reference carries more than 1 nA at release is void. The figure is the time for the reference to rise through 0.1 uA, or the whole 20 us window if it never gets there. The level sits well below the live reference, which the bench prints at the end of the window as `iref_live_ua` (0.274 uA at ff_rc_high, −40 C, the least of the twelve points in the sign-off run).
+
+The extracted sign-off run (see "Figures after extraction") gives these times (`startup.t_us`), with the schematic's from `signoff sim signoff/colamp.toml startup --schematic --corner tt,ss,ff,ff_rc_high` in parentheses:
 
 | Corner | −40 C | 27 C | 85 C |
 |---|---|---|---|
-| tt | 82 ns (87) | 55 ns (63) | 50 ns (52) |
-| ss | 97 ns (100) | 70 ns (76) | 60 ns (62) |
-| ff | 68 ns (75) | 42 ns (51) | 42 ns (43) |
+| tt | 84 ns (88) | 55 ns (64) | 50 ns (52) |
+| ss | 99 ns (101) | 71 ns (77) | 60 ns (63) |
+| ff | 70 ns (76) | 43 ns (52) | 42 ns (43) |
+| ff_rc_high | 72 ns (78) | 50 ns (55) | 48 ns (48) |
 
-A goal holds the slowest of these to 1 us. A copy with MS2's gate on `vss` (the planted fault `startup_held_off`) stays below 0.1 uA through the 20 us window, and the bench prints the window. The same copy also stays dead after a 1 ms supply ramp at tt, with 17 pA in the reference (`startup_power_up.spice`).
+A goal holds the slowest of these to 1 us. A copy with MS2's gate on `vss` (the planted fault `startup_held_off`) stays below 0.1 uA through the 20 us window, and the bench prints the window. The same copy also stays dead after a 1 ms supply ramp at tt, with 16 pA in the reference (`startup_power_up.spice`).
 
 The `ramp` bench starts colamp the way the sensor's supply does. `vdd` and `rst` rise together from 0 V to 1.8 V over the bench parameter `ramp`, `vref` and `in` are held from t = 0, and nothing is forced. The row `ramp` runs it with ramps of 1 us and 1 ms at every corner and at −40, 27 and 85 C. The bench reads the reference through the same replica as `startup`, over the ramp and a 20 us window after it, with steps of at most 1/4000 of the run. Its figure `t_us` is the time from the ramp's end until the reference rises through 0.1 uA for the last time. It is 0 when that happens during the ramp, and the whole 20 us window when the reference is below 0.1 uA at the end of the window. We take the last rise because a pass during the ramp that falls back again is no start-up. The bench also prints the crossing time from the start of the ramp (`cross_us`) and the reference at the end of the window (`iref_end_ua`). A run whose supply starts above 1 mV, or whose transient stops short of the window's end, is void.
 
-The reference passes 0.1 uA before the ramp ends in all eighteen runs, so `t_us` is 0 throughout, well inside the goal of 1 us. It passes with the supply at about 1.04 to 1.25 V in the 1 ms ramp, and near the end of the 1 us ramp, where the reference lags the supply. The closest case is the 1 us ramp at ss, −40 C, 12 ns before the ramp's end on the extracted column (39 ns on the schematic). The figures come from the extracted sign-off run of 2026-12-25 on commit 3ca1a15, with the schematic's from `signoff sim signoff/colamp.toml ramp --schematic --corner CORNER --at temp=T` in parentheses:
+The reference passes 0.1 uA before the ramp ends in all twenty-four runs, so `t_us` is 0 throughout, well inside the goal of 1 us. It passes with the supply at about 1.04 to 1.25 V in the 1 ms ramp, and near the end of the 1 us ramp, where the reference lags the supply. The closest case is the 1 us ramp at ss, −40 C, 2 ns before the ramp's end on the extracted column (29 ns on the schematic). The figures come from the extracted sign-off run (see "Figures after extraction"), with the schematic's from `signoff sim signoff/colamp.toml ramp --schematic --corner tt,ss,ff,ff_rc_high` in parentheses:
 
 | Corner | Temperature | Crossing, 1 us ramp | Crossing, 1 ms ramp | `iref_end_ua`, either ramp |
 |---|---|---|---|---|
-| tt | −40 C | 0.969 us (0.944) | 685 us (685) | 0.326 |
-| tt | 27 C | 0.931 us (0.898) | 632 us (632) | 0.391 |
-| tt | 85 C | 0.909 us (0.854) | 584 us (584) | 0.446 |
-| ss | −40 C | 0.988 us (0.961) | 693 us (693) | 0.294 |
-| ss | 27 C | 0.959 us (0.920) | 639 us (639) | 0.353 |
-| ss | 85 C | 0.943 us (0.881) | 592 us (592) | 0.403 |
-| ff | −40 C | 0.951 us (0.928) | 678 us (678) | 0.373 |
-| ff | 27 C | 0.905 us (0.877) | 624 us (624) | 0.447 |
-| ff | 85 C | 0.878 us (0.828) | 577 us (577) | 0.510 |
+| tt | −40 C | 0.978 us (0.953) | 685 us (685) | 0.326 |
+| tt | 27 C | 0.944 us (0.909) | 632 us (632) | 0.391 |
+| tt | 85 C | 0.923 us (0.867) | 584 us (584) | 0.446 |
+| ss | −40 C | 0.998 us (0.971) | 693 us (693) | 0.294 |
+| ss | 27 C | 0.973 us (0.932) | 639 us (639) | 0.353 |
+| ss | 85 C | 0.958 us (0.897) | 592 us (592) | 0.403 |
+| ff | −40 C | 0.959 us (0.937) | 678 us (678) | 0.373 |
+| ff | 27 C | 0.917 us (0.886) | 624 us (624) | 0.447 |
+| ff | 85 C | 0.892 us (0.839) | 577 us (577) | 0.510 |
+| ff_rc_high | −40 C | 0.963 us (0.940) | 682 us (682) | 0.274 |
+| ff_rc_high | 27 C | 0.924 us (0.890) | 628 us (628) | 0.329 |
+| ff_rc_high | 85 C | 0.898 us (0.845) | 581 us (581) | 0.375 |
 
-The copy with MS2's gate on `vss` stays below 0.1 uA in both ramps at tt, ss and ff and at all three temperatures, with 0.13 pA to 2.1 nA in the reference at the end of the window (about 33 pA at tt, 27 C), and the bench prints the window. The planted fault `startup_held_off_ramp` applies the same patch and is caught by the bench's own test at tt.
+The copy with MS2's gate on `vss` stays below 0.1 uA in both ramps at all four corners and three temperatures on the schematic, with 0.13 pA to 2.1 nA in the reference at the end of the window (about 33 pA at tt, 27 C), and the bench prints the window. The planted fault `startup_held_off_ramp` applies the same patch and is caught by the bench's own test at tt.
 
 ## Figures after extraction
 
-Every binding row is met on the extracted netlist of the whole column. The figures come from `signoff run signoff/colamp.toml` of 2026-12-25 on commit 33c56fa (and the same to every digit on commit b16c87a), over tt, ss and ff at -40, 27 and 85 C, and for `settle_mismatch` over 30 mismatch samples at ss and -40 C. Sign-off simulates Magic's extraction of `colamp` with its wiring capacitance (`parasitics = "c"`), and writes the figures to `build/signoff/colamp/spec/values.csv`. The schematic figures beside them come from the sign-off run of 2026-12-25 on commit 452cd3e, before the top cell existed, when sign-off judged each row's `ROW/schematic` item. The other bench figures in this note come from the extracted run, from what each bench prints in its run folder under `build/signoff/colamp/spec/`.
+Every binding row is met on the extracted netlist of the whole column. The figures come from `signoff run signoff/colamp.toml` of 2026-12-26 on commit 7b3b423, over tt, ss, ff and ff_rc_high at -40, 27 and 85 C, for `settle_mismatch` over 30 mismatch samples at ss and -40 C, and for `crossing_settle` over 60 samples at ff_rc_high and 85 C. Sign-off simulates Magic's extraction of `colamp` with its wiring capacitance (`parasitics = "c"`), and writes the figures to `build/signoff/colamp/spec/values.csv`. The schematic figures beside them come from `signoff sim signoff/colamp.toml op step loop noise offset predict --schematic` on the same commit. The other bench figures in this note come from the extracted run, from what each bench prints in its run folder under `build/signoff/colamp/spec/`.
 
 | Row | Limit | Extracted, worst | Where | Extracted, best | Schematic, worst | Where |
 |---|---|---|---|---|---|---|
-| gain | 7.76 to 8.24 | 7.942 | ff, 85 C | 7.971 | 7.953 | ff, 85 C |
-| settle | 2 us at most | 1.657 us | ss, -40 C | 1.131 us | 1.608 us | ss, -40 C |
-| settle_mismatch | 2 us at most | 1.887 us | ss, -40 C, sample 20 | 1.438 us | 1.734 us | ss, -40 C, sample 9 |
+| gain | 7.76 to 8.24 | 7.939 | ff_rc_high, 85 C | 7.971 | 7.950 | ff_rc_high, 85 C |
+| settle | 2 us at most | 1.705 us | ff_rc_high, -40 C | 1.131 us | 1.675 us | ff_rc_high, -40 C |
+| settle_mismatch | 2 us at most | 1.828 us | ss, -40 C, sample 13 | 1.531 us | 1.734 us | ss, -40 C, sample 9 |
+| crossing_settle | 2 us at most | 1.592 us | ff_rc_high, 85 C, sample 13 | 1.413 us | 1.593 us | ff_rc_high, 85 C, sample 37 |
 | pm_amplify | 60 deg at least | 91.4 deg | ff, -40 C | 93.2 deg | 91.8 deg | ff, -40 C |
-| pm_reset | 60 deg at least | 68.7 deg | ff, 85 C | 72.4 deg | 70.3 deg | ff, 85 C |
-| noise | 250 uV at most | 173 uV | ss, 85 C | 130 uV | 170 uV | ss, 85 C |
-| idd | 20 uA at most | 17.45 uA | ff, 85 C | 8.37 uA | 17.37 uA | ff, 85 C |
+| pm_reset | 60 deg at least | 68.7 deg | ff, 85 C | 75.0 deg | 70.3 deg | ff, 85 C |
+| noise | 250 uV at most | 177 uV | ff_rc_high, 85 C | 130 uV | 174 uV | ff_rc_high, 85 C |
+| idd | 20 uA at most | 17.45 uA | ff, 85 C | 8.19 uA | 17.37 uA | ff, 85 C |
 | pitch | 15 um at most | 14.62 um | the GDS's bounding box | | | |
-| noise (stretch) | 150 uV at most | 173 uV, missed at 5 of 9 points | ss, 85 C | 130 uV | 170 uV, missed at 4 | ss, 85 C |
-| offset sigma (stretch) | 2 mV at most | 3.42 mV, missed | tt, 30 samples | | 3.20 mV | tt, 30 samples |
+| noise (stretch) | 150 uV at most | 177 uV, missed at 7 of 12 points | ff_rc_high, 85 C | 130 uV | 174 uV, missed at 6 | ff_rc_high, 85 C |
+| offset sigma (stretch) | 2 mV at most | 3.41 mV, missed | tt, 30 samples | | 3.20 mV | tt, 30 samples |
 
-Extraction costs 3% of settling time at the slow corner, 1.6 deg of reset-phase margin and 1.5% of noise, and moves the other rows by under 1%. The wiring at `out`, `fb` and `x` adds load and lowers the feedback factor. The mismatch samples are not the same draws on the two netlists, because sign-off numbers the extracted devices afresh, so the slowest sample is sample 20 here and sample 9 on the schematic. Over the 30 extracted samples settling has a mean of 1.663 us and a sigma of 0.110 us, so the mean plus three sigma is 1.99 us. That is the thinnest margin of the column, and a change that slows the column by a few per cent at ss, -40 C must be checked against it. Supply current keeps 13% of margin.
+Extraction costs 3% of settling time at ss, -40 C, 1.6 deg of reset-phase margin and 1.7% of noise at their worst points, and moves the other rows by under 1%. The wiring at `out`, `fb` and `x` adds load and lowers the feedback factor. The mismatch samples are not the same draws on the two netlists, because sign-off numbers the extracted devices afresh, so the slowest sample of `settle_mismatch` is sample 13 here and sample 9 on the schematic. Over the 30 extracted samples settling has a mean of 1.650 us and a sigma of 0.067 us, so the mean plus three sigma is 1.85 us. That is the thinnest margin of the column, and a change that slows the column by a few per cent at ss, -40 C must be checked against it. The slowest corner without mismatch is ff_rc_high at -40 C, where the high resistors leave the least reference current. Supply current keeps 13% of margin.
 
-The loop's unity-gain frequency after extraction is 0.75 to 1.13 MHz in the amplify phase and 5.0 to 8.1 MHz in the reset phase. The input devices that feed the recycling diodes keep at least 0.508 V of drain-source voltage (`op.vds_min_v` at ss, -40 C). The step runs from `out_start_v` of 1.345 to 1.353 V down to `out_end_v` of 0.350 to 0.359 V.
+The loop's unity-gain frequency after extraction is 0.73 to 1.13 MHz in the amplify phase and 4.95 to 8.08 MHz in the reset phase. The input devices that feed the recycling diodes keep at least 0.508 V of drain-source voltage (`op.vds_min_v` at ss, -40 C). The step runs from `out_start_v` of 1.345 to 1.353 V down to `out_end_v` of 0.350 to 0.361 V.
 
-Noise is three times the 50 uV of the architecture document's section Budgets. In the recycling OTA the noise current of M1b and M2b reaches the output multiplied by K, so those two devices alone give 78 and 82 uV at tt, 27 C on the schematic. Each side of the load mirror (M7, M8) adds 41 uV and the recycling diode M4b 38 uV. These are the five largest colamp sources that `noise_sum.py` prints for that point. The binding row holds with 31% margin, but the stretch row of 150 uV is missed at 85 C and at 27 C except at ff. Lowering it needs more current in the input devices, which the supply row does not allow at this topology.
+Noise is three times the 50 uV of the architecture document's section Budgets. In the recycling OTA the noise current of M1b and M2b reaches the output multiplied by K, so those two devices alone give 78 and 82 uV at tt, 27 C on the schematic. Each side of the load mirror (M7, M8) adds 41 uV and the recycling diode M4b 38 uV. These are the five largest colamp sources that `noise_sum.py` prints for that point. The binding row holds with 29% margin, but the stretch row of 150 uV is missed at 85 C and at 27 C except at ff with low passives. Lowering it needs more current in the input devices, which the supply row does not allow at this topology.
 
 ## Offset
 
-In the reset phase the OTA is a follower, so `out − vref` at the end of that phase is its input-referred offset. The `offset` bench takes it at the settled operating point of the reset phase and prints it as `vos_mv`. Without mismatch it is −0.24 mV at tt. Sign-off draws 30 mismatch samples with fixed seeds at tt, 27 C for the `offset_sigma` row, and `signoff sim signoff/colamp.toml offset --samples 30 --corner CORNER` draws the same seeds at the other corners, on the extracted column. The schematic's figures (with `--schematic`, before the top cell existed) are beside them. The two netlists number their devices differently, so the draws differ.
+In the reset phase the OTA is a follower, so `out − vref` at the end of that phase is its input-referred offset. The `offset` bench takes it at the settled operating point of the reset phase and prints it as `vos_mv`. Without mismatch it is −0.24 mV at tt. Sign-off draws 30 mismatch samples with fixed seeds at tt, 27 C for the `offset_sigma` row, and `signoff sim signoff/colamp.toml offset --samples 30 --corner CORNER` draws the same seeds at the other corners, on the extracted column. The schematic's figures (the same command with `--schematic`) are beside them. The two netlists number their devices differently, so the draws differ.
 
 | Corner | Sigma, extracted | Range, extracted | Sigma, schematic | Range, schematic |
 |---|---|---|---|---|
-| tt, 27 C | 3.42 mV | −8.51 to +7.76 mV | 3.20 mV | −7.35 to +7.07 mV |
-| ss, 27 C | 3.47 mV | −8.62 to +7.89 mV | 3.26 mV | −7.47 to +7.07 mV |
-| ff, 27 C | 3.35 mV | −8.34 to +7.58 mV | 3.12 mV | −7.20 to +7.05 mV |
+| tt, 27 C | 3.41 mV | −7.91 to +5.57 mV | 3.20 mV | −7.35 to +7.07 mV |
+| ss, 27 C | 3.46 mV | −8.01 to +5.63 mV | 3.26 mV | −7.47 to +7.07 mV |
+| ff, 27 C | 3.33 mV | −7.78 to +5.47 mV | 3.12 mV | −7.20 to +7.05 mV |
+| ff_rc_high, 27 C | 3.42 mV | −7.96 to +5.56 mV | 3.20 mV | −7.41 to +7.04 mV |
 
 The stretch row of 2 mV is missed by about 70%, at every corner. `tests/test_offset.py` puts a source of +5 and −5 mV in series with the OTA's `vref` input and finds the figure moved by the same amount and sign, within 0.05 mV.
 
@@ -170,9 +184,9 @@ The stretch row of 2 mV is missed by about 70%, at every corner. `tests/test_off
 | `offset` | `vos_mv` | `out − vref` at the settled operating point of the reset phase, once a mismatch sample. Sign-off takes the sigma of 30 samples. |
 | `predict` | `bw_error_pct`, `bw_signed_error_pct`, `bw_intoc_hz`, `bw_ngspice_hz`, `op_amp_mv` | a command bench: `predict.py` runs intoc on the corner's netlist in the amplify phase, from the pixel's supply to `out` |
 
-The `loop`, `noise` and `predict` benches hold the operating point of the amplify phase with a 1 TH inductor from `xdut.x` to `fb`. The open switch has no useful DC conductance, so without it the OTA sits on a rail. Each prints `out − vref` at its operating point and voids its run beyond 50 mV, as `op` does in the amplify phase. The limit stands once, as `.csparam offset_limit_mv=50` in `blocks/colamp/bench/limits.spice`. The `op`, `loop` and `noise` schematics include that file and their control blocks read the vector, while `predict.py` reads the line itself. A deck whose file lacks the limit is void. In the sign-off run `out − vref` lies within 0.33 mV of zero at every point. The tests show the three amplify-phase benches failing the check when the inductor is removed, and `tests/test_bench_limits.py` moves the limit to 30 mV in a copy of the file and shows each of the four voiding just past it.
+The `loop`, `noise` and `predict` benches hold the operating point of the amplify phase with a 1 TH inductor from `xdut.x` to `fb`. The open switch has no useful DC conductance, so without it the OTA sits on a rail. Each prints `out − vref` at its operating point and voids its run beyond 50 mV, as `op` does in the amplify phase. The limit stands once, as `.csparam offset_limit_mv=50` in `blocks/colamp/bench/limits.spice`. The `op`, `loop` and `noise` schematics include that file and their control blocks read the vector, while `predict.py` reads the line itself. A deck whose file lacks the limit is void. In the sign-off run `out − vref` lies within 0.37 mV of zero at every point. The tests show the three amplify-phase benches failing the check when the inductor is removed, and `tests/test_bench_limits.py` moves the limit to 30 mV in a copy of the file and shows each of the four voiding just past it.
 
-The `predict` bench is the netlist of `noise.sch` without its analyses (`predict.sch`). Sign-off runs `predict.py` once a corner and temperature. The script puts the corner's header and the cells that sign-off hands it in place of the deck's own models and colamp copies, and runs `intoc analyse --json` on the result (input `vpix`, output `out`, control `xdut.x`, the default mid-band frequency, which is 7.20 to 10.44 kHz over the nine points on the extracted column). intoc's solved bandwidth and ngspice's AC bisection come from the same session and the same operating point. The script reads the figures from the JSON also where intoc exits 1 because the two disagree by more than 0.5%, since the row, not intoc's own check, judges the prediction. The row's figure `bw_error_pct` is the absolute difference in %, and `bw_signed_error_pct` keeps its sign. On the extracted column the error is 0.040 to 0.050% over the nine points, and the bandwidth runs from 707 kHz (ss, −40 C) to 991 kHz (ff, 85 C), with `out` the dominant node at every point (the sign-off run of 2026-12-25 on commit b16c87a). On the schematic it was 0.041 to 0.051%, from 727 kHz to 1.012 MHz. The extracted netlist has clusters of poles near 200 GHz that are equal to rounding, and intoc stopped at four of the nine points until its grouping kept such clusters whole (the intoc manual's section "Poles and their groups").
+The `predict` bench is the netlist of `noise.sch` without its analyses (`predict.sch`). Sign-off runs `predict.py` once a corner and temperature. The script puts the corner's header and the cells that sign-off hands it in place of the deck's own models and colamp copies, and runs `intoc analyse --json` on the result (input `vpix`, output `out`, control `xdut.x`, the default mid-band frequency, which is 7.00 to 10.44 kHz over the twelve points on the extracted column). intoc's solved bandwidth and ngspice's AC bisection come from the same session and the same operating point. The script reads the figures from the JSON also where intoc exits 1 because the two disagree by more than 0.5%, since the row, not intoc's own check, judges the prediction. The row's figure `bw_error_pct` is the absolute difference in %, and `bw_signed_error_pct` keeps its sign. On the extracted column the error is 0.034 to 0.050% over the twelve points, and the bandwidth runs from 688 kHz (ff_rc_high, −40 C) to 991 kHz (ff, 85 C), with `out` the dominant node at every point. On the schematic it is 0.038 to 0.051%, from 699 kHz to 1.012 MHz. The extracted netlist has clusters of poles near 200 GHz that are equal to rounding, and intoc stopped at four of the nine points of an earlier sign-off run until its grouping kept such clusters whole (the intoc manual's section "Poles and their groups").
 
 The noise figure is the root sum of squares of each colamp device's input-referred integral from 1 kHz to 10 MHz, referred to the column line. ngspice's own per-device integrals refer to the `.noise` input source, which is the pixel's supply, and the pixel's gain to the column line falls inside the band. So `noise_sum.py` divides each device's output spectrum by the gain from `in` to `out` at every frequency point and integrates the result. On a linear deck whose answer is 68.5 uV by hand, it gives 68.25 uV, while the output noise divided by the gain gives 25.8 uV (`tests/test_benches.py`).
 
@@ -186,9 +200,9 @@ The figures below come from the extracted sign-off run (see "Figures after extra
 
 | Cell | Width x height (um) | DRC | LVS | Extracted wiring | Array at 15 um pitch |
 |---|---|---|---|---|---|
-| `colamp` | 14.44 x 244.20 | clean | 44 devices, 7 ports match | 396.7 fF | clean in DRC and LVS, 132 devices |
+| `colamp` | 14.44 x 244.20 | clean | 44 devices, 7 ports match | 400.0 fF | clean in DRC and LVS, 132 devices |
 | `colamp_ota` | 14.36 x 63.70 | clean | 15 devices, 8 ports match | 118.1 fF | in the column's array |
-| `colamp_bias` | 14.37 x 76.83 | clean | 23 devices, 5 ports match | 135.0 fF | clean in DRC and LVS |
+| `colamp_bias` | 14.37 x 76.83 | clean | 23 devices, 5 ports match | 138.4 fF | clean in DRC and LVS |
 | `colamp_caps` | 14.44 x 95.40 | clean | 3 devices, 4 ports match | 51.8 fF | clean in DRC and LVS |
 | `colamp_switch` | 6.17 x 3.37 | clean | 3 devices, 5 ports match | 5.4 fF | clean in DRC and LVS |
 
@@ -240,7 +254,7 @@ The tail fills the bottom of `colamp_ota` as 5 rows of 3 fingers of 4/4 um. The 
 
 ### Bias
 
-The p-tap ring fills the lower 48.4 um of `colamp_bias` and is 14.37 um wide, the most that the pitch allows. The ten resistor segments stand side by side along the column, joined alternately at their ends, with R10 on the left and R1 (at `rs`) on the right. Beside them sit MC3 under MC2 and MS3 under MS2, whose gate ends face the resistors because the resistor's implant needs 0.66 um to poly. Above them the ten 4/4 um NMOS units form five rows of two, all upright with the same gate contacts: two rows of MB2, then MC4 beside MB1 with MB1 on the cell's centre line, then two more rows of MB2, so that MB2's centroid falls on MB1. The n-well above holds MC6 and MC5 on the left and MC1 on the right, and above them MB3 and MB4 side by side in the same orientation, with the long start-up PMOS MS1 beside them. Every device longer than the cell is wide (L of 8, 16 and 20 um, and the 18 um segments) runs along the column. Five straight met3 columns carry `vcp`, `pg`, `vcn`, `vbn` and `su` across the rings. The outputs `vbn`, `vcp` and `vcn` are labelled on their columns between the rings, and no other met3 shares those columns, so a met3 wire from either edge reaches them.
+The p-tap ring fills the lower 48.4 um of `colamp_bias` and is 14.37 um wide, the most that the pitch allows. The ten resistor segments stand side by side along the column, joined alternately at their ends, with R10 on the left and R1 (at `rs`) on the right. Beside them sit MC3 under MC2 and MS3 (four fingers) under MS2, whose gate ends face the resistors because the resistor's implant needs 0.66 um to poly. Above them the ten 4/4 um NMOS units form five rows of two, all upright with the same gate contacts: two rows of MB2, then MC4 beside MB1 with MB1 on the cell's centre line, then two more rows of MB2, so that MB2's centroid falls on MB1. The n-well above holds MC6 and MC5 on the left and MC1 on the right, and above them MB3 and MB4 side by side in the same orientation, with the long start-up PMOS MS1 beside them. Every device longer than the cell is wide (L of 8, 16 and 20 um, and the 18 um segments) runs along the column. Five straight met3 columns carry `vcp`, `pg`, `vcn`, `vbn` and `su` across the rings. The outputs `vbn`, `vcp` and `vcn` are labelled on their columns between the rings, and no other met3 shares those columns, so a met3 wire from either edge reaches them.
 
 ### Capacitors
 
@@ -264,4 +278,4 @@ The 0.081 fF across Cf costs about 0.07% of gain.
 
 ## Open points
 
-The settling margin under mismatch is the thinnest of the column (1.887 us of 2 us in the slowest sample, see "Figures after extraction"). The wiring across Cf in the whole column (1.064 fF) is over the budget's 1 fF, while the gain row holds (see "Column"). The noise stretch row and the offset stretch row are missed.
+The settling margin under mismatch is the thinnest of the column (1.828 us of 2 us in the slowest sample, see "Figures after extraction"). The wiring across Cf in the whole column (1.064 fF) is over the budget's 1 fF, while the gain row holds (see "Column"). The noise stretch row and the offset stretch row are missed.
