@@ -1,6 +1,6 @@
 # colamp design note
 
-colamp is the column amplifier of a CMOS image sensor with 3T pixels. It is a capacitive-feedback inverting amplifier with a gain of Cin/Cf = 8, built around one recycling folded-cascode OTA. The pixel's source follower drives the 2 pF column line into `in`, and `out` drives 2 pF of sampling capacitors.
+colamp is the column amplifier of a CMOS image sensor with 3T pixels. It is a capacitive-feedback inverting amplifier with a gain of Cin/Cf = 8, built around one recycling folded-cascode OTA. The pixel's source follower drives the 2 pF column line into `in`, and `out` drives 2 pF of sampling capacitors. The follower runs at a column current of 4 µA from its own supply, as in every bench. A smaller column current slows the column line, and settling below 4 µA is not verified.
 
 ## Operation
 
@@ -13,7 +13,8 @@ The readout follows the 3T order. When a row is selected the column line already
 | fb | input | output side of Cf and of the reset switch, joined to `out` at the level above |
 | vref | input | reset level of the output, 1.35 V |
 | rst | input | reset phase when high |
-| vdd, vss | supply | 1.8 V and ground |
+| vdd | supply | 1.8 V (every figure holds at 1.8 V only) |
+| vss | supply | ground |
 
 `out` and `fb` are separate pins only so that the loop bench can break the loop with a Tian probe. The summing node is labelled `x` in the top cell and is reached from a bench as `xdut.x`.
 
@@ -99,6 +100,8 @@ MS3 must win against MS1 at every corner. If it does not, `su` rests partway up,
 | release | 12.5 mV | ff_rc_high, 85 C | 3.5 mV |
 | crossing_release | 13.5 mV | ff_rc_high, 85 C, sample 17 | 11.3 mV |
 | crossing_settle | 1.592 us | ff_rc_high, 85 C, sample 13 | 1.413 us |
+
+From 1.62 to 1.98 V the bias reference stays still at every corner and temperature and in the 60 samples at ff_rc_high and 85 C, with `su` below 28 mV (`signoff sim signoff/colamp.toml op step --at vdd=1.62`, and the same at 1.98 V, on commit e9d6789). At 1.98 V every step settles within 2 us. At 1.62 V two of those samples settle only in 2.2 and 3.3 us, where the output creeps by about 1 mV from 6 to 10 us while `vbn` moves by 10 uV (the two decks rerun with those measures).
 
 The `startup` bench forces the dead state through the initial operating point. Its `.ic` lines hold `pg` at `vdd` and `vbn` at ground, and ngspice releases them at t = 0 (no `uic`, which would start every other node at 0 V and kick the reference). The bench reads the reference current as the bias resistor's voltage over the chain's value, which a replica segment gives at the corner and temperature, since device currents are not reachable on an extracted netlist. A run whose reference carries more than 1 nA at release is void. The figure is the time for the reference to rise through 0.1 uA, or the whole 20 us window if it never gets there. The level sits well below the live reference, which the bench prints at the end of the window as `iref_live_ua` (0.274 uA at ff_rc_high, −40 C, the least of the twelve points in the sign-off run).
 
